@@ -67,7 +67,9 @@ xdut  in out vcc 0 iref en rl_amp
 .options method=gear
 .control
 save v(en) v(lvdd) v(lven) i(vsup) v(xdut.vgb) v(xdut.xbias.hx) v(xdut.db)
-save v(xdut.vcas)
+save v(xdut.vcas) v(vcc) v(iref) v(xdut.xbias.x) v(xdut.xbias.mr) v(xdut.xbias.er)
+save v(xdut.xbias.hb) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.xbias.hc)
+save v(xdut.xbias.rcb) v(xdut.xbias.da) v(xdut.xbias.ex)
 save v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
 save v(xdut.xc1.mid) v(xdut.xc2.mid) v(xdut.xc3.mid) v(xdut.xc4.mid)
 save v(xdut.xc1.e) v(xdut.xc2.e) v(xdut.xc3.e) v(xdut.xc4.e)
@@ -188,7 +190,28 @@ let vce[6] = vecmin((v(xdut.xc3.mid) - v(xdut.xc3.e)) * on + 9 * (1 - on))
 let vce[7] = vecmin((v(xdut.xc4.mid) - v(xdut.xc4.e)) * on + 9 * (1 - on))
 let vce_min_on_v = vecmin(vce)
 
-print settle_ns supply_mw kick_overshoot_pct vce_max_v vce_min_on_v
+* Every bias HBT over the whole run: replica and its cascode, helper and its
+* supply follower, the two diode stacks and the vcas sink
+let vceb = vector(10)
+let vceb[0] = vecmax(v(xdut.xbias.x) - v(xdut.xbias.mr))
+let vceb[1] = vecmax(v(xdut.xbias.mr) - v(xdut.xbias.er))
+let vceb[2] = vecmax(v(xdut.xbias.hc) - v(xdut.xbias.hx))
+let vceb[3] = vecmax(v(vcc) - v(xdut.xbias.hc))
+let vceb[4] = vecmax(v(xdut.xbias.hb) - v(xdut.xbias.d1))
+let vceb[5] = vecmax(v(xdut.xbias.d1) - v(xdut.xbias.d2))
+let vceb[6] = vecmax(v(xdut.xbias.d2))
+let vceb[7] = vecmax(v(xdut.xbias.rcb) - v(xdut.xbias.da))
+let vceb[8] = vecmax(v(xdut.xbias.da))
+let vceb[9] = vecmax(v(xdut.vcas) - v(xdut.xbias.ex))
+let bias_vce_max_v = vecmax(vceb)
+
+* Cell current against the 10% step of iref
+meas tran r0_isum avg isum from=1.25u to=1.3u
+meas tran r1_isum avg isum from=1.41u to=1.445u
+let iref_step_pct = 100 * (r1_isum - r0_isum) / r0_isum
+
+print settle_ns supply_mw kick_overshoot_pct vce_max_v vce_min_on_v bias_vce_max_v
+print iref_step_pct
 print cell1_ma cell2_ma cell3_ma cell4_ma drain_dc_v vcas_v mid1_v mid4_v
 print mid_below_drain_v vgb_v cells_off_ua mid_off_v drain_off_v
 print kick_vgb_vgb_pct kick_vgb_hx_pct kick_ref_vgb_pct kick_ref_hx_pct

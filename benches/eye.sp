@@ -67,7 +67,21 @@ let vce[6] = vecmax(v(xdut.xc3.mid) - v(xdut.xc3.e))
 let vce[7] = vecmax(v(xdut.xc4.mid) - v(xdut.xc4.e))
 let vce_max_v = vecmax(vce)
 
-print supply_mw vce_max_v
+* Least cell Vce over the last two periods
+let late = time ge 12.7e-9
+let vce[0] = vecmin((v(xdut.d1) - v(xdut.xc1.mid)) * late + 9 * (1 - late))
+let vce[1] = vecmin((v(xdut.d2) - v(xdut.xc2.mid)) * late + 9 * (1 - late))
+let vce[2] = vecmin((v(xdut.d3) - v(xdut.xc3.mid)) * late + 9 * (1 - late))
+let vce[3] = vecmin((v(xdut.d4) - v(xdut.xc4.mid)) * late + 9 * (1 - late))
+let vce[4] = vecmin((v(xdut.xc1.mid) - v(xdut.xc1.e)) * late + 9 * (1 - late))
+let vce[5] = vecmin((v(xdut.xc2.mid) - v(xdut.xc2.e)) * late + 9 * (1 - late))
+let vce[6] = vecmin((v(xdut.xc3.mid) - v(xdut.xc3.e)) * late + 9 * (1 - late))
+let vce[7] = vecmin((v(xdut.xc4.mid) - v(xdut.xc4.e)) * late + 9 * (1 - late))
+let vce_min_v = vecmin(vce)
+let vce_min_cascode_v = vecmin(vce[0,3])
+let vce_min_input_v = vecmin(vce[4,7])
+
+print supply_mw vce_max_v vce_min_v vce_min_cascode_v vce_min_input_v
 
 * Output over the last two periods on a 1 ps grid, for ladder.eye_post
 let lin-tstart = 12.7e-9

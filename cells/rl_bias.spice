@@ -1,112 +1,108 @@
 *------------------------------------------------------------------------------
-* rl_bias.spice   Beta-helper bias, cascode bias and enable
+* rl_bias.spice   Exact-density bias, cascode bias and enable
 *------------------------------------------------------------------------------
 
-.subckt rl_bias iref en vgb vcas vcc gnd
+.subckt rl_bias iref en vgb vcas drn vcc gnd
+
+*==============================================================================
+* Reference mirror
+*==============================================================================
+* HV MOS take the iref pin and the mirror drains, so no HBT sees them
+xmn1  iref iref gnd  gnd  sg13_hv_nmos w=10u   l=2u    as=3.4p  ad=3.4p  ps=20.68u  pd=20.68u
+xmn2  pd   iref gnd  gnd  sg13_hv_nmos w=10u   l=2u    as=3.4p  ad=3.4p  ps=20.68u  pd=20.68u
+xmp1  pd   pd   vcc  vcc  sg13_hv_pmos w=80u   l=0.5u  ng=8  as=27.2p ad=27.2p ps=160.7u pd=160.7u
+
+* 58 to 8 fingers give 7.25 iref, a quarter of one cell
+xmp2  x    pd   vcc  vcc  sg13_hv_pmos w=580u  l=0.5u  ng=58 as=197p  ad=197p  ps=1160.7u pd=1160.7u
 
 *==============================================================================
 * Enable
 *==============================================================================
-* Thick-gate input, so en may be driven to vcc. 2 um sinks the 2 uA pull-up
-* with margin at en of 1.08 V
-xmen  enb  en   gnd  gnd  sg13_hv_nmos w=2u    l=0.45u as=0.68p ad=0.68p
-+                                      ps=4.68u pd=4.68u
-xmpu  enb  gnd  vcc  vcc  sg13_hv_pmos w=0.5u  l=10u   as=0.17p ad=0.17p
-+                                      ps=1.68u pd=1.68u
+* Ratioed first stage, so en may sit at 1.08 V or at vcc
+xmen  enb  en   gnd  gnd  sg13_hv_nmos w=2u    l=0.45u as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xmpu  enb  gnd  vcc  vcc  sg13_hv_pmos w=0.5u  l=10u   as=0.17p ad=0.17p ps=1.68u   pd=1.68u
 
-* Second stage, fast up and slow down. The long pull-down ramps enbb over
-* about 200 ns, so the lift below comes on gradually and the helper can
-* discharge CG and the gate line without the loop letting go of the replica.
-xmen2 enbb enb  gnd  gnd  sg13_hv_nmos w=0.3u  l=20u   as=0.1p  ad=0.1p
-+                                      ps=1.28u pd=1.28u
-xmpu2 enbb enb  vcc  vcc  sg13_hv_pmos w=2u    l=0.45u as=0.68p ad=0.68p
-+                                      ps=4.68u pd=4.68u
-xcen  enbb gnd            cap_cmim w=14u   l=14u
+* Fast rise, slow fall. The 100 ns fall lets vcas follow the drain line
+* while the cells turn off.
+xmpu2 enhi enb  vcc  vcc  sg13_hv_pmos w=10u   l=0.45u as=3.4p  ad=3.4p  ps=20.68u  pd=20.68u
+xmen2 enhi enb  gnd  gnd  sg13_hv_nmos w=0.3u  l=20u   as=0.1p  ad=0.1p  ps=1.28u   pd=1.28u
+xcen  enhi gnd            cap_cmim     w=40u   l=40u
 
 *==============================================================================
-* Beta-helper mirror
+* Replica
 *==============================================================================
-* Scaled replica, Nx 1 at iref against Nx 4 at 2.9 mA per cell. The copy
-* shares base and emitter, so it carries exactly the replica current.
-xqr   iref rb   re   gnd  npn13G2  Nx=1
-xqk   kp   rb   re   gnd  npn13G2  Nx=1
+* Nx 1 over four cell-sized emitter units runs at one cell emitter's density
+xqr   mr   rb   er   gnd  npn13G2  Nx=1
+xre1  er   e1   gnd       rppd     w=16u   l=0.5u  b=0
+xre2  e1   e2   gnd       rppd     w=16u   l=0.5u  b=0
+xre3  e2   e3   gnd       rppd     w=16u   l=0.5u  b=0
+xre4  e3   gnd  gnd       rppd     w=16u   l=0.5u  b=0
 
-* 558 ohm for both makes up the cell's 12.5 ohm drop and the 7.25x density
-* step. The density step is PTAT, so 290 ohm of it is rsil (+3100 ppm/K),
-* which holds the cell current within 3% from -40 to 105 C.
-xrr   re   rs   gnd       rppd     w=2u    l=1.8u  b=0
-xrs   rs   gnd  gnd       rsil     w=2u    l=82u   b=0
+* Cascode on a ground-referenced 2 Vbe, so it holds while vcas ramps
+xqrc  x    rcb  mr   gnd  npn13G2  Nx=1
+xrrc  vcc  rcb  gnd       rppd     w=0.5u  l=38u   b=0
+xqda  rcb  rcb  da   gnd  npn13G2  Nx=1
+xqdb  da   da   gnd  gnd  npn13G2  Nx=1
 
-* Helper, 0.54 mA through 1.66 kohm. Nx 2 keeps the mA peaks that charge
-* the input block well under ikf
-xqh   vcc  iref hx   gnd  npn13G2  Nx=2
-xrph  hx   gnd  gnd       rppd     w=2u    l=12.5u b=0
+* Dominant pole, tied to vcc so x rises with a fast supply ramp
+xcc   x    vcc            cap_cmim     w=45u   l=45u
 
-* Replica feed. 3.86 kohm is 58 times the 67 ohm of the vgb feed, RG and
-* the mean coil path, as the cell base currents are 58 times the two replica
-* base currents. It is rsil so the disable lift grows with temperature.
-xrrb  hx   rb   gnd       rsil     w=0.5u  l=280u  b=0
+*==============================================================================
+* Helper
+*==============================================================================
+xqh   hc   x    hx   gnd  npn13G2  Nx=2
+xrph  hx   gnd  gnd       rppd     w=2u    l=16.9u b=0
 
-* Dominant pole, 0.73 pF for 50 to 120 MHz and at least 62 degrees
-xcc   iref gnd            cap_cmim w=22u   l=22u
+* 16 times the feed, RG and gate-coil path, as the base currents are
+xrrb  hx   rb   gnd       rppd     w=2u    l=7.7u  b=0
+
+* Helper supply. The three-diode clamp holds hc near 1.3 V when hot, so the
+* helper stays under 1.5 V when vgb undershoots at turn-off.
+xqhc  vcc  hb   hc   gnd  npn13G2  Nx=4
+xrhb  vcc  hb   gnd       rppd     w=0.5u  l=29u   b=0
+xchb  hb   vcc            cap_cmim     w=36u   l=36u
+xqd1  hb   hb   d1   gnd  npn13G2  Nx=1
+xqd2  d1   d1   d2   gnd  npn13G2  Nx=1
+xqd3  d2   d2   gnd  gnd  npn13G2  Nx=1
+
+*==============================================================================
+* Disable lift
+*==============================================================================
+* Twice iref into the replica feed lifts its base 0.2 V, and the loop lowers
+* vgb by as much while the replica keeps its full current
+xmpl  lf   pd   vcc  vcc  sg13_hv_pmos w=160u  l=0.5u  ng=16 as=54.4p ad=54.4p ps=320.7u pd=320.7u
+xmps  rb   enhi lf   vcc  sg13_hv_pmos w=10u   l=0.45u as=3.4p  ad=3.4p  ps=20.68u  pd=20.68u
 
 *==============================================================================
 * Gate bias vgb
 *==============================================================================
-* 12.5 ohm feed isolates CG from the helper emitter and keeps the 50 pF
-* input block charging at about 6 ns
+* 12.5 ohm feed keeps CG off the helper emitter and charges the input block
+* in about 6 ns
 xrgf  hx   vgb  gnd       rppd     w=16u   l=0.5u  b=0
-
-* CG, 2 x 12.5 pF from the annealer
-xcg1  vgb  gnd            cap_cmim w=91.17u l=91.17u
-xcg2  vgb  gnd            cap_cmim w=91.17u l=91.17u
-
-*==============================================================================
-* Disable
-*==============================================================================
-* With en low, 52 uA into the replica feed lifts the replica base 0.2 V over
-* the helper emitter, and the loop lowers vgb by as much. The cells fall to
-* 2% or less and still pull each midpoint up to vcas less one Vbe,
-* which keeps it between 1.125 and 1.5 V. vcas itself never moves, so no
-* order of vgb and vcas can leave a midpoint low. The PMOS sits in its own
-* well between two 13.5 kohm halves, so its current follows the enbb ramp.
-xrt1  vcc  sts  gnd       rppd     w=0.5u  l=26u   b=0
-xmoff std  enbb sts  sts  sg13_hv_pmos w=4u    l=0.45u as=1.36p ad=1.36p
-+                                      ps=8.68u pd=8.68u
-xrt2  std  rb   gnd       rppd     w=0.5u  l=26u   b=0
+xcg1  vgb  gnd            cap_cmim w=68.28u l=68.28u
+xcg2  vgb  gnd            cap_cmim w=68.28u l=68.28u
+xcg3  vgb  gnd            cap_cmim w=68.28u l=68.28u
 
 *==============================================================================
 * Cascode bias vcas
 *==============================================================================
-* Mirror of the copy, 100 uA into a Vbe plus 3.2 kohm of rsil and 3.2 kohm
-* of rppd. The rsil drop cancels the Vbe drift, so vfix is flat at 1.4 V.
-* 40/1 um leaves about 0.3 V of overdrive, so the copy holds at 2.375 V.
-xmp1  kp   kp   vcc  vcc  sg13_hv_pmos w=40u   l=1u    as=13.6p ad=13.6p
-+                                      ps=80.7u pd=80.7u
-xmp2  vfix kp   vcc  vcc  sg13_hv_pmos w=40u   l=1u    as=13.6p ad=13.6p
-+                                      ps=80.7u pd=80.7u
-xrfx  vfix f1   gnd       rppd     w=1u    l=12.2u b=0
-xrfs  f1   f2   gnd       rsil     w=1u    l=460u  b=0
-xqfx  f2   f2   gnd  gnd  npn13G2  Nx=1
+* Mean of vcc and the drain DC, so the midpoints follow the choke drop
+xrva  vcc  vcas gnd       rsil     w=0.5u  l=222u  b=0
+xrvb  drn  vcas gnd       rsil     w=0.5u  l=222u  b=0
 
-* Holds vfix through the replica's excursions at enable
-xcfx  vfix gnd            cap_cmim w=60u   l=60u
+* Vbe over rppd through the rsil Thevenin sets the drop, a ratio that
+* ignores the resistor corner
+xqx   vcas qxb  ex   gnd  npn13G2  Nx=2
+xrx   ex   gnd  gnd       rppd     w=1u    l=8.2u  b=0
 
-* Equal 2.4 kohm above and below give vcas = vcc - vfix + Vbe, so each
-* midpoint sits a fixed 1.5 V below vcc, about 0.9 V below the drain line
-xqp   vcas vfix pe   gnd  npn13G2  Nx=1
-xrpe  pe   gnd  gnd       rppd     w=1u    l=9u    b=0
-xrpc  vcc  vcas gnd       rppd     w=1u    l=9u    b=0
+* 84 kohm in the base cancels the cascode base current in the Thevenin
+xrqb  rcb  qxb  gnd       rppd     w=0.5u  l=161u  b=0
 
-*==============================================================================
-* Estimated wire loads
-*==============================================================================
-xwref iref gnd  cparasitic c=10f
-xwhx  hx   gnd  cparasitic c=5f
-xwrb  rb   gnd  cparasitic c=3f
-xwvgb vgb  gnd  cparasitic c=10f
-xwvc  vcas gnd  cparasitic c=10f
-xwfx  vfix gnd  cparasitic c=3f
-xwenb enb  gnd  cparasitic c=3f
-xwen2 enbb gnd  cparasitic c=3f
+* vcas follows 0.7 vcc during a fast supply ramp
+xctp1 vcc  vcas           cap_cmim     w=58u   l=58u
+xctp2 vcc  vcas           cap_cmim     w=58u   l=58u
+
+* Off state, about 0.1 V lower to centre both cell devices
+xmvo  vo   enb  gnd  gnd  sg13_hv_nmos w=2u    l=0.45u as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xrvo  vcas vo   gnd       rppd     w=0.5u  l=50u   b=0
 .ends rl_bias

@@ -100,30 +100,129 @@ does work, as a trap near 22 GHz.
 2. Bias
 =======
 
-2.1 vgb settled in 90 ns
-------------------------
+2.1 Bias plan
+-------------
+
+The bias was redesigned because the first version let its helper, replica
+and cascode-bias devices reach 1.69 to 2.08 V of Vce, overstressed the cells
+during a fast supply ramp, and multiplied a 10% change of iref into 15.6% of
+cell current. The plan below replaces it. Every npn13G2 of the bias stays
+below 1.5 V in every state, and every device that must stand more than that
+is an HV MOS.
+
+Reference. iref flows into an HV NMOS diode (xmn1). A 1:1 NMOS copy (xmn2)
+pulls 100 uA from an HV PMOS diode (xmp1), and a 7.25:1 PMOS copy (xmp2)
+feeds 725 uA into the replica node x. No HBT sees the iref pin voltage.
+
+Exact-density replica. The replica is one emitter (Nx 1) with 50 ohm of
+emitter rppd drawn as four of the cell's 12.5 ohm units, so it runs at the
+density of one of the cell's four emitters. The replica current is exactly a
+quarter of the cell current for any iref, so a 10% step of iref moves the
+cells by 10% less the small errors of the MOS mirrors. A cascode device
+(xqrc) holds the replica collector near the cell's own input-device Vce. Its
+base sits on a stack of two diode-connected HBTs (rcb, about 2 Vbe), which is
+referenced to ground, so the replica cascode stays below 1.5 V while vcc
+ramps and vcas is still low.
+
+Helper. The helper (xqh, Nx 2) is an emitter follower from x that drives
+vgb through 12.5 ohm and the replica base through rb. Its collector is fed by
+a second follower (xqhc) whose base is vcc clamped by three diode-connected
+HBTs. At -40 C the clamp is idle and the helper collector sits one Vbe below
+vcc, which leaves the helper at least 0.4 V at 2.375 V. At 105 C the clamp
+holds the helper collector near 1.3 V, which keeps the helper below 1.5 V at
+2.625 V when vgb undershoots at turn-off. A 2.4 pF capacitor from the clamp
+node to vcc supplies the follower's base charge when the helper charges CG.
+The feed resistor rb is 16 times the mean resistance from the helper emitter
+to the cell bases (feed, RG, half the gate coils), because each cell input
+device carries 16 times the replica base current.
+
+Compensation. The dominant pole is a 3 pF capacitor from x to vcc. Tied to
+vcc rather than to ground, it lifts x with a fast supply ramp, so the helper
+starts charging vgb during the ramp instead of after it.
+
+Enable. en drives a ratioed HV NMOS inverter (enb) and a second CMOS stage
+(enhi) whose falling edge is slow (weak pull-down and 2.4 pF). With en low,
+a 200 uA copy of the reference (xmpl through the switch xmps) flows into rb,
+lifts the replica base 0.2 V above the helper emitter, and the loop lowers
+vgb by as much. The replica keeps its full current, so the loop stays fast
+and does not undershoot. The cells keep 0.1 to 1.6% of their current, which
+holds every midpoint one small Vbe below vcas. Turn-off is slowed to about
+100 ns so that vcas, which follows the drain with a 20 ns time constant,
+keeps up with the drain as the cells turn off.
+
+Cascode bias. vcas is the mean of vcc and the drain-line DC (the back end
+node db, through two equal rsil resistors) less a drop D0:
+
+    vcas = (vcc + V(db)) / 2 - D0
+
+D0 is the current of xqx through the Thevenin resistance of the two
+resistors. xqx takes its current from Vbe over an rppd resistor (xrx), so D0
+is Vbe times a ratio of rsil to rppd. The ratio removes the resistor corner
+(rsil moves 14% and rppd 10% together), and the rsil temperature
+coefficient against the Vbe slope leaves the on-state cascode Vce flat to
+within 30 mV from -40 to 105 C. The cascode base current of the four cells
+also flows through that Thevenin resistance and would add 50 to 100 mV at
+the slow corner. A 84 kohm resistor in the base of xqx lowers its current by
+the same amount when the current gain falls, which cancels it. Following
+half the drain drop means a cell that is turning on or off sees its cascode
+midpoint move with it, so the cascode Vce does not peak part way through
+an enable edge. With en low, a switched 26 kohm resistor (xmvo, xrvo) lowers
+vcas by about 0.1 V to centre both off-state Vce near 1.3 V at 2.625 V. Two
+9.7 pF capacitors from vcc to vcas make vcas follow 0.7 vcc during a fast
+supply ramp.
+
+Budget at the corners (enable bench, on state at 1 us, off state before
+enable, every corner and extreme, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Cell current
+     - 2.92 to 3.05 mA
+   * - Cascode Vce on (drain DC less midpoint)
+     - 0.99 to 1.12 V
+   * - Input-device Vce on
+     - 0.60 to 0.93 V
+   * - Off state, input and cascode Vce at 2.625 V
+     - 1.32 to 1.35 V and 1.26 to 1.29 V
+   * - Cell current change for a 10% iref step
+     - 9.5 to 9.7%
+   * - Largest bias HBT Vce, whole run
+     - 1.39 V
+   * - Supply power, tt, quiescent
+     - 33.5 mW
+
+2.20 Notes on the first bias
+----------------------------
+
+The notes below concern the first bias, which the plan above replaced.
+
+2.21 vgb settled in 90 ns
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 200 ohm feed from the helper had to charge CG and the 50 pF input block.
 The feed was cut to 12.5 ohm and the helper raised to 0.54 mA, which gives
 about 6 ns.
 
-2.2 Off-state midpoints were undefined
---------------------------------------
+2.22 Off-state midpoints were undefined
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the cells fully off, nothing held the cascode midpoints. The disable
 now leaves each cell a trickle of a few microamperes with vcas unchanged,
 so each midpoint sits one Vbe below vcas.
 
-2.3 vcas jumped at enable
--------------------------
+2.23 vcas jumped at enable
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The device copying the replica current for vcas hung off the replica base,
 and the disable lift disturbed it. The copy now shares the replica emitter,
 the fixed-drop node is filtered, and a bypass capacitor across the replica
 feed was removed because it added a 7 ns tail.
 
-2.4 Turn-off drove Vce to 1.87 V
---------------------------------
+2.24 Turn-off drove Vce to 1.87 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The disable lift came on faster than the helper, an emitter follower that
 cannot sink, could discharge CG and the input block. The loop saturated,
@@ -131,36 +230,36 @@ the copy current spiked and vcas fell while the drains rose to vcc. A slow
 second inverter stage and a degenerated PMOS now ramp the lift over about
 200 ns.
 
-2.5 Lift PMOS too weak
-----------------------
+2.25 Lift PMOS too weak
+~~~~~~~~~~~~~~~~~~~~~~
 
 Its source sat near 1 V with the body at vcc. It was moved into its own
 well between two resistors.
 
-2.6 Cell current drifted 15% over temperature
----------------------------------------------
+2.26 Cell current drifted 15% over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The replica runs at 7.25 times less current density than the cell, and the
 resulting Vbe step is proportional to absolute temperature. 290 ohm of the
 shared emitter resistor is now rsil, whose positive temperature coefficient
 holds the cell current within 3% from -40 to 105 C at tt.
 
-2.7 Midpoint set by iref and rppd varied 0.15 V over process
-------------------------------------------------------------
+2.27 Midpoint set by iref and rppd varied 0.15 V over process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Vce reached 1.55 V at the cold corners. The fixed drop under vcc is now one
 Vbe plus rsil and rppd in series, flat at 1.40 V, and the midpoint was
 centred about 1.5 V below vcc.
 
-2.8 Off depth collapsed when hot
---------------------------------
+2.28 Off depth collapsed when hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The cell current falls one decade for every 2.3 Vt of base drop, and Vt
 grows with temperature. The replica feed is rsil, so the lift of about
 0.2 V grows with temperature too.
 
-2.9 Budgets still missed at the corners
----------------------------------------
+2.29 Budgets still missed at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The enable bench at every corner and extreme meets each row, but three
 budgets of the architecture are missed, and none of them is a row of the

@@ -56,5 +56,5 @@ xlpo  pao  out  gnd        rl_coil   l={lpo}
 *==============================================================================
 * Bias
 *==============================================================================
-xbias iref en   vgb  vcas vcc  gnd  rl_bias
+xbias iref en   vgb  vcas db   vcc  gnd  rl_bias
 .ends rl_amp
