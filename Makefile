@@ -11,8 +11,10 @@ SEED     ?= 1
 # rl_bias is sized for this cell; an Nx 8 cell would draw 40.8 mW
 VARIANT  ?= nx4_re16p0
 EVALS    ?= 150000
+DRAWN    := rl_cell rl_gterm rl_dterm rl_dcblock
 
-.PHONY: all typical stimuli tables anneal test signoff pending clean $(addprefix sim-,$(BENCHES))
+.PHONY: all typical stimuli tables anneal layout layout-png test signoff pending clean \
+        $(addprefix sim-,$(BENCHES))
 
 all: stimuli
 
@@ -23,7 +25,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # Main job at the typical corner
-typical: stimuli
+typical: stimuli layout
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -38,20 +40,30 @@ build/stimuli/prbs7.spice: ladder/prbs.py $(VENV)/installed
 tables: $(VENV)/installed
 	$(PYTHON) -m ladder.tables --out runs/tables
 
-# Parasitic-aware sizing
-anneal: $(VENV)/installed
+# Parasitic-aware sizing. Drawn blocks are scored as extracted, the way
+# sign-off simulates them, so the layout of the last record comes first.
+anneal: layout
+	signoff extract $(CONFIG) $(DRAWN)
 	$(PYTHON) -m ladder.anneal --corner tt --seed $(SEED) --evaluations $(EVALS) --variant $(VARIANT) --out runs/anneal
+
+# Drawn core, one GDS a block in build/gds
+layout: $(VENV)/installed
+	$(PYTHON) layout/core.py
+
+# Picture of the drawn core for the docs
+layout-png: layout
+	$(PYTHON) layout/png.py
 
 # Unit tests
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # One bench at one corner while designing
-$(addprefix sim-,$(BENCHES)): sim-%: stimuli
+$(addprefix sim-,$(BENCHES)): sim-%: stimuli layout
 	signoff sim $(CONFIG) $* --corner $(or $(CORNER),tt)
 
 # Sign-off
-signoff: stimuli
+signoff: stimuli layout
 	signoff run $(CONFIG)
 
 pending:
