@@ -79,9 +79,9 @@ xmps  rb   enhi lf   vcc  sg13_hv_pmos w=10u   l=0.45u as=3.4p  ad=3.4p  ps=20.6
 * 12.5 ohm feed keeps CG off the helper emitter and charges the input block
 * in about 6 ns
 xrgf  hx   vgb  gnd       rppd     w=16u   l=0.5u  b=0
-xcg1  vgb  gnd            cap_cmim w=68.28u l=68.28u
-xcg2  vgb  gnd            cap_cmim w=68.28u l=68.28u
-xcg3  vgb  gnd            cap_cmim w=68.28u l=68.28u
+xcg1  vgb  gnd            cap_cmim w=69.49u l=69.49u
+xcg2  vgb  gnd            cap_cmim w=69.49u l=69.49u
+xcg3  vgb  gnd            cap_cmim w=69.49u l=69.49u
 
 *==============================================================================
 * Cascode bias vcas

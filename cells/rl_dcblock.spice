@@ -8,19 +8,18 @@
 .subckt rl_dcblock a b arm gnd
 
 * DC block
-* 4 x 12.5 pF, 5 ns with the two 50 ohm ports
-xcb1  b    a         cap_cmim w=91.3u l=91.3u
-xcb2  b    a         cap_cmim w=91.3u l=91.3u
-xcb3  b    a         cap_cmim w=91.3u l=91.3u
-xcb4  b    a         cap_cmim w=91.3u l=91.3u
+* 8 x 6.25 pF, 5 ns with the two 50 ohm ports. Eight units, because no
+* single MIM may exceed 5625 um2 (MIM.g)
+xcb1  b    a         cap_cmim w=64.56u l=64.56u
+xcb2  b    a         cap_cmim w=64.56u l=64.56u
+xcb3  b    a         cap_cmim w=64.56u l=64.56u
+xcb4  b    a         cap_cmim w=64.56u l=64.56u
+xcb5  b    a         cap_cmim w=64.56u l=64.56u
+xcb6  b    a         cap_cmim w=64.56u l=64.56u
+xcb7  b    a         cap_cmim w=64.56u l=64.56u
+xcb8  b    a         cap_cmim w=64.56u l=64.56u
 
-* m-derived shunt arm, coil outside the core. The annealer takes it to the
-* smallest MIM (6.5 fF), so the port ends act as constant-k half sections.
+* Arm MIM of both port ends, from `make anneal`
+* One size serves the gate-line and drain-line port ends. Coil outside the core.
 xca   arm  gnd       cap_cmim w=2.03u l=2.03u
-
-* Estimated plate and wire loads
-* 33,300 um2 of Metal5 at 6.9 aF/um2 to the substrate
-xpl   a    gnd  cparasitic c=230f
-xwb   b    gnd  cparasitic c=5f
-xwa   arm  gnd  cparasitic c=2f
 .ends rl_dcblock

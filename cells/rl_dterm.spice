@@ -4,27 +4,29 @@
 
 .subckt rl_dterm line arm vcc gnd
 
-* Constant-resistance back end
-* RD equals the choke resistance (50.2 ohm), CD = Lch / RD^2 (3.97 pF),
-* so RD carries no DC
-xrd   line rdc  gnd  rppd     w=3.98u  l=0.5u  b=0
-xcd   rdc  vcc       cap_cmim w=51.39u l=51.39u
+* Constant-resistance back end, from `make anneal`
+* RD equals the choke resistance and CD = Lch / RD^2, so RD carries no DC
+xrd   line rdc  gnd  rppd     w=3.66u  l=0.5u  b=0
+xcd   rdc  vcc       cap_cmim w=49.27u l=49.27u
 
-* m-derived shunt arm, coil outside the core
-xca   arm  gnd       cap_cmim w=2.04u  l=2.04u
+* Back m-derived arm MIM, from `make anneal`
+* Coil outside the core
+xca   arm  gnd       cap_cmim w=2.03u  l=2.03u
 
 * Damped vcc decoupling
-* 50 pF through 4.4 ohm damps the 1 nH feed; 20 pF holds vcc above 2 GHz
+* 50 pF through 4.4 ohm damps the 1 nH feed; 20 pF holds vcc above 2 GHz.
+* Both are split in units under the largest MIM of 5625 um2 (MIM.g)
 xrdmp vcc  vdmp gnd  rppd     w=45u    l=0.5u  b=0
-xcdm1 vdmp gnd       cap_cmim w=91.3u  l=91.3u
-xcdm2 vdmp gnd       cap_cmim w=91.3u  l=91.3u
-xcdm3 vdmp gnd       cap_cmim w=91.3u  l=91.3u
-xcdm4 vdmp gnd       cap_cmim w=91.3u  l=91.3u
-xcdh1 vcc  gnd       cap_cmim w=81.6u  l=81.6u
-xcdh2 vcc  gnd       cap_cmim w=81.6u  l=81.6u
-
-* Estimated wire loads
-xwl   line gnd  cparasitic c=5f
-xwa   arm  gnd  cparasitic c=2f
-xwr   rdc  gnd  cparasitic c=3f
+xcdm1 vdmp gnd       cap_cmim w=64.56u l=64.56u
+xcdm2 vdmp gnd       cap_cmim w=64.56u l=64.56u
+xcdm3 vdmp gnd       cap_cmim w=64.56u l=64.56u
+xcdm4 vdmp gnd       cap_cmim w=64.56u l=64.56u
+xcdm5 vdmp gnd       cap_cmim w=64.56u l=64.56u
+xcdm6 vdmp gnd       cap_cmim w=64.56u l=64.56u
+xcdm7 vdmp gnd       cap_cmim w=64.56u l=64.56u
+xcdm8 vdmp gnd       cap_cmim w=64.56u l=64.56u
+xcdh1 vcc  gnd       cap_cmim w=57.7u  l=57.7u
+xcdh2 vcc  gnd       cap_cmim w=57.7u  l=57.7u
+xcdh3 vcc  gnd       cap_cmim w=57.7u  l=57.7u
+xcdh4 vcc  gnd       cap_cmim w=57.7u  l=57.7u
 .ends rl_dterm

@@ -31,7 +31,7 @@ only at the 16 GHz point read 0 dB of ripple where 1.67 dB is right
 test holds both edges.
 
 1.3 Noisy cell phase gave false group delay
-------------------------------------------
+-------------------------------------------
 
 The cell two-port from ngspice carried 2 ps of false group-delay variation
 against the whole-amplifier run. Bias tees of 1 F made the ``.sp`` matrix
@@ -51,7 +51,8 @@ distributed.
 
 Left free, the annealer shrank the line coils to 63 pH and matched the
 ports with the end sections instead. Line coils are bounded at 150 pH, set
-by the cell pitch, and the winner sits near that bound (159 and 165 pH).
+by the cell pitch, and the winner sits near that bound (150 and 151 pH in
+runs/anneal/winner_tt.toml).
 
 1.6 Variants outside the emitter budget
 ---------------------------------------
@@ -80,10 +81,11 @@ and reusing end networks that did not change bring it to 0.54 to 0.91 ms
 1.9 Cascade against ngspice at 52 GHz
 -------------------------------------
 
-With the winner's rl_dterm the cascade's S22 differs from an ngspice run
-of the same passive network by 5.5e-5 at 52 GHz, over the test's bound of
-5e-5. In band the error is below 5e-6. The case stays in
-tests/test_cascade.py as a listed miss and on the pending list.
+With an earlier rl_dterm the cascade's S22 differed from an ngspice run of
+the same passive network by 5.5e-5 at 52 GHz, over the test's bound of
+5e-5. With the decoupling drawn as MIM units of at most 5625 um2 and the
+estimated wire loads gone, the largest difference is 1.05e-5 (S21 at
+60 GHz, tests/test_cascade.py at tt), so the case is an ordinary test again.
 
 1.10 Block ports differ from the plan
 -------------------------------------
@@ -92,10 +94,154 @@ The m-derived shunt arm at each line end is a coil in series with a MIM.
 The coil lies outside the drawn core, so the block that holds the MIM needs
 a port for the node between them. rl_gterm (line arm vgb gnd), rl_dterm
 (line arm vcc gnd) and rl_dcblock (a b arm gnd) carry that port, and
-rl_dcblock carries gnd for its plate load as well. The port-end and back-end
-arms came out of the annealer at the smallest MIM, so those ends act as
-constant-k half sections, and only the far gate arm (27 fF with 1.5 nH)
-does work, as a trap near 22 GHz.
+rl_dcblock carries gnd for its plate load as well.
+
+1.11 Free end arms were not m-derived
+-------------------------------------
+
+With each arm coil and MIM free, the annealer took the input and back arms
+to the smallest MIM with about 55 pH, so they resonated near 180 GHz and
+acted as wire. It made the output arm a notch near 50 GHz (575 pH) and the
+far gate arm a trap near 19 GHz (1.5 nH with 27 fF), below the cutoff of the
+section it ends, where no real m fits.
+
+Each line end is now an m-derived half section against the section it ends,
+with m from 0.4 to 0.8, so its shunt arm resonates at f_c / sqrt(1 - m^2),
+between 1.09 and 1.67 times the section cutoff. The annealer varies each
+end's m and the place of each arm MIM within its range, and the arm coil
+follows from the resonance, so every candidate is legal. Arm coils stay at
+50 pH and up. If the drawn grid moves an end out of range, its coil is
+stepped by 1 pH until it is back inside. One rl_dcblock serves both ports,
+so the input end (gate line) and the output end (drain line) share one arm
+MIM, which is kept small enough for both coils. The series coils lgi, lgo,
+ldi and ldo stay free to absorb the port blocks, so only the shunt arms
+follow the m-derived form.
+
+The section cutoff is f_c = 1 / (pi sqrt(L C)). L is the line coil (lg or
+ld). C is one tap: the cell's input or output capacitance, Im(Y11) / omega
+or Im(Y22) / omega at 1 GHz from its two-port including its wiring, plus
+the trim MIM and the shunt capacitance of one line coil (its two halves of
+10 fF + 15 fF/nH). The arm resonance counts the arm MIM, the wiring from the
+arm node to gnd and the half of the arm coil's shunt capacitance at that
+node. tests/test_ends.py reads the coils from top/rl_lines.spice and the
+MIMs from the block netlists, takes the cell capacitances and arm wiring
+that the annealer scored from its record, and holds every m between 0.4 and
+0.8.
+
+The table below gives the four ends of the winner of ``make anneal`` (seed
+1, 150,000 evaluations, runs/anneal/winner_tt.toml).
+
+===========  =====  ====================  ====  =============  ==============
+End          Line   Arm                   m     Arm resonance  Section cutoff
+===========  =====  ====================  ====  =============  ==============
+Input port   gate   lgai, rl_dcblock xca  0.80  142.3 GHz      85.7 GHz
+Far end      gate   lgae, rl_gterm xca    0.51  99.8 GHz       85.7 GHz
+Back end     drain  ldab, rl_dterm xca    0.79  131.8 GHz      81.5 GHz
+Output port  drain  ldao, rl_dcblock xca  0.80  135.1 GHz      81.5 GHz
+===========  =====  ====================  ====  =============  ==============
+
+The port and back arms sit at the smallest MIM (6.5 fF) with coils of 97 to
+111 pH, so in band they load their ends with about 14 fF. Only the far arm
+is sized above the minimum.
+
+The bound costs group-delay variation. Two annealer runs on the same
+extracted blocks, seed and evaluation count, one with the arms made free
+variables again, gave 10.1 ps in the cascade with free arms and 18.4 ps
+with the bounded ends. Mean S21, ripple, S11, S22 and mu stayed within
+0.1 dB and 0.01 of each other. The free winner again used a far gate trap
+near 19 GHz to flatten the delay at the top of the band. Four changes to
+the cost were then tried in the same way, and none was kept.
+
+=============================  ================================
+Cost change                    Cascade result at tt
+=============================  ================================
+Delay 1.0 per ps (from 0.3)    10.0 ps, S22 -6.8 dB at 15 GHz
+Delay 3.0 per ps               10.0 ps, S22 -6.7 dB
+Delay 1.0, match 5.0 per dB    15.1 ps, S21 9.04 dB (from 9.30)
+As above, match target -10 dB  11.9 ps, S11 and S22 -10.0 dB
+=============================  ================================
+
+Flattening the delay within the bound costs S22 at the top of the band or
+mean gain, and the sparam runs at the corners lose about 2 dB of match
+against the cascade at tt. The kept cost leaves 5.0 ps of group-delay
+margin at the worst corner (section 1.14).
+
+1.12 Sized values were copied by hand
+-------------------------------------
+
+The annealer wrote only top/rl_lines.spice. The trims, arm MIMs, RG, RD, CD
+and CG were copied into the block netlists by hand, and their comments held
+a third copy, so a netlist could hold the lines of one winner and the
+blocks of another. The annealer now writes every value it chooses into the
+netlists itself. It finds each sized device by instance name, changes only
+its size parameters and keeps the rest of each file as it was. CG is written
+as the run of xcg units in rl_bias, and the cell variant as Nx and the RE
+width in rl_cell. The comments no longer restate sized values. A missing or
+doubled instance stops the run before any file is written, and so does a
+change to any netlist it read during the run, because the winner would
+then belong to other netlists. tests/test_winner.py holds the netlists and
+the record to each other.
+
+1.13 Drawn blocks hid their parasitics from the annealer
+--------------------------------------------------------
+
+Once rl_cell, rl_gterm, rl_dterm and rl_dcblock were drawn, their estimated
+plate and wire loads left the schematics, and sign-off simulated them
+extracted. A winner annealed on the bare schematics predicted 10.30 dB of
+mean S21 and -18.4 dB of S11, but ``signoff sim signoff/resonant_ladder.toml
+sparam --corner tt`` gave 8.17 dB, 5.46 dB of ripple, -3.95 dB of S11 and
+-3.08 dB of S22. The extracted rl_dcblock holds 273 fF from the pad-side
+plates to gnd and 29 fF on the line side. The same deck, run in ngspice with
+rl_dcblock alone taken from its schematic, gave -18.8 dB of S11.
+
+``make anneal`` now draws the layout of the last record and extracts the
+drawn blocks with ``signoff extract``. The annealer then scores every block
+that the sign-off configuration draws from its extracted netlist, and it
+stops if that netlist is missing or older than its GDS. The sized devices of
+an extracted block are found by model and nodes. On the extracted blocks of
+that winner the cascade gave 8.21 dB, 5.34 dB of ripple, -3.93 dB of S11 and
+-3.10 dB of S22, against the ngspice run above. The extraction belongs to
+the layout of the previous record, so the wiring of the trims and arms lags
+one run, and each record names the extracted netlists it scored by their
+hash.
+
+1.14 Winner on the extracted blocks
+-----------------------------------
+
+The winner of ``make anneal`` was drawn with ``make layout`` and confirmed
+in ngspice by ``signoff sim signoff/resonant_ladder.toml sparam --corner
+NAME`` and ``... noise --corner NAME`` at each corner in turn. rl_cell,
+rl_gterm, rl_dterm and rl_dcblock were extracted, and rl_bias was its
+schematic. The table below gives the worst of each row with the corner,
+temperature and supply where it occurred. The annealer predicted
+9.31 dB, 1.19 dB of ripple, -11.49 dB of S11, -11.48 dB of S22, 18.1 ps and
+a mu of 1.015 at tt.
+
+======================================  ========  =========================
+Row                                     Worst     Where
+======================================  ========  =========================
+Mean S21, tt alone                      9.28 dB   tt
+Ripple, tt alone                        1.26 dB   tt
+Mean S21                                7.74 dB   slow_cold, 105 C, 2.375 V
+Ripple                                  1.84 dB   slow_cold, -40 C, 2.375 V
+S11                                     -9.38 dB  fast_hot, -40 C, 2.625 V
+S22                                     -8.93 dB  fast_hot, 105 C, 2.625 V
+Group-delay variation                   19.95 ps  fast_hot, 105 C, 2.375 V
+Stability factor mu                     1.0143    fast_hot, 105 C, 2.375 V
+Mean S21, mismatch                      8.35 dB   slow_cold, sample 3
+Ripple, mismatch                        2.05 dB   slow_cold, sample 1
+Noise figure at 8 GHz                   6.31 dB   slow_cold, 105 C, 2.375 V
+Mean S21, 1 to 20 GHz (stretch)         7.29 dB   slow_cold, 105 C, 2.375 V
+Noise figure at 8 GHz (stretch, 5 dB)   missed    6.31 dB, as above
+======================================  ========  =========================
+
+1.15 CG units over the MIM area limit
+-------------------------------------
+
+CG was drawn as two MIMs of 91 um a side, over the 5625 um2 that one MIM
+may have (MIM.g). The annealer now splits CG into equal units of at most
+75 um a side (three for the present CG) and refuses any other sized MIM
+larger than that.
 
 2. Bias
 =======

@@ -4,11 +4,13 @@
 
 import argparse
 import dataclasses
+import hashlib
 import math
 import pathlib
 import shlex
 import sys
 import time
+import tomllib
 
 import numpy as np
 
@@ -154,18 +156,19 @@ VARIABLES = [
     Variable("lgo", 50e-12, 800e-12),
     Variable("ldi", 50e-12, 800e-12),
     Variable("ldo", 50e-12, 800e-12),
-    Variable("lgai", 50e-12, 1.5e-9),
-    Variable("lgae", 50e-12, 1.5e-9),
-    Variable("ldab", 50e-12, 1.5e-9),
-    Variable("ldao", 50e-12, 1.5e-9),
     Variable("lpi", 30e-12, 600e-12),
     Variable("lpo", 30e-12, 600e-12),
     # MIMs of 2 um and up
     Variable("ctg", 6.5e-15, 400e-15),
     Variable("ctd", 6.5e-15, 400e-15),
-    Variable("ca_port", 6.5e-15, 300e-15),
-    Variable("ca_gate", 6.5e-15, 300e-15),
-    Variable("ca_back", 6.5e-15, 300e-15),
+    # Each end by its m, each arm MIM by its place in the range that Ends allows
+    Variable("m_input", 0.4, 0.8, log=False),
+    Variable("m_gate_end", 0.4, 0.8, log=False),
+    Variable("m_drain_back", 0.4, 0.8, log=False),
+    Variable("m_output", 0.4, 0.8, log=False),
+    Variable("ca_port_level", 0.0, 1.0, log=False),
+    Variable("ca_gate_level", 0.0, 1.0, log=False),
+    Variable("ca_back_level", 0.0, 1.0, log=False),
     Variable("rg", 25.0, 75.0, log=False),
     # RD sets the choke drop, so it stays near the 0.58 V of the bias budget
     Variable("rd", 45.0, 55.0, log=False),
@@ -176,10 +179,11 @@ VARIABLES = [
 # Constant-k first cut (m = 0.6) from which every run starts
 START = {
     "lg": 354e-12, "ld": 398e-12, "lgi": 283e-12, "lgo": 283e-12,
-    "ldi": 318e-12, "ldo": 318e-12, "lgai": 189e-12, "lgae": 189e-12,
-    "ldab": 212e-12, "ldao": 212e-12, "lpi": 100e-12, "lpo": 100e-12,
-    "ctg": 85e-15, "ctd": 110e-15, "ca_port": 45e-15, "ca_gate": 41e-15,
-    "ca_back": 48e-15, "rg": 50.0, "rd": 50.0, "cg": 20e-12,
+    "ldi": 318e-12, "ldo": 318e-12, "lpi": 100e-12, "lpo": 100e-12,
+    "ctg": 85e-15, "ctd": 110e-15,
+    "m_input": 0.6, "m_gate_end": 0.6, "m_drain_back": 0.6, "m_output": 0.6,
+    "ca_port_level": 0.5, "ca_gate_level": 0.5, "ca_back_level": 0.5,
+    "rg": 50.0, "rd": 50.0, "cg": 20e-12,
 }
 START_VARIANT = "nx4_re16p0"
 
@@ -229,6 +233,83 @@ def complete(design):
     design = dict(design)
     design["lch"], design["cd"] = lines.constant_resistance(design["rd"])
     return design
+
+
+#==============================================================================
+# m-derived ends
+#==============================================================================
+
+M_RANGE = (0.4, 0.8)
+ARM_MIM_RANGE = (6.5e-15, 300e-15)
+ARM_COIL_LEAST = 50e-12
+
+# Arm MIM and the variable that places it, by block
+ARM_LEVELS = {"ca_port": "ca_port_level", "ca_gate": "ca_gate_level",
+              "ca_back": "ca_back_level"}
+
+
+class Ends:
+    """Arm coils and MIMs of the four ends from each end's m and MIM level."""
+
+    def __init__(self, table, passives, blocks):
+        self.cells = [cascade.cell_capacitances(entry) for entry in table]
+        self.wires = {end: cascade.arm_wire(blocks[block], passives)
+                      for end, (_, _, block, _) in cascade.END_ARMS.items()}
+
+    def cutoffs(self, design):
+        cell = self.cells[design["variant"]]
+        cutoffs = {}
+        for line, (coil, trim, port) in cascade.LINE_SECTIONS.items():
+            tap = cascade.tap_capacitance(cell[port], design[trim], design[coil])
+            cutoffs[line] = cascade.section_cutoff(design[coil], tap)
+        return cutoffs
+
+    def fill(self, design):
+        """The design with arm MIMs and coils set from the m and level variables."""
+        design = dict(design)
+        cutoffs = self.cutoffs(design)
+        resonance = {end: cutoffs[line] / math.sqrt(1 - design[f"m_{end}"] ** 2)
+                     for end, (_, _, _, line) in cascade.END_ARMS.items()}
+
+        # A shared MIM stays small enough for every arm coil on it
+        low, high = ARM_MIM_RANGE
+        for mim, level in ARM_LEVELS.items():
+            top = min([high] + [cascade.largest_arm_mim(resonance[end], self.wires[end],
+                                                         ARM_COIL_LEAST)
+                                for end, arm in cascade.END_ARMS.items() if arm[1] == mim])
+            top = max(top, low)
+            design[mim] = low * (top / low) ** design[level]
+
+        for end, (coil, mim, _, _) in cascade.END_ARMS.items():
+            design[coil] = cascade.arm_coil(resonance[end], design[mim], self.wires[end])
+        return design
+
+    def report(self, design):
+        """m, arm resonance and section cutoff of each end, from the values."""
+        cutoffs = self.cutoffs(design)
+        report = {}
+        for end, (coil, mim, _, line) in cascade.END_ARMS.items():
+            resonance = cascade.arm_resonance(design[coil], design[mim], self.wires[end])
+            report[end] = {"m": cascade.m_of(cutoffs[line], resonance),
+                           "arm_hz": float(resonance), "cutoff_hz": float(cutoffs[line])}
+        return report
+
+    def hold(self, design, sizes, passives, tries=8):
+        """Drawn sizes with each arm coil moved by grid steps until its m is in range."""
+        sizes = dict(sizes)
+        for _ in range(tries):
+            winner = lines.from_drawn(design, sizes, passives)
+            outside = {end: values["m"] for end, values in self.report(winner).items()
+                       if not M_RANGE[0] <= values["m"] <= M_RANGE[1]}
+            if not outside:
+                return sizes, winner
+            for end, m in outside.items():
+                coil = cascade.END_ARMS[end][0]
+                # A larger coil lowers the resonance and with it m
+                step = lines.COIL_STEP if m > M_RANGE[1] else -lines.COIL_STEP
+                sizes[coil] = lines.snap(sizes[coil] + step, lines.COIL_STEP)
+        raise ValueError(f"drawn ends stay outside m {M_RANGE[0]} to {M_RANGE[1]}: "
+                         + ", ".join(f"{end} {m:.3f}" for end, m in outside.items()))
 
 
 def anneal_frequencies():
@@ -297,13 +378,55 @@ def weigh(terms):
 class Scorer:
     """Cost of a design on the cascade of one corner."""
 
-    def __init__(self, amplifier):
+    def __init__(self, amplifier, ends):
         self.amplifier = amplifier
+        self.ends = ends
 
-    def __call__(self, design):
-        s = self.amplifier.s_parameters(complete(design))
+    def design(self, point):
+        """Every value of rl_amp from one annealer point."""
+        return self.ends.fill(complete(point))
+
+    def __call__(self, point):
+        s = self.amplifier.s_parameters(self.design(point))
         total, _ = weigh(cost_terms(self.amplifier.frequency, s))
         return total if np.isfinite(total) else math.inf
+
+
+#==============================================================================
+# Netlists that sign-off simulates
+#==============================================================================
+
+SCORED = ("rl_cell",) + cascade.BLOCKS
+
+
+def drawn_blocks(config):
+    """Layout of every scored block that the configuration simulates as drawn."""
+    config = pathlib.Path(config)
+    if not config.is_file():
+        raise cells.CellError(f"{config}: no sign-off configuration")
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    library = data.get("library", {})
+    layouts = {name: library.get("layout", "").replace("{cell}", name)
+               for name in library.get("cells", [])}
+    for cell in data.get("cell", []):
+        if "layout" in cell:
+            layouts[cell["name"]] = cell["layout"].replace("{cell}", cell["name"])
+    return {name: layout for name, layout in layouts.items() if layout and name in SCORED}
+
+
+def extracted_netlists(root, config, folder):
+    """Extracted netlist of each drawn block, which must be newer than its layout."""
+    found = {}
+    for name, layout in drawn_blocks(config).items():
+        netlist = pathlib.Path(folder) / f"{name}.spice"
+        gds = pathlib.Path(root) / layout
+        if not netlist.is_file():
+            raise cells.CellError(f"{name} is drawn ({layout}), but {netlist} is missing")
+        if gds.is_file() and gds.stat().st_mtime > netlist.stat().st_mtime:
+            raise cells.CellError(f"{netlist} is older than {gds}; extract it again")
+        found[name] = netlist
+    return found
 
 
 #==============================================================================
@@ -328,8 +451,21 @@ def time_score(scorer, design, repeats=300):
     return float(np.median(fresh)), float(np.median(reused))
 
 
-def record_of(args, command, passives, table, winner, sizes, terms, parts, figures,
-              result, seconds, timing):
+def digest(paths):
+    """Short hash of the extracted netlists a run scored, in name order."""
+    total = hashlib.sha256()
+    for path in paths:
+        total.update(pathlib.Path(path).read_bytes())
+    return total.hexdigest()[:16]
+
+
+def relative(path, root):
+    path, root = pathlib.Path(path).resolve(), pathlib.Path(root).resolve()
+    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+
+
+def record_of(args, command, passives, table, winner, sizes, ends, terms, parts, figures,
+              result, seconds, timing, extracted, cell_file):
     entry = table[winner["variant"]]
     variant = entry.variant
     bias = entry.bias
@@ -347,21 +483,33 @@ def record_of(args, command, passives, table, winner, sizes, terms, parts, figur
         "score_reused_us": timing[1] * 1e6,
         "cell_ngspice_s": seconds["cells"] / len(table),
         "variants": ", ".join(item.variant["name"] for item in table),
+        "cell_netlist": relative(cell_file, args.root),
+        "extracted": ", ".join(sorted(extracted)) if extracted else "none",
+        "extracted_sha256": digest(extracted[name] for name in sorted(extracted)),
     }
     values = {name: float(winner[name]) for name in
               ("rg", "rd", "cg", "cd", "ctg", "ctd", "ca_port", "ca_gate", "ca_back")}
     values.update({name: float(winner[name]) for name in cascade.LINE_COILS})
     drawn = {key: (value if isinstance(value, int) else float(value))
              for key, value in sizes.items() if key not in cascade.LINE_COILS}
+    c_in, c_out = cascade.cell_capacitances(entry)
     cell = {"variant": variant["name"], "nx": variant["nx"],
             "re_width": variant["re_width"] * 1e-6, "rppd_length": cascade.RPPD_LENGTH,
             "current": bias["current"], "base": bias["base"], "vcas": bias["vcas"],
-            "gm_1ghz": float(entry.y[np.argmin(np.abs(entry.frequency - 1e9)), 1, 0].real)}
+            "gm_1ghz": float(entry.y[np.argmin(np.abs(entry.frequency - 1e9)), 1, 0].real),
+            "c_in": c_in, "c_out": c_out}
+    end_table = {}
+    for end, measured in ends.report(winner).items():
+        end_table[f"{end}_m"] = measured["m"]
+        end_table[f"{end}_arm_ghz"] = measured["arm_hz"] / 1e9
+        end_table[f"{end}_cutoff_ghz"] = measured["cutoff_hz"] / 1e9
+        end_table[f"{end}_arm_wire"] = ends.wires[end]
     return {
         "run": run,
         "values": values,
         "drawn": drawn,
         "cell": cell,
+        "ends": end_table,
         "cost": {"total": float(sum(parts.values())), **{k: float(v) for k, v in parts.items()}},
         "terms": terms,
         "figures": figures,
@@ -373,13 +521,23 @@ def record_of(args, command, passives, table, winner, sizes, terms, parts, figur
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m ladder.anneal",
-        description="Anneal rl_amp on the cascade and write rl_lines.spice.")
+        description="Anneal rl_amp on the cascade and write its sized values into "
+                    "rl_lines.spice and the block netlists.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--evaluations", type=int, default=150000)
     parser.add_argument("--out", default="runs/anneal")
-    parser.add_argument("--lines", default=str(lines.LINES))
-    parser.add_argument("--cell", default=str(ROOT / "cells" / "rl_cell.spice"))
+    parser.add_argument("--root", default=str(ROOT),
+                        help="folder whose top/ and cells/ netlists are read and sized")
+    parser.add_argument("--lines", help="line file (default: top/rl_lines.spice)")
+    parser.add_argument("--cell", help="cell netlist (default: as --netlists says)")
+    parser.add_argument("--netlists", choices=("drawn", "schematic"), default="drawn",
+                        help="score each block that the configuration draws from its "
+                             "extracted netlist (default), or every block from cells/")
+    parser.add_argument("--config", help="sign-off configuration "
+                                         "(default: signoff/resonant_ladder.toml)")
+    parser.add_argument("--extracted", help="folder of extracted blocks "
+                                            "(default: build/extracted)")
     parser.add_argument("--work", default=str(ROOT / "build" / "anneal"))
     parser.add_argument("--variant", action="append",
                         help="cell variant to choose from (default: every variant)")
@@ -387,8 +545,15 @@ def main(argv=None):
     command = "python3 -m ladder.anneal " + shlex.join(
         argv if argv is not None else sys.argv[1:])
 
+    root = pathlib.Path(args.root)
+    line_file = pathlib.Path(args.lines) if args.lines else root / "top" / "rl_lines.spice"
+    config = pathlib.Path(args.config or root / "signoff" / "resonant_ladder.toml")
+    folder = pathlib.Path(args.extracted or root / "build" / "extracted")
     seconds = {}
     try:
+        drawn = extracted_netlists(root, config, folder) if args.netlists == "drawn" else {}
+        cell_file = pathlib.Path(args.cell) if args.cell else drawn.get(
+            "rl_cell", root / "cells" / "rl_cell.spice")
         if args.corner not in kit.corners():
             raise cells.CellError(f"no corner {args.corner} in the limits file")
         work = pathlib.Path(args.work) / args.corner
@@ -398,46 +563,60 @@ def main(argv=None):
         if unknown:
             raise ValueError(f"unknown cell variant {', '.join(unknown)}")
         variants = [known[name] for name in args.variant] if args.variant else cells.VARIANTS
+        inputs = lines.fingerprint(root, drawn.values())
         passives = cells.measure_passives(args.corner, work)
         seconds["passives"] = time.perf_counter() - begin
         begin = time.perf_counter()
-        table = cells.characterise_table(args.cell, args.corner, work, variants)
+        table = cells.characterise_table(cell_file, args.corner, work, variants)
         seconds["cells"] = time.perf_counter() - begin
 
-        amplifier = cascade.Amplifier(passives, table, anneal_frequencies())
-        scorer = Scorer(amplifier)
+        amplifier = cascade.Amplifier(passives, table, anneal_frequencies(), root, drawn)
+        ends = Ends(table, passives, amplifier.blocks)
+        scorer = Scorer(amplifier, ends)
         begin = time.perf_counter()
         result = anneal(scorer, variables_for(table), start_for(table),
                         Schedule(args.evaluations), args.seed)
         seconds["anneal"] = time.perf_counter() - begin
         timing = time_score(scorer, result.best)
+
+        # Winner on drawn sizes, judged on the full grid
+        best = scorer.design(result.best)
+        sizes, winner = ends.hold(best, lines.drawn(best, passives), passives)
+        full = cascade.Amplifier(passives, table, table[0].frequency,
+                                 parsed=(amplifier.top, amplifier.blocks))
+        s = full.s_parameters(winner)
+        terms = cost_terms(full.frequency, s)
+        _, parts = weigh(cost_terms(amplifier.frequency, amplifier.s_parameters(winner)))
+        figures = cascade.figures(full.frequency, s, BAND)
+
+        # An edit made during the run would leave a winner for other netlists
+        changed = [name for name, text in lines.fingerprint(root, drawn.values()).items()
+                   if text != inputs[name]]
+        if changed:
+            raise lines.RecordError(f"{', '.join(changed)} changed during the run, "
+                                    "so nothing was written; run it again")
+
+        out = pathlib.Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        lines.write_lines(line_file, sizes, command)
+        lines.write_netlists(sizes, table[winner["variant"]].variant, root)
+        record = record_of(args, command, passives, table, winner, sizes, ends, terms, parts,
+                           figures, result, seconds, timing, drawn, cell_file)
+        path = out / f"winner_{args.corner}.toml"
+        lines.write_record(path, record)
     except (cells.CellError, kit.SimulationError, cascade.CascadeError,
             lines.RecordError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # Winner on drawn sizes, judged on the full grid
-    sizes = lines.drawn(complete(result.best), passives)
-    winner = lines.from_drawn(complete(result.best), sizes, passives)
-    full = cascade.Amplifier(passives, table, table[0].frequency)
-    s = full.s_parameters(winner)
-    terms = cost_terms(full.frequency, s)
-    _, parts = weigh(cost_terms(amplifier.frequency, amplifier.s_parameters(winner)))
-    figures = cascade.figures(full.frequency, s, BAND)
-
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    lines.write_lines(args.lines, sizes, command)
-    record = record_of(args, command, passives, table, winner, sizes, terms, parts,
-                       figures, result, seconds, timing)
-    path = out / f"winner_{args.corner}.toml"
-    lines.write_record(path, record)
-
     print(f"{result.evaluations} evaluations in {seconds['anneal']:.1f} s, "
           f"score {timing[0] * 1e6:.0f} us fresh, {timing[1] * 1e6:.0f} us reused")
     for name, value in figures.items():
         print(f"{name:<18} {value:8.2f}")
-    print(f"wrote {args.lines} and {path}")
+    for end, values in ends.report(winner).items():
+        print(f"{end + ' m':<18} {values['m']:8.2f}   arm {values['arm_hz'] / 1e9:6.1f} GHz, "
+              f"section {values['cutoff_hz'] / 1e9:5.1f} GHz")
+    print(f"wrote {line_file}, the sized devices under {root / 'cells'} and {path}")
     return 0
 
 

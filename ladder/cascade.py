@@ -2,6 +2,8 @@
 # cascade.py   Two-line transfer-matrix cascade of rl_amp
 #------------------------------------------------------------------------------
 
+import pathlib
+
 import numpy as np
 
 from ladder import cells
@@ -174,6 +176,10 @@ def device_stamps(device, nodes, omega, passives):
         return [(nodes[0], nodes[1], mim_admittance(capacitance, omega, passives))]
     if device.model == "cparasitic":
         return [(nodes[0], nodes[1], 1j * omega * params["c"] * passives.wire_scale)]
+    if device.model == "capacitor":
+        return [(nodes[0], nodes[1], 1j * omega * params["c"] * np.ones_like(omega))]
+    if device.model == "resistor":
+        return [(nodes[0], nodes[1], np.full(len(omega), 1 / params["r"], complex))]
     if device.model == "rppd":
         if params.get("b", 0):
             raise CascadeError(f"{device.name}: bent rppd is not modelled")
@@ -226,26 +232,40 @@ ENDS = {
     "output": (["do0", "out"], ["xldao", "xbo", "xlpo"]),
 }
 
-# Block devices that the annealer sizes, by instance path
+# Block devices that the annealer sizes, by block, model and the nodes they
+# join, so an extracted block with other instance names is read the same
 SIZED = {
-    ("xbi", "xca"): "ca_port",
-    ("xbo", "xca"): "ca_port",
-    ("xgt", "xrg"): "rg",
-    ("xgt", "xca"): "ca_gate",
-    ("xdt", "xrd"): "rd",
-    ("xdt", "xcd"): "cd",
-    ("xdt", "xca"): "ca_back",
+    "rl_dcblock": {("cap_cmim", ("arm", "gnd")): "ca_port"},
+    "rl_gterm":   {("rppd", ("line", "vgb")): "rg", ("cap_cmim", ("arm", "gnd")): "ca_gate"},
+    "rl_dterm":   {("rppd", ("line", "rdc")): "rd", ("cap_cmim", ("rdc", "vcc")): "cd",
+                   ("cap_cmim", ("arm", "gnd")): "ca_back"},
 }
 
 BLOCKS = ("rl_gterm", "rl_dterm", "rl_dcblock")
+
+
+def sized_devices(block):
+    """The sized devices of one end block, by name, each found exactly once."""
+    found = {}
+    for (model, nodes), variable in SIZED.get(block.name, {}).items():
+        matches = [device for device in block.devices.values()
+                   if device.model == model and sorted(device.nodes[:2]) == list(nodes)]
+        if len(matches) != 1:
+            raise CascadeError(f"{block.source}: {len(matches)} {model} between "
+                               f"{' and '.join(nodes)} for {variable}, not one")
+        found[matches[0].name] = variable
+    return found
 LINE_COILS = ("lpi", "lgai", "lgi", "lg", "lgo", "lgae", "lch", "ldab", "ldi",
               "ld", "ldo", "ldao", "lpo")
 
 
-def read_top(root=ROOT):
-    """Instances of rl_amp and the leaf blocks it uses."""
+def read_top(root=ROOT, netlists=None):
+    """Instances of rl_amp and the leaf blocks it uses, each block from
+    netlists[name] where given (an extracted block) or from cells/."""
+    root = pathlib.Path(root)
+    netlists = netlists or {}
     top = cells.read_cell(root / "top" / "rl_amp.spice", "rl_amp")
-    blocks = {name: cells.read_cell(root / "cells" / f"{name}.spice", name)
+    blocks = {name: cells.read_cell(netlists.get(name, root / "cells" / f"{name}.spice"), name)
               for name in BLOCKS}
     for name, (nodes, model, parameter) in CORE.items():
         device = top.devices.get(name)
@@ -267,7 +287,9 @@ def read_top(root=ROOT):
 class Amplifier:
     """rl_amp between 50 ohm ports, scored from cell Y and kit passives."""
 
-    def __init__(self, passives, table, frequency, root=ROOT):
+    def __init__(self, passives, table, frequency, root=ROOT, drawn=None, parsed=None):
+        """drawn names the netlist of each extracted block; parsed, as (top,
+        blocks) from read_top, stands in for reading the netlists again."""
         self.passives = passives
         self.frequency = np.asarray(frequency, float)
         self.omega = 2 * np.pi * self.frequency
@@ -276,7 +298,7 @@ class Amplifier:
         if np.max(np.abs(grid[self.points] - self.frequency)) > 1e3:
             raise CascadeError("frequencies are not on the cell grid")
         self.cell_y = [np.moveaxis(entry.y[self.points], 0, -1) for entry in table]
-        self.top, self.blocks = read_top(root)
+        self.top, self.blocks = parsed if parsed else read_top(root, drawn)
         self.ends = {name: self._prepare(name, keep, names)
                      for name, (keep, names) in ENDS.items()}
 
@@ -306,9 +328,10 @@ class Amplifier:
             elif device.model in self.blocks:
                 block = self.blocks[device.model]
                 mapping = dict(zip(block.ports, device.nodes))
+                sized_here = sized_devices(block)
                 for inner in block.devices.values():
                     nodes = [mapping.get(node, f"{name}.{node}") for node in inner.nodes]
-                    variable = SIZED.get((name, inner.name))
+                    variable = sized_here.get(inner.name)
                     if variable:
                         sized.append(("device", inner, nodes, variable))
                     else:
@@ -423,6 +446,85 @@ class Amplifier:
         through_coil(state, DRAIN, coil["ldi"])
         total = close(state, y_drain_back, y_to_abcd(y_in), y_to_abcd(y_out))
         return abcd_to_s(total)
+
+
+#==============================================================================
+# m-derived ends
+#==============================================================================
+# Each end is judged against its line's own section, whose tap holds the cell
+# port, the trim MIM and the shunt capacitance of one line coil.
+
+# Arm coil, arm MIM, block holding the MIM and line, by end
+END_ARMS = {
+    "input":      ("lgai", "ca_port", "rl_dcblock", "gate"),
+    "gate_end":   ("lgae", "ca_gate", "rl_gterm",   "gate"),
+    "drain_back": ("ldab", "ca_back", "rl_dterm",   "drain"),
+    "output":     ("ldao", "ca_port", "rl_dcblock", "drain"),
+}
+
+# Line coil, trim and cell port, by line
+LINE_SECTIONS = {"gate": ("lg", "ctg", 0), "drain": ("ld", "ctd", 1)}
+
+# The cell capacitances hardly move over the band, so one point stands for it
+CELL_CAPACITANCE_FREQUENCY = 1e9
+
+
+def cell_capacitances(entry):
+    """Input and output capacitance of a cell two-port, wire loads included."""
+    index = int(np.argmin(np.abs(entry.frequency - CELL_CAPACITANCE_FREQUENCY)))
+    omega = 2 * np.pi * entry.frequency[index]
+    return float(entry.y[index, 0, 0].imag / omega), float(entry.y[index, 1, 1].imag / omega)
+
+
+def arm_wire(block, passives):
+    """Wire load from the arm port of an end block to gnd, estimated or extracted."""
+    total = 0.0
+    for device in block.devices.values():
+        if sorted(device.nodes) != ["arm", "gnd"]:
+            continue
+        if device.model == "cparasitic":
+            total += device.params["c"] * passives.wire_scale
+        elif device.model == "capacitor":
+            total += device.params["c"]
+    return total
+
+
+def tap_capacitance(cell, trim, coil):
+    return cell + trim + coil_shunt(coil)
+
+
+def section_cutoff(coil, capacitance):
+    return 1 / (np.pi * np.sqrt(coil * capacitance))
+
+
+def arm_capacitance(coil, mim, wire):
+    return mim + wire + 0.5 * coil_shunt(coil)
+
+
+def arm_resonance(coil, mim, wire):
+    return 1 / (2 * np.pi * np.sqrt(coil * arm_capacitance(coil, mim, wire)))
+
+
+def m_of(cutoff, resonance):
+    """m of a half section whose arm resonates at resonance; nan at or below cutoff."""
+    if resonance <= cutoff:
+        return float("nan")
+    return float(np.sqrt(1 - (cutoff / resonance) ** 2))
+
+
+def arm_coil(resonance, mim, wire):
+    """Arm coil that resonates with its MIM, wire load and own shunt half."""
+    # L (C + C0 / 2 + a L / 2) = 1 / w^2, with a the coil's shunt per henry
+    target = 1 / (2 * np.pi * resonance) ** 2
+    a = 0.5 * COIL_C_PER_H
+    b = mim + wire + 0.5 * COIL_C0
+    return float((-b + np.sqrt(b * b + 4 * a * target)) / (2 * a))
+
+
+def largest_arm_mim(resonance, wire, coil):
+    """Arm MIM that resonates with a given arm coil."""
+    return float(1 / ((2 * np.pi * resonance) ** 2 * coil)
+                 - wire - 0.5 * coil_shunt(coil))
 
 
 #==============================================================================

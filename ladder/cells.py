@@ -53,8 +53,14 @@ PINS = {
     "cap_cmim": 2, "cparasitic": 2, "cap_rfcmim": 3,
     "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
     "rl_coil": 3, "rl_cell": 4, "rl_gterm": 4, "rl_dterm": 4, "rl_dcblock": 4,
-    "rl_bias": 6,
+    "rl_bias": 7,
 }
+
+# Model names in any case, as extraction may write them
+MODELS = {model.lower(): model for model in PINS}
+
+# The global ground of an extracted netlist is the blocks' gnd
+GROUND = {"0": "gnd"}
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -141,10 +147,10 @@ def read_subckts(text, source="netlist"):
             current = None
         elif head in (".param", ".include", ".lib", ".end", ".title"):
             continue
-        elif head.startswith("x"):
+        elif head.startswith(("x", "c", "r")):
             if current is None:
                 continue
-            device = read_instance(line, where)
+            device = read_instance(line, where) if head[0] == "x" else read_element(line, where)
             if device.name in current.devices:
                 raise CellError(f"{where}: instance {device.name} appears twice")
             current.devices[device.name] = device
@@ -166,8 +172,9 @@ def read_instance(line, where):
     if len(positional) < 2:
         raise CellError(f"{where}: instance without nodes or model")
     name, *nodes, model = positional
-    if model not in PINS:
-        raise CellError(f"{where}: unknown device {model!r}")
+    model = MODELS.get(model.lower())
+    if model is None:
+        raise CellError(f"{where}: unknown device {positional[-1]!r}")
     if len(nodes) != PINS[model]:
         raise CellError(f"{where}: {model} takes {PINS[model]} nodes, "
                         f"{name} has {len(nodes)}")
@@ -183,7 +190,22 @@ def read_instance(line, where):
             params[key.lower()] = spice_number(value)
         except ValueError:
             raise CellError(f"{where}: parameter {key}={value} is not a number") from None
-    return Device(name.lower(), nodes, model, params)
+    return Device(name.lower(), [GROUND.get(node, node) for node in nodes], model, params)
+
+
+def read_element(line, where):
+    """A plain capacitor or resistor, as an extracted netlist writes them."""
+    tokens = line.split()
+    if len(tokens) != 4:
+        raise CellError(f"{where}: cannot read {line!r}")
+    name, first, second, value = tokens
+    try:
+        number = spice_number(value)
+    except ValueError:
+        raise CellError(f"{where}: {name} value {value} is not a number") from None
+    model, key = ("capacitor", "c") if name[0].lower() == "c" else ("resistor", "r")
+    return Device(name.lower(), [GROUND.get(first, first), GROUND.get(second, second)],
+                  model, {key: number})
 
 
 def read_cell(path, name):
@@ -362,7 +384,29 @@ def measure_passives(corner_name, workdir):
 #==============================================================================
 
 CELL_PORTS = ["b", "c", "vcas", "gnd"]
-TRIMS = ("xctg", "xctd")
+
+
+def terminals(device):
+    return sorted(device.nodes[:2])
+
+
+def role_devices(cell):
+    """Emitter resistor and line trims of a cell, found by model and nodes,
+    so that an extracted cell with other instance names reads the same."""
+    emitter = cell.device("xq1").nodes[2]
+    resistors = [device for device in cell.devices.values()
+                 if device.model == "rppd" and terminals(device) == sorted([emitter, "gnd"])]
+    if len(resistors) != 1:
+        raise CellError(f"{cell.source}: {len(resistors)} rppd from the xq1 emitter to gnd, "
+                        "not one")
+    trims = {}
+    for port in ("b", "c"):
+        found = [device for device in cell.devices.values()
+                 if device.model == "cap_cmim" and terminals(device) == sorted([port, "gnd"])]
+        if len(found) != 1:
+            raise CellError(f"{cell.source}: {len(found)} trim MIMs from {port} to gnd, not one")
+        trims[port] = found[0]
+    return resistors[0], trims
 
 
 def check_cell(cell):
@@ -370,15 +414,15 @@ def check_cell(cell):
     if [port.lower() for port in cell.ports] != CELL_PORTS:
         raise CellError(f"{cell.source}: rl_cell ports are {' '.join(cell.ports)}, "
                         f"not {' '.join(CELL_PORTS)}")
-    for name, model in (("xq1", "npn13G2"), ("xq2", "npn13G2"), ("xre", "rppd")):
-        device = cell.device(name)
-        if device.model != model:
-            raise CellError(f"{cell.source}: {name} is {device.model}, not {model}")
     for name in ("xq1", "xq2"):
-        if "nx" not in cell.device(name).params:
+        device = cell.device(name)
+        if device.model != "npn13G2":
+            raise CellError(f"{cell.source}: {name} is {device.model}, not npn13G2")
+        if "nx" not in device.params:
             raise CellError(f"{cell.source}: {name} has no Nx")
-    if "w" not in cell.device("xre").params:
-        raise CellError(f"{cell.source}: xre has no width")
+    resistor, _ = role_devices(cell)
+    if "w" not in resistor.params:
+        raise CellError(f"{cell.source}: {resistor.name} has no width")
 
 
 def variant_netlist(text, variant, source="rl_cell"):
@@ -387,15 +431,17 @@ def variant_netlist(text, variant, source="rl_cell"):
     if cell is None:
         raise CellError(f"{source}: no .subckt rl_cell")
     check_cell(cell)
+    resistor, trims = role_devices(cell)
+    skipped = {device.name for device in trims.values()}
     lines = []
     for line in text.splitlines():
         head = line.split()[0].lower() if line.split() else ""
-        if head in TRIMS:
+        if head in skipped:
             continue
         if head in ("xq1", "xq2"):
             line = re.sub(r"(?i)\bNx\s*=\s*\S+", f"Nx={variant['nx']}", line)
-        if head == "xre":
-            line = re.sub(r"(?i)\bw\s*=\s*\S+", f"w={variant['re_width']:g}u", line)
+        if head == resistor.name:
+            line = re.sub(r"(?i)(?<!\S)w\s*=\s*\S+", f"w={variant['re_width']:g}u", line)
         lines.append(line)
     return "\n".join(lines) + "\n", cell
 

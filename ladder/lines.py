@@ -28,8 +28,8 @@ SIZED_DEVICES = [
     ("rl_dterm", "xcd", "mim", "cd"),
 ]
 
-# Largest single MIM drawn for CG in rl_bias
-CG_UNIT_SIDE = 100e-6
+# Largest MIM device, 5625 um2 (MIM.g), so CG is drawn as equal units
+MIM_LARGEST_SIDE = 75e-6
 
 
 class RecordError(RuntimeError):
@@ -59,9 +59,14 @@ def drawn(design, passives):
         else:
             sizes[f"{variable}_width"] = snap(
                 passives.rppd_width(design[variable], cascade.RPPD_LENGTH), SIZE_STEP)
-    units = max(1, math.ceil(design["cg"] / passives.mim(CG_UNIT_SIDE)))
+    units = max(1, math.ceil(design["cg"] / passives.mim(MIM_LARGEST_SIDE)))
     sizes["cg_units"] = units
     sizes["cg_side"] = snap(passives.mim_side(design["cg"] / units), SIZE_STEP)
+    large = [key for key, value in sizes.items()
+             if key.endswith("_side") and value > MIM_LARGEST_SIDE]
+    if large:
+        raise RecordError(f"{', '.join(large)} over the largest MIM of "
+                          f"{MIM_LARGEST_SIDE * 1e6:g} um a side")
     return sizes
 
 
@@ -192,6 +197,145 @@ def write_lines(path, sizes, command):
     for name in cascade.LINE_COILS:
         lines.append(f".param {name:<{width}} = {picohenry(sizes[name])}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Sized instances are found by name and only their size parameters change, so
+# the rest of each netlist, comments and alignment included, stays as written.
+
+def format_size(value):
+    return f"{value * 1e6:.6g}u"
+
+
+def is_instance(line, pattern):
+    words = line.split()
+    return bool(words) and re.fullmatch(pattern, words[0], re.I) is not None
+
+
+def set_parameter(line, key, value, where):
+    """One instance line with key=value replaced, later columns kept in place."""
+    pattern = re.compile(rf"(?<!\S){re.escape(key)}\s*=\s*[^\s;]+", re.I)
+    found = list(pattern.finditer(line))
+    if len(found) != 1:
+        raise RecordError(f"{where}: {'no' if not found else 'more than one'} {key}= to set")
+    match = found[0]
+    token = f"{match.group(0).split('=')[0].rstrip()}={value}"
+    gap = re.match(r"[ \t]*", line[match.end():]).group(0)
+    rest = line[match.end() + len(gap):]
+    if gap and rest.strip() and not rest.startswith(";"):
+        gap = " " * max(1, len(match.group(0)) + len(gap) - len(token))
+    return line[:match.start()] + token + gap + rest
+
+
+def set_instance(text, instance, params, source):
+    """Netlist text with the parameters of one instance set."""
+    lines = text.splitlines(keepends=True)
+    found = [number for number, line in enumerate(lines)
+             if is_instance(line, re.escape(instance))]
+    if len(found) != 1:
+        raise RecordError(f"{source}: {len(found)} instances named {instance}, not one")
+    number = found[0]
+    if number + 1 < len(lines) and lines[number + 1].lstrip().startswith("+"):
+        raise RecordError(f"{source}: {instance} continues on the next line")
+    for key, value in params.items():
+        lines[number] = set_parameter(lines[number], key, value, f"{source} {instance}")
+    return "".join(lines)
+
+
+def set_units(text, prefix, count, params, source):
+    """Netlist text with the run of instances prefix1, prefix2, ... made count long."""
+    lines = text.splitlines(keepends=True)
+    found = [number for number, line in enumerate(lines)
+             if is_instance(line, rf"{re.escape(prefix)}\d+")]
+    if not found:
+        raise RecordError(f"{source}: no {prefix}1 to size")
+    if found != list(range(found[0], found[-1] + 1)):
+        raise RecordError(f"{source}: the {prefix} instances are not on adjacent lines")
+    template = re.match(r"([ \t]*)(\S+)([ \t]+)(.*)", lines[found[0]], re.S)
+    indent, name, gap, body = template.groups()
+    units = []
+    for unit in range(1, count + 1):
+        head = f"{prefix}{unit}"
+        line = indent + head.ljust(len(name) + len(gap) - 1) + " " + body
+        for key, value in params.items():
+            line = set_parameter(line, key, value, f"{source} {head}")
+        units.append(line)
+    return "".join(lines[:found[0]] + units + lines[found[-1] + 1:])
+
+
+def netlist_edits(sizes, variant):
+    """Parameters to set, by block and instance."""
+    edits = {}
+    for block, instance, kind, variable in SIZED_DEVICES:
+        if kind == "mim":
+            side = format_size(sizes[f"{variable}_side"])
+            params = {"w": side, "l": side}
+        else:
+            params = {"w": format_size(sizes[f"{variable}_width"])}
+        edits.setdefault(block, {})[instance] = params
+    cell = edits.setdefault("rl_cell", {})
+    cell["xq1"] = cell["xq2"] = {"Nx": str(variant["nx"])}
+    cell["xre"] = {"w": format_size(variant["re_width"] * 1e-6)}
+    return edits
+
+
+# Netlists that the annealer reads, besides rl_lines.spice
+READ_FILES = ["top/rl_amp.spice", "top/rl_coil.spice", "cells/rl_cell.spice",
+              "cells/rl_gterm.spice", "cells/rl_dterm.spice", "cells/rl_dcblock.spice"]
+
+
+def fingerprint(root=ROOT, extracted=()):
+    """The annealer's input netlists without the lines that it writes."""
+    written = {instance for _, instance, _, _ in SIZED_DEVICES} | {"xq1", "xq2", "xre"}
+    found = {}
+    for name in READ_FILES + [str(path) for path in extracted]:
+        path = pathlib.Path(root) / name
+        if not path.is_file():
+            raise RecordError(f"{path}: no such netlist")
+        found[name] = [line for line in path.read_bytes().decode().splitlines()
+                       if not (line.split() and line.split()[0].lower() in written)]
+    return found
+
+
+def write_netlists(sizes, variant, root=ROOT):
+    """Set every sized device of the block netlists and CG in rl_bias."""
+    folder = pathlib.Path(root) / "cells"
+    texts = {}
+    for block, instances in netlist_edits(sizes, variant).items():
+        path = folder / f"{block}.spice"
+        if not path.is_file():
+            raise RecordError(f"{path}: no such netlist")
+        text = path.read_bytes().decode()
+        for instance, params in instances.items():
+            text = set_instance(text, instance, params, str(path))
+        texts[path] = text
+    path = folder / "rl_bias.spice"
+    if not path.is_file():
+        raise RecordError(f"{path}: no such netlist")
+    side = format_size(sizes["cg_side"])
+    texts[path] = set_units(path.read_bytes().decode(), "xcg", sizes["cg_units"],
+                            {"w": side, "l": side}, str(path))
+
+    # Every edit is made before any file is written
+    for path, text in texts.items():
+        if path.read_bytes() != text.encode():
+            path.write_bytes(text.encode())
+    check_netlists(sizes, variant, root)
+
+
+def check_netlists(sizes, variant, root=ROOT):
+    """Raise unless the netlists hold the drawn sizes and cell variant."""
+    found = read_sizes(root)
+    units = read_cg(root)
+    wrong = [key for key in sizes if key in found
+             and abs(found[key] - sizes[key]) > 0.5 * (COIL_STEP if key in cascade.LINE_COILS
+                                                       else SIZE_STEP)]
+    if len(units) != sizes["cg_units"] or any(
+            abs(side - sizes["cg_side"]) > 0.5 * SIZE_STEP for unit in units for side in unit):
+        wrong.append("cg")
+    if cells.VARIANTS[read_variant(root)]["name"] != variant["name"]:
+        wrong.append("variant")
+    if wrong:
+        raise RecordError(f"netlists under {root} do not hold {', '.join(wrong)}")
 
 
 def toml_value(value):

@@ -163,3 +163,38 @@ def test_back_end_stays_constant_resistance():
     lch, cd = lines.constant_resistance(50.0)
     assert lch == pytest.approx(9.947e-9, rel=1e-3)
     assert cd == pytest.approx(3.979e-12, rel=1e-3)
+
+
+#==============================================================================
+# Drawn blocks
+#==============================================================================
+
+def test_drawn_blocks_follow_the_configuration(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(
+        '[library]\ncells = ["rl_cell", "rl_bias", "rl_gterm", "rl_dterm"]\n'
+        'layout = "build/gds/{cell}.gds"\n'
+        '[[cell]]\nname = "rl_dterm"\nlayout = ""\n'
+        '[[cell]]\nname = "rl_dcblock"\nlayout = "gds/block.gds"\n')
+    assert anneal.drawn_blocks(config) == {"rl_cell": "build/gds/rl_cell.gds",
+                                           "rl_gterm": "build/gds/rl_gterm.gds",
+                                           "rl_dcblock": "gds/block.gds"}
+    with pytest.raises(anneal.cells.CellError, match="no sign-off configuration"):
+        anneal.drawn_blocks(tmp_path / "absent.toml")
+
+
+def test_stale_extraction_is_refused(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "rl_gterm"\nlayout = "rl_gterm.gds"\n')
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    netlist = folder / "rl_gterm.spice"
+    netlist.write_text("* extracted\n")
+    gds = tmp_path / "rl_gterm.gds"
+    gds.write_bytes(b"gds")
+    import os
+    os.utime(netlist, (1000, 1000))
+    with pytest.raises(anneal.cells.CellError, match="older than"):
+        anneal.extracted_netlists(tmp_path, config, folder)
+    os.utime(gds, (500, 500))
+    assert anneal.extracted_netlists(tmp_path, config, folder) == {"rl_gterm": netlist}

@@ -192,10 +192,6 @@ def passive_amplifier(passives, frequency):
     return amplifier, design
 
 
-# Listed miss (signoff/pending, cascade_feed_match): with the drawn winner's
-# rl_dterm the cascade's S22 differs from ngspice by 5.5e-5 at 52 GHz.
-@pytest.mark.xfail(strict=True, reason="S22 at 52 GHz differs from ngspice by "
-                   "5.5e-5 with the winner's rl_dterm, over the 5e-5 bound")
 def test_cascade_matches_ngspice_with_feed(passive_run, monkeypatch):
     passives, network = passive_run
     frequency = network.f

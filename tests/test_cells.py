@@ -2,6 +2,7 @@
 # test_cells.py   Netlist reader, kit passives and cell two-ports
 #------------------------------------------------------------------------------
 
+import shutil
 import subprocess
 import sys
 
@@ -81,13 +82,18 @@ def test_cli_refuses_garbled_cell(tmp_path):
 
 
 def test_anneal_cli_refuses_garbled_cell(tmp_path):
+    for folder in ("top", "cells"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    before = {path: path.read_bytes() for path in (tmp_path / "cells").iterdir()}
     result = command("ladder.anneal", "--cell", str(GARBLED), "--evaluations", "100",
+                     "--root", str(tmp_path), "--netlists", "schematic",
                      "--out", str(tmp_path / "runs"), "--lines", str(tmp_path / "lines.spice"),
                      "--work", str(tmp_path / "work"))
     assert result.returncode != 0
     assert "garbled_cell.spice" in result.stderr
     assert not (tmp_path / "lines.spice").exists()
     assert not (tmp_path / "runs").exists()
+    assert {path: path.read_bytes() for path in (tmp_path / "cells").iterdir()} == before
 
 
 #==============================================================================

@@ -54,6 +54,29 @@ def test_cell_variant_holds_the_winner(record):
 
 
 def test_cg_holds_the_winner(record):
+    units = lines.read_cg()
+    assert len(units) == record["drawn"]["cg_units"]
+    for width, length in units:
+        assert width == pytest.approx(record["drawn"]["cg_side"], abs=SIZE_TOLERANCE)
+        assert length == pytest.approx(record["drawn"]["cg_side"], abs=SIZE_TOLERANCE)
     passives = cells.Passives(**record["passives"])
-    total = sum(passives.mim(width, length) for width, length in lines.read_cg())
-    assert total == pytest.approx(record["values"]["cg"], rel=0.01)
+    total = sum(passives.mim(width, length) for width, length in units)
+    assert total == pytest.approx(record["values"]["cg"], rel=1e-6)
+
+
+def test_recorded_values_are_the_drawn_sizes(record):
+    passives = cells.Passives(**record["passives"])
+    design = lines.from_drawn({}, {**record["drawn"], **record["values"]}, passives)
+    for name, value in record["values"].items():
+        assert design[name] == pytest.approx(value, rel=1e-9), name
+    # Lch and CD follow RD before RD's width is put on the drawn grid
+    lch, cd = lines.constant_resistance(record["values"]["rd"])
+    assert record["values"]["lch"] == pytest.approx(lch, rel=0.005)
+    assert record["values"]["cd"] == pytest.approx(cd, rel=0.005)
+
+
+def test_netlists_hold_every_recorded_size(record):
+    sizes = {**record["drawn"], **{name: record["values"][name] for name in cascade.LINE_COILS}}
+    variant = next(variant for variant in cells.VARIANTS
+                   if variant["name"] == record["cell"]["variant"])
+    lines.check_netlists(sizes, variant)

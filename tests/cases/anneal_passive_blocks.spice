@@ -18,7 +18,7 @@ xwc   c    gnd  cparasitic c=5f
 .ends rl_cell
 
 * CG alone at vgb; vcas held by a resistor so that no node floats
-.subckt rl_bias iref en vgb vcas vcc gnd
+.subckt rl_bias iref en vgb vcas drn vcc gnd
 xcg   vgb  gnd            cap_cmim w=100u l=100u
 xrv   vcas gnd  gnd       rppd     w=1u   l=0.5u b=0
 xri   iref gnd  gnd       rppd     w=1u   l=0.5u b=0
