@@ -53,8 +53,10 @@ xcc   x    vcc            cap_cmim     w=45u   l=45u
 xqh   hc   x    hx   gnd  npn13G2  Nx=2
 xrph  hx   gnd  gnd       rppd     w=2u    l=16.9u b=0
 
-* 16 times the feed, RG and gate-coil path, as the base currents are
-xrrb  hx   rb   gnd       rppd     w=2u    l=7.7u  b=0
+* 16 times the feed, RG and gate-coil path, as the base currents are.
+* Part rsil, so the disable lift grows with temperature.
+xrrb  hx   rr   gnd       rppd     w=2u    l=3.85u b=0
+xrrs  rr   rb   gnd       rsil     w=1u    l=71u   b=0
 
 * Helper supply. The three-diode clamp holds hc near 1.3 V when hot, so the
 * helper stays under 1.5 V when vgb undershoots at turn-off.
@@ -79,9 +81,9 @@ xmps  rb   enhi lf   vcc  sg13_hv_pmos w=10u   l=0.45u as=3.4p  ad=3.4p  ps=20.6
 * 12.5 ohm feed keeps CG off the helper emitter and charges the input block
 * in about 6 ns
 xrgf  hx   vgb  gnd       rppd     w=16u   l=0.5u  b=0
-xcg1  vgb  gnd            cap_cmim w=69.49u l=69.49u
-xcg2  vgb  gnd            cap_cmim w=69.49u l=69.49u
-xcg3  vgb  gnd            cap_cmim w=69.49u l=69.49u
+xcg1  vgb  gnd            cap_cmim w=68.37u l=68.37u
+xcg2  vgb  gnd            cap_cmim w=68.37u l=68.37u
+xcg3  vgb  gnd            cap_cmim w=68.37u l=68.37u
 
 *==============================================================================
 * Cascode bias vcas

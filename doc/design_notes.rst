@@ -278,7 +278,7 @@ vcc, which leaves the helper at least 0.4 V at 2.375 V. At 105 C the clamp
 holds the helper collector near 1.3 V, which keeps the helper below 1.5 V at
 2.625 V when vgb undershoots at turn-off. A 2.4 pF capacitor from the clamp
 node to vcc supplies the follower's base charge when the helper charges CG.
-The feed resistor rb is 16 times the mean resistance from the helper emitter
+The replica feed (rb) is 16 times the mean resistance from the helper emitter
 to the cell bases (feed, RG, half the gate coils), because each cell input
 device carries 16 times the replica base current.
 
@@ -291,7 +291,8 @@ Enable. en drives a ratioed HV NMOS inverter (enb) and a second CMOS stage
 a 200 uA copy of the reference (xmpl through the switch xmps) flows into rb,
 lifts the replica base 0.2 V above the helper emitter, and the loop lowers
 vgb by as much. The replica keeps its full current, so the loop stays fast
-and does not undershoot. The cells keep 0.1 to 1.6% of their current, which
+and does not undershoot. Half of the replica feed is rsil, so the lift grows
+with temperature, and the cells keep 0.15 to 1% of their current, which
 holds every midpoint one small Vbe below vcas. Turn-off is slowed to about
 100 ns so that vcas, which follows the drain with a 20 ns time constant,
 keeps up with the drain as the cells turn off.
@@ -314,7 +315,7 @@ half the drain drop means a cell that is turning on or off sees its cascode
 midpoint move with it, so the cascode Vce does not peak part way through
 an enable edge. With en low, a switched 26 kohm resistor (xmvo, xrvo) lowers
 vcas by about 0.1 V to centre both off-state Vce near 1.3 V at 2.625 V. Two
-9.7 pF capacitors from vcc to vcas make vcas follow 0.7 vcc during a fast
+5 pF capacitors from vcc to vcas make vcas follow 0.7 vcc during a fast
 supply ramp.
 
 Budget at the corners (enable bench, on state at 1 us, off state before
@@ -328,17 +329,94 @@ enable, every corner and extreme, schematic):
    * - Cell current
      - 2.92 to 3.05 mA
    * - Cascode Vce on (drain DC less midpoint)
-     - 0.99 to 1.12 V
-   * - Input-device Vce on
-     - 0.60 to 0.93 V
-   * - Off state, input and cascode Vce at 2.625 V
-     - 1.32 to 1.35 V and 1.26 to 1.29 V
+     - 0.98 to 1.11 V
+   * - Off state, input-device Vce at 2.625 V
+     - 1.31 to 1.35 V
+   * - Off state, cascode Vce
+     - 1.22 to 1.30 V
+   * - Off-state summed cell current
+     - 17 to 123 uA
    * - Cell current change for a 10% iref step
      - 9.5 to 9.7%
    * - Largest bias HBT Vce, whole run
-     - 1.39 V
+     - 1.40 V
    * - Supply power, tt, quiescent
      - 33.5 mW
+
+2.2 Enable switch starved the mirror
+------------------------------------
+
+The first build switched the 1:1 NMOS copy with an HV NMOS driven straight
+from en. At en of 1.08 to 1.2 V the switch left the copy 0.1 V of drain, so
+the copy ran in triode, the cells drew 2.47 mA at tt and a 10% iref step
+moved them by 6.7% (``signoff sim signoff/resonant_ladder.toml enable
+--corner tt``). The mirror now runs undisturbed and en acts through the
+lift instead.
+
+2.3 A reduced replica current undershot at turn-off
+---------------------------------------------------
+
+Cutting the replica to 1% of its current for the off state left the loop
+with 7 uA to recharge its 3 pF pole. vgb fell to 0.32 V before the loop
+caught it, every cell turned fully off and a floating midpoint put 1.59 V
+on an input device at tt, 105 C, 2.625 V. The lift keeps the replica at its
+full current and moves vgb by a fixed offset instead.
+
+2.4 Helper overstressed when hot
+--------------------------------
+
+With the helper supply one Vbe below vcc, the helper reached 1.66 V at
+105 C and 2.625 V while vgb dipped at turn-off. The three-diode clamp on the
+supply follower's base holds the helper collector near 1.3 V when hot and
+leaves it idle when cold, where the helper needs the headroom.
+
+2.5 Replica cascode overstressed during a slow ramp
+---------------------------------------------------
+
+With its base on vcas, the replica cascode reached 1.49 V at -40 C in the
+middle of a 1 us supply ramp, because vcas sits a fixed drop below vcc while
+the replica collector sits two Vbe above ground. Its base now sits on a
+ground-referenced 2 Vbe stack (``signoff sim ... powerup --corner tt``).
+
+2.6 Cascode Vce peaked during the enable edges
+----------------------------------------------
+
+With vcas a fixed drop below vcc, the cascode Vce peaked at 1.50 V at
+slow_cold, -40 C and 2.625 V while the cells turned on, because the midpoint
+moves with Vbe at low current and the drain only at high current. vcas now
+follows half the drain drop, and the enable fall was slowed to about 100 ns
+so that vcas, with its 20 ns time constant, keeps up at turn-off.
+
+2.7 Resistor corners moved the midpoint
+---------------------------------------
+
+A vcas drop made from an iref copy through rsil gave an on-state cascode Vce
+from 0.94 V (fast_hot, -40 C) to 1.39 V (slow_cold, 105 C), which left the
+input devices 0.27 V with the PRBS7 applied (``signoff sim ... eye --corner
+slow_cold``). Two parts of it were fixed. The drop is now Vbe over rppd
+through rsil, a ratio that the resistor corners move by 4%. The cascode base
+current through the Thevenin resistance, which grows at the slow corner and
+when hot, is cancelled by 84 kohm in the base of the sink device. The range
+is now 0.98 to 1.11 V.
+
+2.8 Off state off centre
+------------------------
+
+The on-state centring left the off-state input devices at up to 1.47 V
+(fast_hot, 105 C, 2.625 V). A switched 26 kohm resistor lowers vcas by about
+0.1 V while en is low, which puts both off-state devices between 1.08 and
+1.36 V.
+
+2.9 Operating point failed when cold
+------------------------------------
+
+The enable bench at -40 C and 2.625 V, and the eye bench at -40 C and
+2.375 V, stopped with "Transient op failed". With a lift of fixed size the
+cells carried only 7 to 16 uA in the off state when cold, where the HBT
+model's self-heating stalls. Half of the replica feed is now rsil, so the
+lift grows with temperature and the off-state current stays between 17 and
+123 uA. The sign-off options also add 10 Gohm from every node to ground
+(rshunt), which carries at most 0.3 nA and let the remaining cases converge.
 
 2.20 Notes on the first bias
 ----------------------------

@@ -137,3 +137,77 @@ sign-off configuration, run by ``signoff run``.
      - The enable bench ends with a falling en edge from the settled on
        state, held low, inside the vce_max_v interval.
      - Row vce_max_enable (enable bench) at every corner and extreme
+
+2. Review of the schematic design
+=================================
+
+The schematic that met every locked row was simulated again by a reader who
+had no part in it, at the worst corners, at power-up and at the enable
+edges. The six findings below came from that review. Findings 16, 17 and 20
+changed the bias architecture, so the new bias plan (design notes, section
+2.1) went to a second reader before it was built, and that reader's
+findings follow in section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - At fast_hot, 105 C and 2.625 V the first bias held its helper at
+       1.81 V of Vce when on and 2.08 V when off, and its copy, replica and
+       cascode-bias devices reached 1.69 to 1.89 V. The helper base hung on
+       a current source, the open-base case that BVCEO describes.
+     - high
+     - New bias (design notes, section 2.1). The iref pin and every mirror
+       drain are HV MOS, the replica has its own cascode, and the helper
+       supply is a follower from a clamped node.
+     - Row bias_vce_max (enable bench, every rl_bias HBT over off,
+       enabling, on and disabling) at every corner and extreme
+   * - 17
+     - With en high and vcc ramped from 0 to 2.625 V in 10 ns, vcas
+       overshot to 2.55 V while its fixed-drop node lagged, and the cell
+       input devices sat at 1.58 to 1.72 V for about 40 ns at full current.
+     - high
+     - vcas is set from vcc and the drain DC by resistors with capacitors
+       from vcc, so it follows a ramp at once, and nothing in it waits for
+       a filtered reference.
+     - Rows powerup_vce_max and powerup_settle (power-up bench: 10 ns and
+       1 us ramps, iref held or ramped) at every corner and extreme
+   * - 18
+     - Three of the four line ends were not m-derived. Two arms resonated
+       above 200 GHz, one was a notch near 50 GHz and the far gate arm
+       trapped at 22 GHz, below its section's cutoff.
+     - medium
+     - Each end arm is bounded in the annealer to m from 0.4 to 0.8
+       against the section it ends, and the lines were annealed again.
+     - tests/test_ends.py reads the four arms from the netlists and holds m
+       in range; every sparam row
+   * - 19
+     - At fast_hot, -40 C and 2.625 V vcas sat above the drain DC, and the
+       cascode devices fell to 0.25 V of Vce with the PRBS7 applied.
+     - medium
+     - vcas follows half the drain drop, and its fixed part is a ratio of
+       Vbe over rppd through rsil, with the cascode base current cancelled.
+       The on-state cascode Vce stays between 0.99 and 1.12 V.
+     - Row vce_min_signal (eye bench, least Vce of every cell device over
+       the last two periods) at every corner and extreme
+   * - 20
+     - A 10% change of iref moved the cell current by 15.6%, because the
+       scaled replica ran at a 7.25 times lower density.
+     - medium
+     - Exact-density replica, fed 7.25 times iref by HV MOS mirrors.
+     - Row iref_step (enable bench, 8 to 12%) at every corner and extreme
+   * - 21
+     - The annealer wrote only the line coils, and the trims, arms, RG,
+       RD, CD and CG were copied into the netlists by hand. Another winner
+       confirmed by its line file alone gave 8.41 dB and 2.33 dB of ripple.
+     - medium
+     - The annealer rewrites every value it chooses in the netlists, and
+       the layout script reads the same record.
+     - tests/test_winner.py and tests/test_layout.py hold netlists, record
+       and drawn sizes to each other
