@@ -6,7 +6,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG   := signoff/resonant_ladder.toml
-BENCHES  := sparam noise eye enable
+BENCHES  := sparam noise eye enable powerup
 SEED     ?= 1
 # rl_bias is sized for this cell; an Nx 8 cell would draw 40.8 mW
 VARIANT  ?= nx4_re16p0

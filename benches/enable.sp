@@ -16,12 +16,15 @@ rl_amp enable testbench
 * judged at 1 us, and nothing else moves from 100 ns to 1 us. Current steps
 * of 150 ns go into vgb at 1.1 us and into iref at 1.3 us. en goes to vdd
 * at 1.5 us, falls at 1.7 us from the settled on state and stays low until
-* the run ends at 2.3 us. The windows in the control section follow these.
+* the run ends at 2.7 us. The cells are off by 2.1 us, and a second step
+* into vgb at 2.5 us tries the loop in the off state. The windows in the
+* control section follow these.
 .param t_on    = 100n
 .param t_kickg = 1.1u
 .param t_kickr = 1.3u
 .param t_high  = 1.5u
 .param t_off   = 1.7u
+.param t_kicko = 2.5u
 .param edge    = 100p
 
 *==============================================================================
@@ -42,7 +45,8 @@ ren   enx   en    1k
 * Kicks: 100 uA into vgb, 10 uA (10%) into iref. rl_amp has no vgb port,
 * so the vgb kick reaches the net by its hierarchical name.
 ikg   0     kg    pwl(0 0 {t_kickg} 0 {t_kickg+edge} 100u {t_kickg+150n} 100u
-+                     {t_kickg+150n+edge} 0)
++                     {t_kickg+150n+edge} 0 {t_kicko} 0 {t_kicko+edge} 100u
++                     {t_kicko+150n} 100u {t_kicko+150n+edge} 0)
 vkg   kg    xdut.vgb 0
 ikr   0     iref  pwl(0 0 {t_kickr} 0 {t_kickr+edge} 10u {t_kickr+150n} 10u
 +                     {t_kickr+150n+edge} 0)
@@ -62,18 +66,22 @@ xdut  in out vcc 0 iref en rl_amp
 *==============================================================================
 * Analysis
 *==============================================================================
+* Start the operating point near the disabled bias, which the bias loop
+* and the HBT self-heating otherwise make hard to find when cold
+.nodeset v(xdut.xbias.x)=1.6 v(xdut.xbias.hx)=0.75 v(xdut.vcas)=1.85
+
 * Gear integration, since the HV MOS switches can stop trapezoidal runs
 * with a timestep too small
 .options method=gear
 .control
 save v(en) v(lvdd) v(lven) i(vsup) v(xdut.vgb) v(xdut.xbias.hx) v(xdut.db)
-save v(xdut.vcas) v(vcc) v(iref) v(xdut.xbias.x) v(xdut.xbias.mr) v(xdut.xbias.er)
+save v(xdut.vcas) v(vcc) v(xdut.xbias.x) v(xdut.xbias.mr) v(xdut.xbias.er)
 save v(xdut.xbias.hb) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.xbias.hc)
 save v(xdut.xbias.rcb) v(xdut.xbias.da) v(xdut.xbias.ex)
 save v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
 save v(xdut.xc1.mid) v(xdut.xc2.mid) v(xdut.xc3.mid) v(xdut.xc4.mid)
 save v(xdut.xc1.e) v(xdut.xc2.e) v(xdut.xc3.e) v(xdut.xc4.e)
-tran 0.1n 2.3u 0 0.5n
+tran 0.1n 2.7u 0 0.5n
 
 let vdd = v(lvdd)[0]
 let ven = v(lven)[0]
@@ -159,11 +167,33 @@ meas tran rpk_hx max v(xdut.xbias.hx) from=1.3u to=1.445u
 let kick_ref_vgb_pct = 100 * (rpk_vgb - r1_vgb) / (r1_vgb - r0_vgb)
 let kick_ref_hx_pct = 100 * (rpk_hx - r1_hx) / (r1_hx - r0_hx)
 
-let over = vector(4)
+* Kick into vgb with en low, read as the first kick. The iref step is not
+* repeated here, because the lift follows iref and moves vgb by design.
+meas tran o0_vgb avg v(xdut.vgb) from=2.45u to=2.5u
+meas tran o1_vgb avg v(xdut.vgb) from=2.61u to=2.645u
+meas tran o0_hx avg v(xdut.xbias.hx) from=2.45u to=2.5u
+meas tran o1_hx avg v(xdut.xbias.hx) from=2.61u to=2.645u
+let win = (time ge 2.5u) * (time le 2.645u)
+let node = v(xdut.vgb)
+let peak = vecmax(node * win - 1e3 * (1 - win))
+let hit = win * (node ge peak)
+let after = win * (time ge vecmin(time * hit + (1 - hit)))
+let dip = vecmin(node * after + 1e3 * (1 - after))
+let kick_off_vgb_pct = 100 * (o1_vgb - dip) / (peak - o0_vgb)
+let node = v(xdut.xbias.hx)
+let peak = vecmax(node * win - 1e3 * (1 - win))
+let hit = win * (node ge peak)
+let after = win * (time ge vecmin(time * hit + (1 - hit)))
+let dip = vecmin(node * after + 1e3 * (1 - after))
+let kick_off_hx_pct = 100 * (o1_hx - dip) / (peak - o0_hx)
+
+let over = vector(6)
 let over[0] = kick_vgb_vgb_pct
 let over[1] = kick_vgb_hx_pct
 let over[2] = kick_ref_vgb_pct
 let over[3] = kick_ref_hx_pct
+let over[4] = kick_off_vgb_pct
+let over[5] = kick_off_hx_pct
 let kick_overshoot_pct = vecmax(over)
 
 * Every cell Vce over the whole run
@@ -215,5 +245,6 @@ print iref_step_pct
 print cell1_ma cell2_ma cell3_ma cell4_ma drain_dc_v vcas_v mid1_v mid4_v
 print mid_below_drain_v vgb_v cells_off_ua mid_off_v drain_off_v
 print kick_vgb_vgb_pct kick_vgb_hx_pct kick_ref_vgb_pct kick_ref_hx_pct
+print kick_off_vgb_pct kick_off_hx_pct
 .endc
 .end

@@ -39,6 +39,10 @@ xdut  in out vcc 0 iref en rl_amp
 *==============================================================================
 * Analysis
 *==============================================================================
+* Start the operating point near the enabled bias, which the bias loop and
+* the HBT self-heating otherwise make hard to find when cold
+.nodeset v(xdut.xbias.x)=1.75 v(xdut.xbias.hx)=0.9 v(xdut.vcas)=1.65
+
 * Three pattern periods of 12.7 ns. The first covers the settling of the
 * bias and the port blocks (5 ns each) and is left out of every figure
 * except vce_max_v, which spans the whole run.

@@ -34,6 +34,10 @@ xdut  in out vcc 0 iref en rl_amp
 *==============================================================================
 * Analysis
 *==============================================================================
+* Start the operating point near the enabled bias, which the bias loop and
+* the HBT self-heating otherwise make hard to find when cold
+.nodeset v(xdut.xbias.x)=1.75 v(xdut.xbias.hx)=0.9 v(xdut.vcas)=1.65
+
 .noise v(out) vsrc lin 1 8e9 8e9
 
 .control

@@ -12,18 +12,18 @@ rl_amp power-up testbench
 *==============================================================================
 * Ramps
 *==============================================================================
-* Four amplifiers start together at 10 ns: vcc from 0 to vdd in 10 ns (fast)
-* or 1 us (slow), with iref present from the start (held) or ramped with
-* vcc (ramped). Each settles against its own current at the end of the run.
+* Five amplifiers start together at 10 ns: vcc from 0 to vdd in 10 ns (fast)
+* or 1 us (slow), with iref present from the start (held), ramped with vcc
+* (ramped), or arriving 500 ns after a fast ramp (late). Each settles
+* against its own current at the end of the run, from the end of its ramp
+* or, when late, from the arrival of iref.
 .param t0     = 10n
 .param fast   = 10n
 .param slow   = 1u
-.param t_stop = 1.61u
+.param late   = 500n
 
 vfast sf    0     pwl(0 0 {t0} 0 {t0+fast} {vdd})
 vslow ss    0     pwl(0 0 {t0} 0 {t0+slow} {vdd})
-ifast 0     rf    pwl(0 0 {t0} 0 {t0+fast} 100u)
-islow 0     rs    pwl(0 0 {t0} 0 {t0+slow} 100u)
 vlven lven  0     {ven}
 
 *==============================================================================
@@ -45,11 +45,13 @@ ifh   0     ifh   100u
 ifr   0     ifr   pwl(0 0 {t0} 0 {t0+fast} 100u)
 ish   0     ish   100u
 isr   0     isr   pwl(0 0 {t0} 0 {t0+slow} 100u)
+ifl   0     ifl   pwl(0 0 {t0+late} 0 {t0+late+fast} 100u)
 
 xfh   sf    ifh   lven  0  ramped_amp
 xfr   sf    ifr   lven  0  ramped_amp
 xsh   ss    ish   lven  0  ramped_amp
 xsr   ss    isr   lven  0  ramped_amp
+xfl   sf    ifl   lven  0  ramped_amp
 
 *==============================================================================
 * Analysis
@@ -60,11 +62,12 @@ tran 0.1n 1.61u 0 0.5n
 
 let t_fast = 20n
 let t_slow = 1.01u
+let t_late = 520n
 let powerup_vce_max_v = 0
 let powerup_settle_ns = 0
 let ramps = 0
 
-foreach amp xfh xfr xsh xsr
+foreach amp xfh xfr xsh xsr xfl
   * Every HBT of the amplifier, cells then bias
   let vce = vector(18)
   let vce[0]  = vecmax(v({$amp}.xamp.d1) - v({$amp}.xamp.xc1.mid))
@@ -98,7 +101,7 @@ foreach amp xfh xfr xsh xsr
   meas tran t_last when excess=0 cross=last
   * A current already inside the band at the end of the ramp reads zero
   let ramps = ramps + 1
-  let t_ramp = t_fast + (ramps gt 2) * (t_slow - t_fast)
+  let t_ramp = t_fast + (ramps gt 2) * (t_slow - t_fast) + (ramps gt 4) * (t_late - t_slow)
   let settle = (t_last - t_ramp) * 1e9
   let settle = settle * (settle gt 0)
   echo "$amp: cell current $&iend A, settled $&settle ns after the ramp"

@@ -32,6 +32,10 @@ xdut  in out vcc 0 iref en rl_amp
 *==============================================================================
 * Analysis
 *==============================================================================
+* Start the operating point near the enabled bias, which the bias loop and
+* the HBT self-heating otherwise make hard to find when cold
+.nodeset v(xdut.xbias.x)=1.75 v(xdut.xbias.hx)=0.9 v(xdut.vcas)=1.65
+
 * 50 MHz steps land on 1, 16 and 20 GHz, so each window holds its edges
 .control
 sp lin 1199 0.1e9 60e9

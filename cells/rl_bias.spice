@@ -18,15 +18,17 @@ xmp2  x    pd   vcc  vcc  sg13_hv_pmos w=580u  l=0.5u  ng=58 as=197p  ad=197p  p
 *==============================================================================
 * Enable
 *==============================================================================
-* Ratioed first stage, so en may sit at 1.08 V or at vcc
-xmen  enb  en   gnd  gnd  sg13_hv_nmos w=2u    l=0.45u as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+* Ratioed first stage, so en may sit at 1.08 V or at vcc. The series
+* device on the iref gate treats a missing reference as en low.
+xmen  enb  en   ens  gnd  sg13_hv_nmos w=2u    l=0.45u as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xmir  ens  iref gnd  gnd  sg13_hv_nmos w=2u    l=0.45u as=0.68p ad=0.68p ps=4.68u   pd=4.68u
 xmpu  enb  gnd  vcc  vcc  sg13_hv_pmos w=0.5u  l=10u   as=0.17p ad=0.17p ps=1.68u   pd=1.68u
 
 * Fast rise, slow fall. The 100 ns fall lets vcas follow the drain line
 * while the cells turn off.
 xmpu2 enhi enb  vcc  vcc  sg13_hv_pmos w=10u   l=0.45u as=3.4p  ad=3.4p  ps=20.68u  pd=20.68u
-xmen2 enhi enb  gnd  gnd  sg13_hv_nmos w=0.3u  l=20u   as=0.1p  ad=0.1p  ps=1.28u   pd=1.28u
-xcen  enhi gnd            cap_cmim     w=40u   l=40u
+xmen2 enhi enb  gnd  gnd  sg13_hv_nmos w=0.3u  l=10u   as=0.1p  ad=0.1p  ps=1.28u   pd=1.28u
+xcen  enhi gnd            cap_cmim     w=20u   l=20u
 
 *==============================================================================
 * Replica
@@ -38,14 +40,19 @@ xre2  e1   e2   gnd       rppd     w=16u   l=0.5u  b=0
 xre3  e2   e3   gnd       rppd     w=16u   l=0.5u  b=0
 xre4  e3   gnd  gnd       rppd     w=16u   l=0.5u  b=0
 
-* Cascode on a ground-referenced 2 Vbe, so it holds while vcas ramps
-xqrc  x    rcb  mr   gnd  npn13G2  Nx=1
-xrrc  vcc  rcb  gnd       rppd     w=0.5u  l=38u   b=0
+* Cascode on a ground-referenced 2 Vbe, so it holds while vcas ramps. The
+* 0.2 V step above the stack keeps it clear of x when x leads at power-up.
+xqrc  x    rct  mr   gnd  npn13G2  Nx=1
+xrrc  vcc  rct  gnd       rppd     w=0.5u  l=32u   b=0
+xrct  rct  rcb  gnd       rppd     w=0.5u  l=6.4u  b=0
 xqda  rcb  rcb  da   gnd  npn13G2  Nx=1
 xqdb  da   da   gnd  gnd  npn13G2  Nx=1
 
+* Keep-alive, a few uA that hold the cells in their off state without iref
+xmka  x    gnd  vcc  vcc  sg13_hv_pmos w=1u    l=5u    as=0.34p ad=0.34p ps=2.68u   pd=2.68u
+
 * Dominant pole, tied to vcc so x rises with a fast supply ramp
-xcc   x    vcc            cap_cmim     w=45u   l=45u
+xcc   x    vcc            cap_cmim     w=64u   l=64u
 
 *==============================================================================
 * Helper
@@ -75,15 +82,19 @@ xqd3  d2   d2   gnd  gnd  npn13G2  Nx=1
 xmpl  lf   pd   vcc  vcc  sg13_hv_pmos w=160u  l=0.5u  ng=16 as=54.4p ad=54.4p ps=320.7u pd=320.7u
 xmps  rb   enhi lf   vcc  sg13_hv_pmos w=10u   l=0.45u as=3.4p  ad=3.4p  ps=20.68u  pd=20.68u
 
+* Extra helper load while off, so the lift and a kick never cut it off
+xmho  ho   enb  gnd  gnd  sg13_hv_nmos w=2u    l=0.45u as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xrho  hx   ho   gnd       rppd     w=1u    l=5.3u  b=0
+
 *==============================================================================
 * Gate bias vgb
 *==============================================================================
 * 12.5 ohm feed keeps CG off the helper emitter and charges the input block
 * in about 6 ns
 xrgf  hx   vgb  gnd       rppd     w=16u   l=0.5u  b=0
-xcg1  vgb  gnd            cap_cmim w=68.37u l=68.37u
-xcg2  vgb  gnd            cap_cmim w=68.37u l=68.37u
-xcg3  vgb  gnd            cap_cmim w=68.37u l=68.37u
+xcg1  vgb  gnd            cap_cmim w=65.42u l=65.42u
+xcg2  vgb  gnd            cap_cmim w=65.42u l=65.42u
+xcg3  vgb  gnd            cap_cmim w=65.42u l=65.42u
 
 *==============================================================================
 * Cascode bias vcas

@@ -211,3 +211,93 @@ findings follow in section 3.
        the layout script reads the same record.
      - tests/test_winner.py and tests/test_layout.py hold netlists, record
        and drawn sizes to each other
+
+3. Review of the bias plan
+==========================
+
+The bias plan (design notes, section 2.1) and its first netlist went to a
+reader who had no part in them, with the specification. The reader
+simulated power-up, the enable edges, kicks, supply steps and the off state
+at the three corners, at both crossings of passives against transistors and
+at both ends of supply and temperature, and reported the seven faults
+below. Power-up with iref held or ramped, power-down, en edges of 100 ps and
+1 us to ven and to vcc, en held at 0.6 V, supply steps, iref at 90 and 110%
+when enabled, the enabled kicks, the operating point from seven node-sets
+and the sparam and eye rows at both crossings did not fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - vcc ramped in 10 ns with iref absent, en high or low, or with iref
+       arriving 500 ns late. With no cell current the midpoints floated to
+       vcas less a leakage Vbe, and an input device reached 1.62 to 1.70 V
+       at 105 C and 2.625 V.
+     - high
+     - A long-channel PMOS feeds a few uA into the replica node, so the
+       cells keep an off-state current without iref, and a device on the
+       iref gate in series with the enable input treats a missing
+       reference as en low.
+     - Row powerup_vce_max, whose bench includes the late reference
+       (xfl)
+   * - 23
+     - en low with a 100 uA kick into vgb, slow, 105 C, 2.625 V. The lift
+       left the helper 39 to 198 uA, the kick cut it off, x fell to 0.29 V,
+       the replica cascode pulled its base stack down and the vcas sink
+       reached 1.72 V. At fast hbt with slow passives the helper also cut
+       off without a kick at iref of 113 uA.
+     - high
+     - A switched 1.4 kohm load on the helper emitter while en is low keeps
+       the helper at about 0.7 mA in the off state.
+     - The enable bench adds a 100 uA kick into vgb with en low; rows
+       bias_vce_max and vce_max_enable span it
+   * - 24
+     - Loop overshoot at the off state's helper current, 20 uA into vgb
+       with en low: 28% at vgb and 40% at hx against the 20% row, which
+       the bench read only when enabled.
+     - medium
+     - The dominant pole was doubled to 6 pF, still tied to vcc, and the
+       helper carries more current when off.
+     - Row bias_kick, now the largest of the enabled kicks, the iref step
+       and the off-state kick
+   * - 25
+     - The eye bench at tt, -40 C and 2.625 V could not find its operating
+       point (the HBT temperature limit received NaN), so four rows read
+       not measured. The cause is numerical, not a second operating point.
+     - high
+     - Every bench that needs an operating point sets node-sets near the
+       bias it expects, and the sign-off options add gmin of 0.1 nS and
+       10 Gohm from every node.
+     - Every row at every corner and extreme is measured in the sign-off
+       run
+   * - 26
+     - PRBS7 eye bench with iref of 110 uA, slow, 105 C, 2.375 V: the least
+       input-device Vce is 0.377 V against the 0.4 V row.
+     - medium
+     - None. The rows hold at the specified reference of 100 uA, where the
+       margin is 0.42 V. The choke drop follows the cell current, which
+       follows iref exactly, so a reference 10% high costs the input device
+       about 45 mV.
+     - Recorded here; the iref_step row holds the ratio
+   * - 27
+     - PRBS7 supply power at tt with iref of 105 and 110 uA: 39.94 and
+       41.23 mW against 40 mW.
+     - medium
+     - None. The power row holds at the specified reference, with 38.9 mW.
+       The cell current follows iref by design (row iref_step), so the
+       margin covers a reference about 3% high.
+     - Row power_signal_typ at the specified reference
+   * - 28
+     - Turn-off took 0.64 to 2.3 us to reach 10% of the on current, so the
+       enable bench ended while the cells still carried 98% and never saw
+       the disabling transition.
+     - low
+     - The slow enable fall was shortened to reach 2% in 120 to 390 ns, and
+       the enable bench runs 1 us past the falling edge.
+     - Rows vce_max_enable and bias_vce_max over the whole run
