@@ -24,8 +24,8 @@ xmen  enb  en   ens  gnd  sg13_hv_nmos w=2u    l=0.45u as=0.68p ad=0.68p ps=4.68
 xmir  ens  iref gnd  gnd  sg13_hv_nmos w=2u    l=0.45u as=0.68p ad=0.68p ps=4.68u   pd=4.68u
 xmpu  enb  gnd  vcc  vcc  sg13_hv_pmos w=0.5u  l=10u   as=0.17p ad=0.17p ps=1.68u   pd=1.68u
 
-* Fast rise, slow fall. The 100 ns fall lets vcas follow the drain line
-* while the cells turn off.
+* Fast rise, slow fall. The 200 to 400 ns fall lets vcas follow the drain
+* line while the cells turn off.
 xmpu2 enhi enb  vcc  vcc  sg13_hv_pmos w=10u   l=0.45u as=3.4p  ad=3.4p  ps=20.68u  pd=20.68u
 xmen2 enhi enb  gnd  gnd  sg13_hv_nmos w=0.3u  l=10u   as=0.1p  ad=0.1p  ps=1.28u   pd=1.28u
 xcen  enhi gnd            cap_cmim     w=20u   l=20u

@@ -282,9 +282,17 @@ The replica feed (rb) is 16 times the mean resistance from the helper emitter
 to the cell bases (feed, RG, half the gate coils), because each cell input
 device carries 16 times the replica base current.
 
-Compensation. The dominant pole is a 3 pF capacitor from x to vcc. Tied to
+Compensation. The dominant pole is a 6 pF capacitor from x to vcc. Tied to
 vcc rather than to ground, it lifts x with a fast supply ramp, so the helper
-starts charging vgb during the ramp instead of after it.
+starts charging vgb during the ramp instead of after it. The replica
+cascode's base sits 0.2 V above its 2 Vbe stack, which keeps it clear of x
+when x leads at the end of a 10 ns ramp.
+
+Keep-alive. A long-channel PMOS feeds a few uA into x from vcc. Without iref
+it keeps the replica, and so the cells, at an off-state current, so no
+midpoint floats while the chip reference is missing. A device on the iref
+gate in series with the first enable stage treats a missing reference as en
+low, which also applies the off-state vcas step.
 
 Enable. en drives a ratioed HV NMOS inverter (enb) and a second CMOS stage
 (enhi) whose falling edge is slow (weak pull-down and 2.4 pF). With en low,
@@ -293,9 +301,11 @@ lifts the replica base 0.2 V above the helper emitter, and the loop lowers
 vgb by as much. The replica keeps its full current, so the loop stays fast
 and does not undershoot. Half of the replica feed is rsil, so the lift grows
 with temperature, and the cells keep 0.15 to 1% of their current, which
-holds every midpoint one small Vbe below vcas. Turn-off is slowed to about
-100 ns so that vcas, which follows the drain with a 20 ns time constant,
-keeps up with the drain as the cells turn off.
+holds every midpoint one small Vbe below vcas. While en is low a switched
+1.4 kohm load on the helper emitter keeps the helper at about 0.7 mA, so the
+lift or a current pushed into vgb cannot cut it off. Turn-off is slowed to
+reach 2% in 120 to 390 ns so that vcas, which follows the drain with a
+20 ns time constant, keeps up with the drain as the cells turn off.
 
 Cascode bias. vcas is the mean of vcc and the drain-line DC (the back end
 node db, through two equal rsil resistors) less a drop D0:
