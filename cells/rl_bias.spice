@@ -92,9 +92,9 @@ xrho  hx   ho   gnd       rppd     w=1u    l=5.3u  b=0
 * 12.5 ohm feed keeps CG off the helper emitter and charges the input block
 * in about 6 ns
 xrgf  hx   vgb  gnd       rppd     w=16u   l=0.5u  b=0
-xcg1  vgb  gnd            cap_cmim w=65.42u l=65.42u
-xcg2  vgb  gnd            cap_cmim w=65.42u l=65.42u
-xcg3  vgb  gnd            cap_cmim w=65.42u l=65.42u
+xcg1  vgb  gnd            cap_cmim w=69.03u l=69.03u
+xcg2  vgb  gnd            cap_cmim w=69.03u l=69.03u
+xcg3  vgb  gnd            cap_cmim w=69.03u l=69.03u
 
 *==============================================================================
 * Cascode bias vcas
@@ -118,4 +118,21 @@ xctp2 vcc  vcas           cap_cmim     w=58u   l=58u
 * Off state, about 0.1 V lower to centre both cell devices
 xmvo  vo   enb  gnd  gnd  sg13_hv_nmos w=2u    l=0.45u as=0.68p ad=0.68p ps=4.68u   pd=4.68u
 xrvo  vcas vo   gnd       rppd     w=0.5u  l=50u   b=0
+
+*==============================================================================
+* Estimated wire loads
+*==============================================================================
+xwref iref gnd  cparasitic c=10f
+xwpd  pd   gnd  cparasitic c=20f
+xwx   x    gnd  cparasitic c=20f
+xwmr  mr   gnd  cparasitic c=3f
+xwrb  rb   gnd  cparasitic c=5f
+xwhx  hx   gnd  cparasitic c=10f
+xwhc  hc   gnd  cparasitic c=5f
+xwhb  hb   gnd  cparasitic c=3f
+xwrc  rcb  gnd  cparasitic c=3f
+xwvgb vgb  gnd  cparasitic c=10f
+xwvc  vcas gnd  cparasitic c=15f
+xwenb enb  gnd  cparasitic c=3f
+xwenh enhi gnd  cparasitic c=3f
 .ends rl_bias
