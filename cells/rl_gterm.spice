@@ -6,9 +6,9 @@
 
 * Termination, from `make anneal`
 * RG to vgb also carries the cell base current
-xrg   line vgb  gnd  rppd     w=4.18u l=0.5u  b=0
+xrg   line vgb  gnd  rppd     w=3.91u l=0.5u  b=0
 
 * Far m-derived arm MIM, from `make anneal`
 * Coil outside the core
-xca   arm  gnd       cap_cmim w=3.06u l=3.06u
+xca   arm  gnd       cap_cmim w=2.95u l=2.95u
 .ends rl_gterm

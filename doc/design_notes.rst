@@ -243,6 +243,201 @@ may have (MIM.g). The annealer now splits CG into equal units of at most
 75 um a side (three for the present CG) and refuses any other sized MIM
 larger than that.
 
+1.16 Passes between the annealer and the layout did not settle
+--------------------------------------------------------------
+
+The trims and arm MIMs that one run of ``make anneal`` chooses are drawn and
+extracted only by the next run (section 1.13), and each record is scored on
+the wiring of the record before it. ``make anneal`` (seed 1, 150,000
+evaluations, variant nx4_re16p0) was therefore run in passes, each followed
+by ``make layout`` and ``signoff extract signoff/resonant_ladder.toml rl_cell
+rl_gterm rl_dterm rl_dcblock``, until a pass would change no drawn size and
+no line coil, for at most five passes. Passes A1 to A5 used the cascade of
+section 1.14, and passes B1 to B3 the cascade with the drain path of
+section 1.17.
+
+The passes never settled, and since no record came back they did not cycle
+either. Every pass changed 14 to 19 of the 23 drawn sizes and coils, although
+the extracted wiring of the line and arm nodes moved by at most 0.21 fF from
+one pass to the next, and that of the decoupled nodes by at most 0.9 fF.
+Every run starts from the constant-k point with the same seed, and any change
+of its input sends the annealer along another path that ends elsewhere on a
+flat optimum. From the start record to A5 the predicted mean S21 stayed
+within 0.01 dB, the ripple within 0.015 dB, S11 and S22 within 0.05 dB, the
+group-delay variation within 0.42 ps and mu within 0.001. The far gate arm
+and the back arm moved most, while lg, ld and lgai moved by at most 2 pH and
+ca_port and the three CG units not at all.
+
+The table below gives the drawn sizes of each record, MIM sides and rppd
+widths in um and coils in pH. The start is the record of section 1.14.
+
+========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Size      Start     A1     A2     A3     A4     A5     B1     B2     B3
+========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+ctg        5.39   5.42   5.39   5.34   5.32   5.33   5.16   5.14   4.83
+ctd        6.76   6.76   6.76   6.82   6.83   6.82   6.97   6.99   2.13
+ca_port    2.03   2.03   2.03   2.03   2.03   2.03   2.03   2.03   2.03
+ca_gate    3.06   3.14   3.62   2.63   3.42   2.36   2.95   3.22   5.46
+ca_back    2.03   2.04   2.04   2.04   2.04   2.03   2.03   2.03   2.16
+rg width   4.18   4.20   4.15   4.14   4.13   4.12   3.91   3.84   4.24
+rd width   3.66   3.64   3.70   3.69   3.71   3.73   3.87   3.95   3.81
+cd        49.27  49.15  49.50  49.49  49.58  49.70  50.67  51.18  50.29
+cg unit   69.49  69.03  68.37  67.94  68.31  70.09  65.42  64.48  74.47
+lpi         309    311    308    314    320    314    313    311    311
+lgai         97     97     97     96     96     98     93     94     88
+lgi         490    489    489    495    502    493    504    500    537
+lg          150    150    150    150    150    150    150    151    150
+lgo         362    360    374    360    381    356    387    393    629
+lgae        119    104     54    139     74    178    128    101     50
+lch       10847  10899  10745  10750  10709  10657  10255  10052  10412
+ldab        111    105    112    144    118    106    169    198     59
+ldi         517    523    511    509    500    504    484    477     50
+ld          151    150    150    151    150    150    150    150    150
+ldo         455    454    455    449    444    447    451    451    118
+ldao        107    106    106    108    108    107    110    111     42
+lpo         252    249    254    241    240    242    247    249    223
+========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The cascade predicted the figures below at tt for each record. The costs of
+the two series are not comparable, because the B passes score the drain path
+as well.
+
+===============  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Figure            Start      A1      A2      A3      A4      A5      B1      B2      B3
+===============  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Mean S21 (dB)     9.305   9.300   9.299   9.303   9.297   9.300   9.300   9.300   9.301
+Ripple (dB)       1.190   1.197   1.193   1.203   1.204   1.190   1.192   1.194   1.195
+S11 (dB)         -11.49  -11.52  -11.48  -11.52  -11.50  -11.51  -11.50  -11.50   -8.57
+S22 (dB)         -11.48  -11.49  -11.49  -11.52  -11.50  -11.50  -11.51  -11.51   -9.10
+Delay var. (ps)   18.12   18.26   18.18   18.38   18.23   17.97   18.91   18.86   16.92
+mu               1.0155  1.0155  1.0153  1.0162  1.0162  1.0161  1.0153  1.0151  1.0374
+Cost               4.78    4.77    4.79    4.79    4.79    4.78    5.08    5.11    8.77
+Changed sizes                18      14      19      17      19      18      18      19
+===============  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+Pass B3 left the optimum of B1 and B2, at a cost of 8.77 against 5.08 and
+5.11, with 2.13 um of ctd and 50 pH of ldi. Its rl_cell also failed the
+layout match in ``signoff extract``, which found the bottom plate of xctd
+unjoined. ``make anneal`` could not extract it, and the series stopped at
+B3. A run from B2 would score the same extraction and give B3 again, because
+the same netlists and seed give the same winner.
+
+A1 to A5 were run through the sparam and noise benches at tt, slow_cold and
+fast_hot with the sign-off options reltol=1e-4 and rshunt=1e10, before the
+benches had their node-sets. They lay within 0.02 dB of mean S21, 0.08 dB of
+ripple, 0.12 dB of S11, 0.02 dB of S22, 0.32 ps and 0.05 dB of noise figure
+of each other, and A5 led on mean S21, S11, group delay and noise figure.
+A5, B1 and B2 were then each drawn, extracted and confirmed with ``signoff
+sim signoff/resonant_ladder.toml sparam --corner NAME`` and ``... noise
+--corner NAME`` at each corner in turn, rl_bias as its schematic. The table
+below gives the worst of each row over the three corners and their supply
+and temperature extremes. The estimated wire loads that rl_bias received
+afterwards moved B1 by at most 0.001 dB and 0.002 ps (section 1.18).
+
+==========================  ========  ========  ========
+Row                         A5        B1        B2
+==========================  ========  ========  ========
+Mean S21                    7.744 dB  7.802 dB  7.801 dB
+Ripple                      1.84 dB   1.95 dB   1.97 dB
+S11                         -9.42 dB  -9.47 dB  -9.47 dB
+S22                         -8.95 dB  -9.37 dB  -9.36 dB
+Group-delay variation       19.77 ps  21.07 ps  21.06 ps
+Stability factor mu         1.0148    1.0145    1.0145
+Mean S21, mismatch          8.27 dB   8.33 dB   8.34 dB
+Ripple, mismatch            2.05 dB   2.20 dB   2.19 dB
+Noise figure at 8 GHz       6.27 dB   6.19 dB   6.16 dB
+==========================  ========  ========  ========
+
+B1 was kept. B1 and B2 lie within 0.03 dB and 0.02 ps of each other on every
+row, and B1 holds the larger margin on S22, the row that the drain path was
+added for, and on ripple. Against A5, the best record without the drain
+path, B1 gains 0.42 dB of S22, 0.06 dB of mean S21 and 0.09 dB of noise
+figure, and gives up 1.3 ps of group delay and 0.11 dB of ripple, all within
+their limits. Section 1.18 gives B1 at each corner.
+
+1.17 Drain path of rl_bias left out of the cascade
+--------------------------------------------------
+
+The cascade took rl_bias as CG at vgb alone. rl_bias also joins the back-end
+node db to vcas through xrvb, an rsil of 0.5 um by 222 um that shows 3.01
+kohm and 10.5 fF at its db end at tt, and vcas is held at AC ground by its
+MIMs to vcc and the cascode-base MIMs of the cells. The sparam bench circuit
+was run in ngspice at tt with the drawn blocks extracted and rl_bias as its
+schematic, once as drawn and once with drn fed through 1 H, which keeps the
+bias DC and removes the AC path. The cascade was run with and without the
+path on the same values. The table below gives the band figures of the
+winner of section 1.16 on a 0.1 GHz grid.
+
+=====================  =============  ================  =============  ================
+Figure at tt           ngspice, path  ngspice, no path  cascade, path  cascade, no path
+=====================  =============  ================  =============  ================
+Mean S21               9.348 dB       9.419 dB          9.299 dB       9.369 dB
+Ripple                 1.27 dB        1.26 dB           1.19 dB        1.20 dB
+S11                    -11.57 dB      -11.57 dB         -11.51 dB      -11.51 dB
+S22                    -11.50 dB      -12.06 dB         -11.51 dB      -12.07 dB
+Group-delay variation  18.49 ps       18.79 ps          18.90 ps       19.35 ps
+=====================  =============  ================  =============  ================
+
+Between 1 and 2 GHz the path moves S21 by up to 0.026 and S22 by up to
+0.0077 in linear magnitude, and the cascade with the path reproduces that change to within
+0.0038. The S22 error of the cascade there falls from 0.74 to 0.35 dB. Its
+S21 error grows from 0.04 to 0.12 dB, because the cascade lies about 0.06
+below ngspice in S21 near 1 GHz with or without the path, and the path no
+longer hides that offset. Below 1 GHz the error is set by vgb, which the
+cascade takes as CG alone (S11 differs by up to 0.39 at 0.1 GHz), and not by
+the path. The path matters most at the top of the band, where its 10.5 fF
+loads the back end and costs 0.56 dB of S22. The cascade therefore needs it.
+
+The cascade now adds the rl_bias devices on drn to the back end. Their
+two-port from drn to vcas comes from one ngspice ``.sp`` run at the corner,
+on the grid of the cell two-ports, and the admittance into drn with vcas
+grounded is stamped at db, because vcas is AC ground in the cell two-ports
+as well. Only kit resistors and capacitors from drn to vcas or gnd are
+accepted, and a bias with devices on drn but no two-port stops the cascade.
+The record lists the path in its [drain_path] table. Of rl_bias, only the
+lines that name drn count as an input of the run. An edit elsewhere in the
+bias therefore no longer stops ``make anneal``, while a change to the path
+does. tests/test_cascade.py holds the path in the passive amplifier against
+ngspice (1.1e-5 with the path, 4.1e-3 without) and, with transistors and the
+block schematics, checks that the cascade moves S with the path as ngspice
+does, to within a tenth of the change.
+
+1.18 Winner with the drain path
+-------------------------------
+
+B1 of section 1.16 was drawn with ``make layout``, its blocks extracted, and
+confirmed by ``signoff sim signoff/resonant_ladder.toml sparam --corner
+NAME`` and ``... noise --corner NAME`` at each corner in turn, rl_bias as its
+schematic with its estimated wire loads. The annealer predicted 9.30 dB,
+1.19 dB of ripple, -11.50 dB of S11, -11.51 dB of S22, 18.9 ps and a mu of
+1.015 at tt, and ngspice gave 9.35 dB, 1.27 dB, -11.57 dB, -11.50 dB,
+18.8 ps and 1.015 there. The table below gives the worst of each row at each
+corner over its supply and temperature extremes, and over 8 mismatch samples
+for the mismatch rows.
+
+=====================================  =========  =========  =========
+Row                                    tt         slow_cold  fast_hot
+=====================================  =========  =========  =========
+Mean S21, nominal                      9.35 dB    8.92 dB    9.51 dB
+Ripple, nominal                        1.27 dB    1.95 dB    1.03 dB
+Mean S21                               8.63 dB    7.80 dB    9.42 dB
+Ripple                                 1.34 dB    1.95 dB    1.08 dB
+S11                                    -11.26 dB  -12.39 dB  -9.47 dB
+S22                                    -11.42 dB  -12.21 dB  -9.37 dB
+Group-delay variation                  19.73 ps   20.24 ps   21.08 ps
+Stability factor mu                    1.0150     1.0145     1.0150
+Mean S21, mismatch                     8.71 dB    8.33 dB    8.81 dB
+Ripple, mismatch                       1.42 dB    2.20 dB    1.11 dB
+Noise figure at 8 GHz                  5.83 dB    6.19 dB    5.53 dB
+Mean S21, 1 to 20 GHz (stretch)        8.40 dB    7.28 dB    9.44 dB
+=====================================  =========  =========  =========
+
+Every row of both benches is met at every extreme. The worst mean S21,
+ripple, noise figure and 20 GHz mean occur at slow_cold (105 C and 2.375 V,
+the ripple at -40 C), and the worst S11, S22 and group-delay variation at
+fast_hot. The noise-figure stretch row of 5 dB is still missed at 105 C at
+every corner (5.53 to 6.19 dB).
+
 2. Bias
 =======
 

@@ -396,7 +396,7 @@ class Scorer:
 # Netlists that sign-off simulates
 #==============================================================================
 
-SCORED = ("rl_cell",) + cascade.BLOCKS
+SCORED = ("rl_cell",) + cascade.BLOCKS + (cascade.BIAS,)
 
 
 def drawn_blocks(config):
@@ -465,7 +465,7 @@ def relative(path, root):
 
 
 def record_of(args, command, passives, table, winner, sizes, ends, terms, parts, figures,
-              result, seconds, timing, extracted, cell_file):
+              result, seconds, timing, extracted, cell_file, drain, bias_file):
     entry = table[winner["variant"]]
     variant = entry.variant
     bias = entry.bias
@@ -484,6 +484,7 @@ def record_of(args, command, passives, table, winner, sizes, ends, terms, parts,
         "cell_ngspice_s": seconds["cells"] / len(table),
         "variants": ", ".join(item.variant["name"] for item in table),
         "cell_netlist": relative(cell_file, args.root),
+        "bias_netlist": relative(bias_file, args.root),
         "extracted": ", ".join(sorted(extracted)) if extracted else "none",
         "extracted_sha256": digest(extracted[name] for name in sorted(extracted)),
     }
@@ -498,6 +499,10 @@ def record_of(args, command, passives, table, winner, sizes, ends, terms, parts,
             "current": bias["current"], "base": bias["base"], "vcas": bias["vcas"],
             "gm_1ghz": float(entry.y[np.argmin(np.abs(entry.frequency - 1e9)), 1, 0].real),
             "c_in": c_in, "c_out": c_out}
+    drain_table = {"devices": ", ".join(drain.devices) or "none"}
+    if drain.devices:
+        resistance, capacitance = drain.at(1e9)
+        drain_table.update(resistance_1ghz=float(resistance), capacitance_1ghz=float(capacitance))
     end_table = {}
     for end, measured in ends.report(winner).items():
         end_table[f"{end}_m"] = measured["m"]
@@ -510,6 +515,7 @@ def record_of(args, command, passives, table, winner, sizes, ends, terms, parts,
         "drawn": drawn,
         "cell": cell,
         "ends": end_table,
+        "drain_path": drain_table,
         "cost": {"total": float(sum(parts.values())), **{k: float(v) for k, v in parts.items()}},
         "terms": terms,
         "figures": figures,
@@ -569,8 +575,11 @@ def main(argv=None):
         begin = time.perf_counter()
         table = cells.characterise_table(cell_file, args.corner, work, variants)
         seconds["cells"] = time.perf_counter() - begin
+        bias_file = drawn.get(cascade.BIAS, root / "cells" / "rl_bias.spice")
+        drain = cells.characterise_path(bias_file, args.corner, work)
 
-        amplifier = cascade.Amplifier(passives, table, anneal_frequencies(), root, drawn)
+        amplifier = cascade.Amplifier(passives, table, anneal_frequencies(), root, drawn,
+                                      path=drain)
         ends = Ends(table, passives, amplifier.blocks)
         scorer = Scorer(amplifier, ends)
         begin = time.perf_counter()
@@ -583,7 +592,7 @@ def main(argv=None):
         best = scorer.design(result.best)
         sizes, winner = ends.hold(best, lines.drawn(best, passives), passives)
         full = cascade.Amplifier(passives, table, table[0].frequency,
-                                 parsed=(amplifier.top, amplifier.blocks))
+                                 parsed=(amplifier.top, amplifier.blocks), path=drain)
         s = full.s_parameters(winner)
         terms = cost_terms(full.frequency, s)
         _, parts = weigh(cost_terms(amplifier.frequency, amplifier.s_parameters(winner)))
@@ -601,7 +610,8 @@ def main(argv=None):
         lines.write_lines(line_file, sizes, command)
         lines.write_netlists(sizes, table[winner["variant"]].variant, root)
         record = record_of(args, command, passives, table, winner, sizes, ends, terms, parts,
-                           figures, result, seconds, timing, drawn, cell_file)
+                           figures, result, seconds, timing, drawn, cell_file, drain,
+                           bias_file)
         path = out / f"winner_{args.corner}.toml"
         lines.write_record(path, record)
     except (cells.CellError, kit.SimulationError, cascade.CascadeError,

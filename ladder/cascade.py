@@ -228,7 +228,7 @@ CORE = {
 ENDS = {
     "input": (["in", "gi0"], ["xlpi", "xbi", "xlgai"]),
     "gate_end": (["ge"], ["xlgae", "xgt", "xbias"]),
-    "drain_back": (["db"], ["xlch", "xdt", "xldab"]),
+    "drain_back": (["db"], ["xlch", "xdt", "xldab", "xbias"]),
     "output": (["do0", "out"], ["xldao", "xbo", "xlpo"]),
 }
 
@@ -242,6 +242,7 @@ SIZED = {
 }
 
 BLOCKS = ("rl_gterm", "rl_dterm", "rl_dcblock")
+BIAS = "rl_bias"
 
 
 def sized_devices(block):
@@ -266,7 +267,7 @@ def read_top(root=ROOT, netlists=None):
     netlists = netlists or {}
     top = cells.read_cell(root / "top" / "rl_amp.spice", "rl_amp")
     blocks = {name: cells.read_cell(netlists.get(name, root / "cells" / f"{name}.spice"), name)
-              for name in BLOCKS}
+              for name in BLOCKS + (BIAS,)}
     for name, (nodes, model, parameter) in CORE.items():
         device = top.devices.get(name)
         if device is None:
@@ -287,10 +288,13 @@ def read_top(root=ROOT, netlists=None):
 class Amplifier:
     """rl_amp between 50 ohm ports, scored from cell Y and kit passives."""
 
-    def __init__(self, passives, table, frequency, root=ROOT, drawn=None, parsed=None):
+    def __init__(self, passives, table, frequency, root=ROOT, drawn=None, parsed=None,
+                 path=None):
         """drawn names the netlist of each extracted block; parsed, as (top,
-        blocks) from read_top, stands in for reading the netlists again."""
+        blocks) from read_top, stands in for reading the netlists again; path
+        is the two-port of the rl_bias devices on drn (cells.characterise_path)."""
         self.passives = passives
+        self.path = path
         self.frequency = np.asarray(frequency, float)
         self.omega = 2 * np.pi * self.frequency
         grid = table[0].frequency
@@ -321,9 +325,11 @@ class Amplifier:
                 if parameter not in LINE_COILS:
                     raise CascadeError(f"rl_amp {name} has no line coil value")
                 sized.append(("coil", device.nodes[0], device.nodes[1], parameter))
-            elif device.model == "rl_bias":
-                # rl_bias enters as CG alone. Its 12.5 ohm feed to the helper
-                # emitter only matters below the band.
+            elif device.model == BIAS and end == "drain_back":
+                fixed.extend(self._drain_path(device, keep))
+            elif device.model == BIAS:
+                # At vgb rl_bias enters as CG alone. Its 12.5 ohm feed to the
+                # helper emitter only matters below the band.
                 sized.append(("cg", device.nodes[2], "gnd", "cg"))
             elif device.model in self.blocks:
                 block = self.blocks[device.model]
@@ -382,6 +388,29 @@ class Amplifier:
         return {"count": len(keep), "fixed": network.reduce(active), "size": size,
                 "patterns": patterns.y.reshape(size * size, len(terms)),
                 "terms": [(kind, variable) for _, kind, variable in terms]}
+
+    def _drain_path(self, device, keep):
+        """The rl_bias devices on drn as one admittance from the drain-line node.
+
+        Their far end is vcas, which is AC ground here as in the cell two-ports
+        (the vcas MIMs to vcc and the cascode-base MIMs hold it).
+        """
+        bias = self.blocks[BIAS]
+        names = [inner.name for inner in cells.drain_path(bias)]
+        if not names:
+            return []
+        if self.path is None or list(self.path.devices) != names:
+            raise CascadeError(f"rl_bias has {', '.join(names)} on drn, but the cascade "
+                               "was given no two-port of them")
+        ports = dict(zip(bias.ports, device.nodes))
+        if ports.get("drn") not in keep or ports.get("vcas") != "vcas":
+            raise CascadeError(f"rl_amp {device.name} joins drn to {ports.get('drn')} and vcas "
+                               f"to {ports.get('vcas')}, not {' or '.join(keep)} and vcas")
+        index = np.array([int(np.argmin(np.abs(self.path.frequency - f)))
+                          for f in self.frequency])
+        if np.max(np.abs(self.path.frequency[index] - self.frequency)) > 1e3:
+            raise CascadeError("frequencies are not on the drain-path grid")
+        return [(ports["drn"], "gnd", self.path.y[index, 0, 0])]
 
     def _value(self, kind, variable, design, cache):
         key = (kind, variable)

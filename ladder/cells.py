@@ -560,6 +560,86 @@ def characterise_table(cell_path, corner_name, workdir, variants=VARIANTS):
 
 
 #==============================================================================
+# Drain-line path of rl_bias
+#==============================================================================
+
+# Devices allowed on drn, and the deck node of each node they may join
+PATH_MODELS = ("rsil", "rppd", "rhigh", "cap_cmim", "cparasitic", "capacitor", "resistor")
+PATH_NODES = {"drn": "p1", "vcas": "p2", "gnd": "0"}
+
+PATH_DECK = """\
+* rl_bias drain path, drn to vcas
+{header}
+{devices}
+v1    p1    0  dc 0 ac 1 portnum 1 z0 50
+v2    p2    0  dc 0 ac 1 portnum 2 z0 50
+.csparam Rbase=50
+.control
+sp lin {points} {start} {stop}
+wrs2p {name}.s2p
+.endc
+.end
+"""
+
+
+@dataclasses.dataclass
+class PathTwoPort:
+    devices: list
+    frequency: np.ndarray
+    y: np.ndarray
+
+    def at(self, frequency):
+        """Resistance and capacitance into drn with vcas grounded."""
+        index = int(np.argmin(np.abs(self.frequency - frequency)))
+        y11 = self.y[index, 0, 0]
+        return 1 / y11.real, y11.imag / (2 * np.pi * self.frequency[index])
+
+
+def drain_path(bias):
+    """Devices of rl_bias on its drn port, each a kit passive to vcas or gnd."""
+    found = [device for device in bias.devices.values() if "drn" in device.nodes]
+    for device in found:
+        if device.model not in PATH_MODELS or not set(device.nodes) <= set(PATH_NODES):
+            raise CellError(f"{bias.source}: {device.name} ({device.model} "
+                            f"{' '.join(device.nodes)}) on drn is not a kit passive "
+                            "to vcas or gnd")
+    return sorted(found, key=lambda device: device.name)
+
+
+def path_line(device):
+    nodes = " ".join(PATH_NODES[node] for node in device.nodes)
+    if device.model in ("capacitor", "resistor"):
+        value = device.params["c" if device.model == "capacitor" else "r"]
+        return f"{device.name} {nodes} {value:g}"
+    params = " ".join(f"{key}={value if isinstance(value, str) else format(value, 'g')}"
+                      for key, value in device.params.items())
+    return f"{device.name} {nodes} {device.model} {params}"
+
+
+def characterise_path(bias_path, corner_name, workdir):
+    """Y parameters from drn to vcas of the rl_bias devices on drn, gnd grounded."""
+    bias = read_cell(bias_path, "rl_bias")
+    devices = drain_path(bias)
+    frequency = np.linspace(F_START, F_STOP, F_POINTS)
+    if not devices:
+        return PathTwoPort([], frequency, np.zeros((F_POINTS, 2, 2), complex))
+    deck = PATH_DECK.format(header=kit.header(kit.corners()[corner_name]),
+                            devices="\n".join(path_line(device) for device in devices),
+                            points=F_POINTS, start=F_START, stop=F_STOP, name="drain_path")
+    workdir = pathlib.Path(workdir)
+    kit.run(deck, workdir, "drain_path")
+    touchstone = workdir / "drain_path.s2p"
+    if not touchstone.is_file():
+        raise CellError(f"{bias_path}: ngspice wrote no {touchstone.name}")
+    network = skrf.Network(str(touchstone))
+    if len(network.f) != F_POINTS or np.max(np.abs(network.f - frequency)) > 1e3:
+        raise CellError(f"{touchstone}: unexpected frequency grid")
+    if not np.all(np.isfinite(network.y)):
+        raise CellError(f"{touchstone}: Y parameters are not finite")
+    return PathTwoPort([device.name for device in devices], frequency, network.y)
+
+
+#==============================================================================
 # Command line
 #==============================================================================
 

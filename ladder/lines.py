@@ -280,19 +280,29 @@ def netlist_edits(sizes, variant):
 
 # Netlists that the annealer reads, besides rl_lines.spice
 READ_FILES = ["top/rl_amp.spice", "top/rl_coil.spice", "cells/rl_cell.spice",
-              "cells/rl_gterm.spice", "cells/rl_dterm.spice", "cells/rl_dcblock.spice"]
+              "cells/rl_gterm.spice", "cells/rl_dterm.spice", "cells/rl_dcblock.spice",
+              "cells/rl_bias.spice"]
 
 
 def fingerprint(root=ROOT, extracted=()):
     """The annealer's input netlists without the lines that it writes."""
     written = {instance for _, instance, _, _ in SIZED_DEVICES} | {"xq1", "xq2", "xre"}
+
+    # Of rl_bias the cascade reads only the devices on drn, so edits to the
+    # rest of the bias do not stop a run
+    def kept(name, line):
+        words = line.split()
+        if pathlib.Path(name).name == "rl_bias.spice" and "drn" not in words:
+            return False
+        return not (words and words[0].lower() in written)
+
     found = {}
     for name in READ_FILES + [str(path) for path in extracted]:
         path = pathlib.Path(root) / name
         if not path.is_file():
             raise RecordError(f"{path}: no such netlist")
         found[name] = [line for line in path.read_bytes().decode().splitlines()
-                       if not (line.split() and line.split()[0].lower() in written)]
+                       if kept(name, line)]
     return found
 
 

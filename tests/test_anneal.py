@@ -177,6 +177,7 @@ def test_drawn_blocks_follow_the_configuration(tmp_path):
         '[[cell]]\nname = "rl_dterm"\nlayout = ""\n'
         '[[cell]]\nname = "rl_dcblock"\nlayout = "gds/block.gds"\n')
     assert anneal.drawn_blocks(config) == {"rl_cell": "build/gds/rl_cell.gds",
+                                           "rl_bias": "build/gds/rl_bias.gds",
                                            "rl_gterm": "build/gds/rl_gterm.gds",
                                            "rl_dcblock": "gds/block.gds"}
     with pytest.raises(anneal.cells.CellError, match="no sign-off configuration"):

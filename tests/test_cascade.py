@@ -2,6 +2,7 @@
 # test_cascade.py   Cascade against closed forms and ngspice
 #------------------------------------------------------------------------------
 
+import dataclasses
 import pathlib
 
 import numpy as np
@@ -177,15 +178,18 @@ def passive_run(tmp_path_factory):
         blocks=CASES / "anneal_passive_blocks.spice")
     kit.run(deck, work, "passive")
     network = skrf.Network(str(work / "passive.s2p"))
-    return passives, network
+    path = cells.characterise_path(CASES / "anneal_passive_blocks.spice", "tt", work)
+    return passives, network, path
 
 
-def passive_amplifier(passives, frequency):
+def passive_amplifier(passives, frequency, path):
     blocks = cells.read_subckts((CASES / "anneal_passive_blocks.spice").read_text())
     omega = 2 * np.pi * frequency
     y = cascade.subckt_admittance(blocks["rl_cell"], ["b", "c"], omega, passives)
     table = [cells.CellTwoPort({"name": "passive"}, frequency, np.moveaxis(y, -1, 0), {})]
-    amplifier = cascade.Amplifier(passives, table, frequency)
+    amplifier = cascade.Amplifier(passives, table, frequency,
+                                  drawn={"rl_bias": CASES / "anneal_passive_blocks.spice"},
+                                  path=path)
     cg = passives.mim(100e-6)
     design = lines.read_design(passives, cg=cg, variant=0)
     design.update(ctg=0.0, ctd=0.0)
@@ -193,9 +197,9 @@ def passive_amplifier(passives, frequency):
 
 
 def test_cascade_matches_ngspice_with_feed(passive_run, monkeypatch):
-    passives, network = passive_run
+    passives, network, path = passive_run
     frequency = network.f
-    amplifier, design = passive_amplifier(passives, frequency)
+    amplifier, design = passive_amplifier(passives, frequency, path)
     s = amplifier.s_parameters(design)
     spice = np.moveaxis(network.s, 0, -1)
 
@@ -207,22 +211,66 @@ def test_cascade_matches_ngspice_with_feed(passive_run, monkeypatch):
     # Without the supply feed the cascade no longer matches
     monkeypatch.setattr(cascade, "FEED_L", 1e-15)
     monkeypatch.setattr(cascade, "FEED_R", 1e-6)
-    grounded, _ = passive_amplifier(passives, frequency)
+    grounded, _ = passive_amplifier(passives, frequency, path)
     assert np.max(np.abs(grounded.s_parameters(design) - spice)) > 1e-2
 
 
 def test_supply_feed_moves_s_more_than_the_cascade_error(passive_run, monkeypatch):
-    passives, network = passive_run
+    passives, network, path = passive_run
     frequency = network.f
     spice = np.moveaxis(network.s, 0, -1)
-    amplifier, design = passive_amplifier(passives, frequency)
+    amplifier, design = passive_amplifier(passives, frequency, path)
     with_feed = np.max(np.abs(amplifier.s_parameters(design) - spice))
 
     monkeypatch.setattr(cascade, "FEED_L", 1e-15)
     monkeypatch.setattr(cascade, "FEED_R", 1e-6)
-    grounded, _ = passive_amplifier(passives, frequency)
+    grounded, _ = passive_amplifier(passives, frequency, path)
     without_feed = np.max(np.abs(grounded.s_parameters(design) - spice))
     assert without_feed > 100 * with_feed
+
+
+def test_drain_path_moves_s_more_than_the_cascade_error(passive_run):
+    passives, network, path = passive_run
+    frequency = network.f
+    spice = np.moveaxis(network.s, 0, -1)
+    amplifier, design = passive_amplifier(passives, frequency, path)
+    with_path = np.max(np.abs(amplifier.s_parameters(design) - spice))
+
+    open_path = dataclasses.replace(path, y=np.zeros_like(path.y))
+    without, _ = passive_amplifier(passives, frequency, open_path)
+    assert np.max(np.abs(without.s_parameters(design) - spice)) > 100 * with_path
+
+
+def test_drain_path_must_be_given(passive_run):
+    passives, network, path = passive_run
+    with pytest.raises(cascade.CascadeError, match="xrvb on drn"):
+        passive_amplifier(passives, network.f, None)
+    with pytest.raises(cascade.CascadeError, match="xrvb on drn"):
+        passive_amplifier(passives, network.f, dataclasses.replace(path, devices=["xrva"]))
+
+
+def test_drain_path_takes_kit_passives_to_vcas_only():
+    bias = cells.read_subckts(
+        ".subckt rl_bias iref en vgb vcas drn vcc gnd\n"
+        "xrvb  drn  vcas gnd  rsil     w=0.5u l=222u b=0\n"
+        "xqd   drn  vcas x    gnd  npn13G2  Nx=1\n"
+        ".ends rl_bias\n", "bias")["rl_bias"]
+    with pytest.raises(cells.CellError, match="xqd"):
+        cells.drain_path(bias)
+    bias.devices.pop("xqd")
+    bias.devices["xrvc"] = cells.Device("xrvc", ["drn", "vcc", "gnd"], "rsil",
+                                        {"w": 0.5e-6, "l": 222e-6, "b": 0})
+    with pytest.raises(cells.CellError, match="xrvc"):
+        cells.drain_path(bias)
+
+
+def test_drain_path_of_the_bias_is_a_light_load(tmp_path):
+    path = cells.characterise_path(ROOT / "cells" / "rl_bias.spice", "tt", tmp_path)
+    assert path.devices
+    # vcas is AC ground in the cascade, which holds while the path is kilohms
+    resistance, capacitance = path.at(1e9)
+    assert resistance > 1e3
+    assert 0 < capacitance < 100e-15
 
 
 def test_cascade_refuses_a_changed_top_level(tmp_path):
@@ -231,10 +279,84 @@ def test_cascade_refuses_a_changed_top_level(tmp_path):
     for name in ("rl_amp", "rl_coil", "rl_lines"):
         (tmp_path / "top" / f"{name}.spice").write_text(
             (ROOT / "top" / f"{name}.spice").read_text())
-    for name in cascade.BLOCKS:
+    for name in cascade.BLOCKS + (cascade.BIAS,):
         (tmp_path / "cells" / f"{name}.spice").write_text(
             (ROOT / "cells" / f"{name}.spice").read_text())
     top = tmp_path / "top" / "rl_amp.spice"
     top.write_text(top.read_text().replace("xlg2  g2   g3   gnd", "xlg2  g3   g2   gnd"))
     with pytest.raises(cascade.CascadeError, match="xlg2"):
         cascade.read_top(tmp_path)
+
+
+#==============================================================================
+# rl_bias drain path in the whole amplifier
+#==============================================================================
+
+AMPLIFIER_DECK = """\
+* rl_amp with transistors, S parameters
+{header}
+.include {top}
+.include {blocks}
+* sparam bench supply, reference and enable
+vsup  sup   0     {{vdd}}
+rfeed sup   vf    0.5
+lfeed vf    vcc   1n
+iref  0     iref  100u
+rref  iref  0     1meg
+ven   enx   0     {{ven}}
+ren   enx   en    1k
+v1    in    0     dc 0 ac 1 portnum 1 z0 50
+v2    out   0     dc 0 ac 1 portnum 2 z0 50
+xamp  in    out   vcc  0  iref en rl_amp
+.option reltol=1e-4 rshunt=1e10
+.csparam Rbase=50
+.control
+sp lin 151 1G 16G
+wrs2p {name}.s2p
+.endc
+.end
+"""
+
+BIAS_LINE = "xbias iref en   vgb  vcas db   vcc  gnd  rl_bias"
+
+
+@pytest.fixture(scope="module")
+def bias_path_runs(tmp_path_factory):
+    """ngspice S of rl_amp as drawn and with drn fed through 1 H, so the
+    path keeps its DC and loses its AC."""
+    work = tmp_path_factory.mktemp("bias_path")
+    for name in ("rl_coil", "rl_lines"):
+        (work / f"{name}.spice").write_text((ROOT / "top" / f"{name}.spice").read_text())
+    top = (ROOT / "top" / "rl_amp.spice").read_text()
+    assert top.count(BIAS_LINE) == 1
+    blocks = work / "blocks.spice"
+    blocks.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text()
+                              for name in ("rl_cell", "rl_bias") + cascade.BLOCKS))
+    spice = {}
+    for name, text in (("drawn", top),
+                       ("cut", top.replace(BIAS_LINE, BIAS_LINE.replace(" db ", " dbx")
+                                           + "\nlcut  db   dbx  1"))):
+        (work / f"{name}.spice").write_text(text)
+        kit.run(AMPLIFIER_DECK.format(header=kit.header(kit.corners()["tt"]),
+                                      top=work / f"{name}.spice", blocks=blocks, name=name),
+                work, name)
+        spice[name] = skrf.Network(str(work / f"{name}.s2p"))
+    return work, spice
+
+
+def test_cascade_follows_the_drain_path_of_the_bias(bias_path_runs):
+    work, spice = bias_path_runs
+    frequency = spice["drawn"].f
+    passives = cells.measure_passives("tt", work)
+    variant = cells.VARIANTS[lines.read_variant()]
+    table = [cells.characterise(ROOT / "cells" / "rl_cell.spice", "tt", variant, work)]
+    path = cells.characterise_path(ROOT / "cells" / "rl_bias.spice", "tt", work)
+    design = lines.read_design(passives, variant=0)
+    with_path = cascade.Amplifier(passives, table, frequency, path=path).s_parameters(design)
+    open_path = dataclasses.replace(path, y=np.zeros_like(path.y))
+    without = cascade.Amplifier(passives, table, frequency, path=open_path).s_parameters(design)
+
+    # The path moves S22 in ngspice, and the cascade moves it the same way
+    moved = np.moveaxis(spice["drawn"].s - spice["cut"].s, 0, -1)
+    assert np.max(np.abs(moved[1, 1])) > 5e-3
+    assert np.max(np.abs((with_path - without) - moved)) < 0.1 * np.max(np.abs(moved))

@@ -205,3 +205,15 @@ def test_fingerprint_ignores_the_written_sizes_only(tree):
     path = tree / "cells" / "rl_dcblock.spice"
     path.write_text(path.read_text().replace(".ends", "xwx   b    gnd  cparasitic c=1f\n.ends"))
     assert lines.fingerprint(tree) != before
+
+
+def test_fingerprint_of_the_bias_is_its_drain_path(tree):
+    before = lines.fingerprint(tree)
+    path = tree / "cells" / "rl_bias.spice"
+    text = path.read_text()
+    path.write_text(text.replace(".ends", "xrx9  vcas gnd  gnd  rppd  w=1u  l=0.5u  b=0\n.ends"))
+    assert lines.fingerprint(tree) == before
+
+    drain = next(line for line in text.splitlines() if "drn" in line.split()[1:3])
+    path.write_text(text.replace(drain, drain + " m=2"))
+    assert lines.fingerprint(tree) != before

@@ -17,10 +17,13 @@ xwb   b    gnd  cparasitic c=4f
 xwc   c    gnd  cparasitic c=5f
 .ends rl_cell
 
-* CG alone at vgb; vcas held by a resistor so that no node floats
+* CG at vgb and the drain path of the real bias, drn to vcas through rsil.
+* vcas is held at AC ground, as the cascade takes it, and the other pins by
+* resistors so that no node floats.
 .subckt rl_bias iref en vgb vcas drn vcc gnd
 xcg   vgb  gnd            cap_cmim w=100u l=100u
-xrv   vcas gnd  gnd       rppd     w=1u   l=0.5u b=0
+xrvb  drn  vcas gnd       rsil     w=0.5u l=222u b=0
+rv    vcas gnd  1m
 xri   iref gnd  gnd       rppd     w=1u   l=0.5u b=0
 xre   en   gnd  gnd       rppd     w=1u   l=0.5u b=0
 .ends rl_bias
