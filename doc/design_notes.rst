@@ -732,3 +732,68 @@ In ngspice 45 ``cutout`` reads its arguments as vector names. The eye bench
 sets the ``lin-tstart``, ``lin-tstop`` and ``lin-tstep`` vectors and calls
 ``linearize``, which writes exactly the last two pattern periods on a 1 ps
 grid.
+
+4. Crossings run
+================
+
+The locked corners already cross slow transistors with cold and fast
+transistors with hot at low supply, through their supply and temperature
+grids. The run below crosses the passives against the transistors, with
+the two corners of the configuration in runs/crossings/ (hbt wcs with MOS
+ss and resistors and capacitors bcs, and hbt bcs with MOS ff and resistors
+and capacitors wcs), each at both supply and temperature ends. It was run
+once, outside CI, with ``signoff sim runs/crossings/crossings.toml BENCH
+--corner NAME`` for the sparam, noise, enable, powerup and eye benches. The
+four passive and cell blocks were extracted and rl_bias was its schematic.
+No block stopped working and no row was missed, so no case was added as a
+row. The table gives the worst value of each row over the five runs of each
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - hbt wcs, passives bcs
+     - hbt bcs, passives wcs
+   * - Mean S21, 1 to 16 GHz
+     - 8.17 dB
+     - 9.03 dB
+   * - Ripple
+     - 1.15 dB
+     - 1.73 dB
+   * - S11 and S22
+     - -10.54 and -9.71 dB
+     - -11.79 and -12.30 dB
+   * - Group-delay variation
+     - 22.6 ps
+     - 19.2 ps
+   * - mu
+     - 1.0153
+     - 1.0146
+   * - Mean S21, mismatch samples
+     - 8.69 dB
+     - 8.47 dB
+   * - NF at 8 GHz
+     - 6.22 dB
+     - 5.50 dB
+   * - Eye height and width
+     - 434 mV, 0.871 UI
+     - 518 mV, 0.892 UI
+   * - Cell Vce with the PRBS7, largest and least
+     - 1.27 and 0.487 V
+     - 1.28 and 0.486 V
+   * - Settling after enable
+     - 22.5 ns
+     - 29.3 ns
+   * - Cell and bias Vce, enable run
+     - 1.37 and 1.41 V
+     - 1.45 and 1.40 V
+   * - Kick overshoot
+     - 11.1%
+     - 16.5%
+   * - Cell current for a 10% iref step
+     - 9.52 to 9.66%
+     - 9.39 to 9.65%
+   * - Power-up Vce and settling
+     - 1.43 V, 25.2 ns
+     - 1.43 V, 34.2 ns
