@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from ladder import kit
+from ladder import kit, prbs
 
 BENCHES     = kit.ROOT / "benches"
 CASES       = kit.ROOT / "tests" / "cases"
@@ -16,6 +16,12 @@ CASES       = kit.ROOT / "tests" / "cases"
 TEMPERATURE = 300.15
 T0          = 290.0
 NUMBER      = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+# Fixed Vce of the stand-ins in the benches' order, and the bump on one
+CASCODE_VCE = [1.02, 1.04, 1.06, 1.08]
+INPUT_VCE   = [0.82, 0.84, 0.86, 0.88]
+BIAS_VCE    = [0.62, 0.71, 0.50, 1.10, 0.83, 0.79, 0.77, 0.81, 0.80, 1.38]
+BUMP        = 1.0
 
 
 #==============================================================================
@@ -32,7 +38,7 @@ def bench_deck(bench, stand_in, params):
             includes += 1
         elif line.startswith(".include cells/"):
             continue
-        elif line.startswith("xdut "):
+        elif line.startswith("x") and line.split()[-1] == "rl_amp":
             body.append(" ".join([line] + [f"{name}={value}"
                                            for name, value in params.items()]))
             instances += 1
@@ -40,7 +46,7 @@ def bench_deck(bench, stand_in, params):
             body.append(line)
     if includes != 1 or instances != 1:
         raise ValueError(f"{bench}.sp: {includes} rl_amp includes, "
-                         f"{instances} xdut lines")
+                         f"{instances} rl_amp instances")
     return title + "\n" + kit.header(kit.corners()["tt"]) + "\n".join(body) + "\n"
 
 
@@ -71,8 +77,28 @@ def figures(names, log):
 
 def simulate(bench, case, workdir, **params):
     stand_in = case if isinstance(case, pathlib.Path) else CASES / f"{case}.spice"
+    if bench == "eye":
+        # The deck reads its stimulus from build/ below the run folder
+        stimulus = pathlib.Path(workdir) / "build" / "stimuli" / "prbs7.spice"
+        stimulus.parent.mkdir(parents=True, exist_ok=True)
+        stimulus.write_text(prbs.source_text())
     log = kit.run(bench_deck(bench, stand_in, params), workdir)
     return figures(figure_names(bench), log)
+
+
+def without(case, prefix, workdir):
+    """A copy of a stand-in that lacks its one element starting with prefix,
+    continuation lines included."""
+    kept, removed, skipping = [], 0, False
+    for line in (CASES / f"{case}.spice").read_text().splitlines():
+        skipping = line.startswith(prefix) or (skipping and line.startswith("+"))
+        removed += line.startswith(prefix)
+        if not skipping:
+            kept.append(line)
+    assert removed == 1, prefix
+    path = pathlib.Path(workdir) / f"{case}_without_{prefix.strip()}.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
 
 
 def test_figures_are_read_strictly():
@@ -91,10 +117,14 @@ def test_every_bench_prints_figures():
             "s22_max_db", "gd_variation_ps", "mu_min"} <= set(figure_names("sparam"))
     assert figure_names("noise") == ["nf_8g_db"]
     assert {"settle_ns", "supply_mw", "kick_overshoot_pct", "vce_max_v",
-            "vce_min_on_v"} <= set(figure_names("enable"))
+            "vce_min_on_v", "bias_vce_max_v",
+            "iref_step_pct"} <= set(figure_names("enable"))
+    assert figure_names("powerup") == ["powerup_vce_max_v", "powerup_settle_ns"]
+    assert {"supply_mw", "vce_max_v", "vce_min_v", "vce_min_cascode_v",
+            "vce_min_input_v"} <= set(figure_names("eye"))
 
 
-@pytest.mark.parametrize("bench", ["sparam", "noise", "enable"])
+@pytest.mark.parametrize("bench", ["sparam", "noise", "enable", "powerup", "eye"])
 def test_garbled_stand_in_fails(bench, tmp_path):
     with pytest.raises(kit.SimulationError, match="unknown subckt"):
         simulate(bench, "bench_garbled", tmp_path)
@@ -269,15 +299,44 @@ def overshoot(zeta):
     return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
 
 
-def ringing(frequency, decay=20e-9):
-    """Trough of the 6 mV damped ring past the new level, in percent of the
-    10 mV jump."""
-    omega = 2 * math.pi * frequency
-    trough = (math.pi - math.atan(1 / (omega * decay))) / omega
-    return -100 * 6e-3 * math.exp(-trough / decay) * math.cos(omega * trough) / 10e-3
+def recovery(jump, rest, frequency, decay=20e-9):
+    """Reading of a kick that jumps by jump and recovers to rest, first order
+    at a frequency of 0 and a damped ring otherwise. The later mean is taken
+    110 to 145 ns after the kick and the dip up to 145 ns."""
+    ring, rate, omega = jump - rest, 1 / decay, 2 * math.pi * frequency
+
+    def level(time):
+        return rest + ring * math.exp(-rate * time) * math.cos(omega * time)
+
+    def integral(time):
+        return (ring * math.exp(-rate * time) / (rate ** 2 + omega ** 2)
+                * (omega * math.sin(omega * time) - rate * math.cos(omega * time)))
+
+    mean = rest + (integral(145e-9) - integral(110e-9)) / 35e-9
+    dip = level(145e-9)
+    if frequency:
+        trough = (math.pi - math.atan(rate / omega)) / omega
+        if trough < 145e-9:
+            dip = min(dip, level(trough))
+    return 100 * (mean - dip) / jump
 
 
-KICKS = ["kick_vgb_vgb_pct", "kick_vgb_hx_pct", "kick_ref_vgb_pct", "kick_ref_hx_pct"]
+def on_kick(frequency):
+    return recovery(10e-3, 4e-3, frequency)
+
+
+def off_kick(frequency):
+    return recovery(20e-3, 5e-3, frequency)
+
+
+def kick_tolerance(value):
+    """A ring's trough falls between 0.5 ns time steps, hence a point above
+    20%. A first-order recovery reads under 0.1% and is held to 0.01."""
+    return 1.0 if value > 20 else 0.2 if value > 1 else 0.01
+
+
+KICKS = ["kick_vgb_vgb_pct", "kick_vgb_hx_pct", "kick_ref_vgb_pct", "kick_ref_hx_pct",
+         "kick_off_vgb_pct", "kick_off_hx_pct"]
 
 
 @pytest.mark.parametrize("tau", [5e-9, 10e-9])
@@ -311,24 +370,54 @@ def test_on_and_off_state(tmp_path):
 
 @pytest.mark.parametrize("params, values", [
     ({},
-     [0, 0, overshoot(0.5), overshoot(0.5)]),
+     [on_kick(0), on_kick(0), overshoot(0.5), overshoot(0.5), off_kick(0), off_kick(0)]),
     ({"vgb_ring": 100e6, "vgb_zeta": 0.9, "hx_zeta": 0.7},
-     [ringing(100e6), 0, overshoot(0.9), overshoot(0.7)]),
+     [on_kick(100e6), on_kick(0), overshoot(0.9), overshoot(0.7), off_kick(0), off_kick(0)]),
     ({"hx_ring": 100e6, "vgb_zeta": 0.7, "hx_zeta": 0.9},
-     [0, ringing(100e6), overshoot(0.7), overshoot(0.9)]),
+     [on_kick(0), on_kick(100e6), overshoot(0.7), overshoot(0.9), off_kick(0), off_kick(0)]),
     ({"vgb_zeta": 0.5, "hx_zeta": 0.7},
-     [0, 0, overshoot(0.5), overshoot(0.7)]),
+     [on_kick(0), on_kick(0), overshoot(0.5), overshoot(0.7), off_kick(0), off_kick(0)]),
     ({"vgb_zeta": 0.7, "hx_zeta": 0.5},
-     [0, 0, overshoot(0.7), overshoot(0.5)]),
+     [on_kick(0), on_kick(0), overshoot(0.7), overshoot(0.5), off_kick(0), off_kick(0)]),
+    ({"vgb_off_ring": 45e6, "hx_zeta": 0.7},
+     [on_kick(0), on_kick(0), overshoot(0.5), overshoot(0.7), off_kick(45e6), off_kick(0)]),
+    ({"hx_off_ring": 45e6, "vgb_zeta": 0.7},
+     [on_kick(0), on_kick(0), overshoot(0.7), overshoot(0.5), off_kick(0), off_kick(45e6)]),
 ])
 def test_kick_overshoot(params, values, tmp_path):
-    # The ring's trough falls between 0.5 ns time steps, hence 1 point of
-    # tolerance. A first-order recovery reads under 0.1%.
     result = simulate("enable", "bench_enable", tmp_path, **params)
     for name, value in zip(KICKS, values):
-        assert result[name] == pytest.approx(value, abs=1.0 if value > 20 else 0.2), name
+        assert result[name] == pytest.approx(value, abs=kick_tolerance(value)), name
     assert result["kick_overshoot_pct"] == pytest.approx(max(result[name] for name in KICKS))
     assert result["kick_overshoot_pct"] == pytest.approx(max(values), abs=1.0)
+
+
+# Settings of each reading's stand-in, from the largest reading to the
+# smallest, with their known answers
+ON_RINGS  = [100e6, 50e6, 30e6, 20e6, 15e6, 0]
+ZETAS     = [0.25, 0.3, 0.4, 0.5, 0.6, 0.9]
+OFF_RINGS = [45e6, 30e6, 20e6, 15e6, 10e6, 0]
+SETTINGS  = [("vgb_ring", ON_RINGS, on_kick), ("hx_ring", ON_RINGS, on_kick),
+             ("vgb_zeta", ZETAS, overshoot), ("hx_zeta", ZETAS, overshoot),
+             ("vgb_off_ring", OFF_RINGS, off_kick), ("hx_off_ring", OFF_RINGS, off_kick)]
+
+
+@pytest.mark.parametrize("worst", range(len(KICKS)))
+def test_each_kick_is_worst_once(worst, tmp_path):
+    # Reading k takes rank (k - worst) mod 6, so each case holds six readings
+    # over 3 points apart and every pair comes in both orders over the cases.
+    params, values = {}, []
+    for reading, (name, ranked, answer) in enumerate(SETTINGS):
+        params[name] = ranked[(reading - worst) % len(ranked)]
+        values.append(answer(params[name]))
+    ordered = sorted(values)
+    assert max(values) == values[worst]
+    assert min(high - low for low, high in zip(ordered, ordered[1:])) > 3
+    result = simulate("enable", "bench_enable", tmp_path, **params)
+    for name, value in zip(KICKS, values):
+        assert result[name] == pytest.approx(value, abs=kick_tolerance(value)), name
+    assert result["kick_overshoot_pct"] == pytest.approx(result[KICKS[worst]])
+    assert result["kick_overshoot_pct"] == pytest.approx(values[worst], abs=1.0)
 
 
 # Emitter of an enabled cell, 12.5 ohm at 2.9 mA
@@ -356,10 +445,7 @@ def test_enable_that_never_crosses_fails(tmp_path):
 
 
 def test_missing_helper_node_fails(tmp_path):
-    text = (CASES / "bench_enable.spice").read_text()
-    stand_in = tmp_path / "no_helper.spice"
-    stand_in.write_text("\n".join(line for line in text.splitlines()
-                                  if not line.startswith("xbias")) + "\n")
+    stand_in = without("bench_enable", "xbias ", tmp_path)
     with pytest.raises(kit.SimulationError, match="xbias.hx"):
         simulate("enable", stand_in, tmp_path / "run")
 
@@ -369,3 +455,151 @@ def test_bias_that_ignores_enable_fails(t_start, tmp_path):
     # Cells already on before en rises, or still off at 1 us
     with pytest.raises(kit.SimulationError):
         simulate("enable", "bench_enable", tmp_path, t_start=t_start)
+
+
+def enable_bias_vce():
+    """The enable stand-in holds hc at 1.4 V, so vcc - hc follows the
+    bench's loaded vcc."""
+    vcc = kit.corners()["tt"]["vdd"] * 249.5 / 250
+    return BIAS_VCE[:3] + [vcc - 1.40] + BIAS_VCE[4:]
+
+
+def test_bias_vce_without_bump(tmp_path):
+    result = simulate("enable", "bench_enable", tmp_path)
+    assert result["bias_vce_max_v"] == pytest.approx(max(enable_bias_vce()), abs=1e-4)
+
+
+@pytest.mark.parametrize("device", range(10))
+def test_bias_vce(device, tmp_path):
+    # Even devices peak in the first 20 ns, odd ones in the last 20 ns.
+    at = "0" if device % 2 == 0 else "2.68u"
+    result = simulate("enable", "bench_enable", tmp_path,
+                      bias_device=device, bias_bump=BUMP, bias_at=at)
+    assert result["bias_vce_max_v"] == pytest.approx(enable_bias_vce()[device] + BUMP,
+                                                     abs=1e-4)
+
+
+@pytest.mark.parametrize("node", ["x", "hc", "hb", "rcb", "ex"])
+def test_missing_bias_node_fails(node, tmp_path):
+    stand_in = without("bench_enable", f"b{node} ", tmp_path)
+    with pytest.raises(kit.SimulationError, match=rf"xbias\.{node}\)"):
+        simulate("enable", stand_in, tmp_path / "run")
+
+
+def step_mean(step, tau):
+    """Mean over 1.41 to 1.445 us of a rise by step from 1.3 us."""
+    return step * (1 - tau / 35e-9 * (math.exp(-110e-9 / tau) - math.exp(-145e-9 / tau)))
+
+
+@pytest.mark.parametrize("ref_step, last_step, tau", [
+    (0.096, 0.096, 5e-9),
+    (0, 0.4, 30e-9),
+    (-0.05, -0.05, 5e-9),
+])
+def test_iref_step(ref_step, last_step, tau, tmp_path):
+    # The second case moves cell 4 alone and is still rising in the later
+    # window.
+    expected = 100 * (3 * step_mean(ref_step, tau) + step_mean(last_step, tau)) / 4
+    result = simulate("enable", "bench_enable", tmp_path,
+                      ref_step=ref_step, last_step=last_step, step_tau=tau)
+    assert result["iref_step_pct"] == pytest.approx(expected, abs=0.01)
+
+
+#==============================================================================
+# Power-up
+#==============================================================================
+
+COPIES   = ["fh", "fr", "sh", "sr"]
+RAMP_END = {"fh": 20e-9, "fr": 20e-9, "sh": 1.01e-6, "sr": 1.01e-6}
+
+
+def last_exit(tail, ramp_end, tau):
+    """Time after ramp_end at which 1 + tail exp(-t / tau) last leaves 2%
+    about its value at 1.6 us, or 0 when it starts inside."""
+    if tail == 0:
+        return 0.0
+    end = math.exp(-(1.6e-6 - ramp_end) / tau)
+    reach = end + 0.02 * (1 + tail * end) / abs(tail)
+    return max(-tau * math.log(reach), 0.0)
+
+
+@pytest.mark.parametrize("tails, tau, worst", [
+    ({"fh": -0.30, "fr": 0.10, "sh": -0.06, "sr": 0.15}, 20e-9, "fh"),
+    ({"fh": 0.12, "fr": 0.35, "sh": 0.08, "sr": -0.20}, 25e-9, "fr"),
+    ({"fh": -0.10, "fr": 0.05, "sh": -0.45, "sr": 0.30}, 15e-9, "sh"),
+    ({"fh": 0.15, "fr": -0.10, "sh": 0.06, "sr": 0.40}, 30e-9, "sr"),
+    ({"fh": 0.015, "fr": -0.019, "sh": 0.01, "sr": -0.015}, 20e-9, None),
+])
+def test_powerup_settling(tails, tau, worst, tmp_path):
+    # Each copy is the worst once, by an undershoot or an overshoot, and the
+    # last case stays inside the band from each ramp's end.
+    settle = {copy: last_exit(tails[copy], RAMP_END[copy], tau) for copy in COPIES}
+    if worst:
+        assert all(settle[worst] > settle[copy] for copy in COPIES if copy != worst)
+    else:
+        assert max(settle.values()) == 0
+    params = {f"tail_{copy}": tails[copy] for copy in COPIES}
+    result = simulate("powerup", "bench_powerup", tmp_path, tail_tau=tau, **params)
+    assert result["powerup_settle_ns"] == pytest.approx(max(settle.values()) * 1e9, abs=0.05)
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_powerup_current_that_never_crosses_fails(level, tmp_path):
+    # The copies with a ramped reference carry their full current, or none,
+    # from the start. xfr follows xfh, which has already set t_last.
+    with pytest.raises(kit.SimulationError, match="t_last"):
+        simulate("powerup", "bench_powerup", tmp_path,
+                 stuck=1, stuck_level=level, tail_fh=-0.3)
+
+
+POWERUP_VCE = CASCODE_VCE + INPUT_VCE + BIAS_VCE
+
+
+def test_powerup_vce_without_bump(tmp_path):
+    result = simulate("powerup", "bench_powerup", tmp_path)
+    assert result["powerup_vce_max_v"] == pytest.approx(max(POWERUP_VCE), abs=1e-4)
+
+
+@pytest.mark.parametrize("device", range(18))
+def test_powerup_vce(device, tmp_path):
+    # Device k peaks on copy k mod 4, at 30 ns or at the end of the run.
+    at = "30n" if device // 4 % 2 == 0 else "1.59u"
+    result = simulate("powerup", "bench_powerup", tmp_path, bump_copy=device % 4,
+                      bump_device=device, bump=BUMP, bump_at=at)
+    assert result["powerup_vce_max_v"] == pytest.approx(POWERUP_VCE[device] + BUMP, abs=1e-4)
+
+
+@pytest.mark.parametrize("line, node", [("bd4 ", "xamp.d4"), ("bhb ", "xbias.hb")])
+def test_missing_powerup_node_fails(line, node, tmp_path):
+    stand_in = without("bench_powerup", line, tmp_path)
+    with pytest.raises(kit.SimulationError, match=re.escape(node)):
+        simulate("powerup", stand_in, tmp_path / "run")
+
+
+#==============================================================================
+# Eye
+#==============================================================================
+
+@pytest.mark.parametrize("device", range(8))
+def test_least_vce_under_signal(device, tmp_path):
+    # A 0.4 V dip on one device, just inside the judged periods or at their
+    # end, and a deeper one on the other device of its cell just before them
+    cascode, input_device = min(CASCODE_VCE), min(INPUT_VCE)
+    if device < 4:
+        cascode = CASCODE_VCE[device] - 0.4
+    else:
+        input_device = INPUT_VCE[device - 4] - 0.4
+    result = simulate("eye", "bench_eye", tmp_path, dip_device=device, dip=0.4,
+                      dip_at="12.75n" if device % 2 == 0 else "38n",
+                      early_device=(device + 4) % 8, early_dip=0.9)
+    assert result["vce_min_cascode_v"] == pytest.approx(cascode, abs=1e-4)
+    assert result["vce_min_input_v"] == pytest.approx(input_device, abs=1e-4)
+    assert result["vce_min_v"] == pytest.approx(min(cascode, input_device), abs=1e-4)
+    assert result["vce_max_v"] == pytest.approx(max(CASCODE_VCE), abs=1e-4)
+    assert result["supply_mw"] == pytest.approx(25.0, abs=1e-3)
+
+
+def test_missing_eye_node_fails(tmp_path):
+    stand_in = without("bench_eye", "bd3 ", tmp_path)
+    with pytest.raises(kit.SimulationError, match=re.escape("xdut.d3")):
+        simulate("eye", stand_in, tmp_path / "run")

@@ -5,21 +5,37 @@
 * with time constant tau, from 1 uA to 2.9 mA each, and stop at 1.7 us.
 * Kicks at 1.1 us jump 10 mV and recover to +4 mV, first order for a ring
 * of 0 and damped at ring Hz otherwise. The reference step at 1.3 us is a
-* 10 mV second-order step of damping zeta at 50 MHz. Bumps lift the drain
-* of cell 1 and the midpoint of cell 4 from 1.6 to 1.62 us.
+* 10 mV second-order step of damping zeta at 50 MHz on the bias lines, and
+* a first-order rise of step_tau by ref_step (cells 1 to 3) or last_step
+* (cell 4) of the cell current until 1.45 us. Bumps lift the drain of cell 1
+* and the midpoint of cell 4 from 1.6 to 1.62 us.
+*
+* At 1.7 us vgb falls by 200 mV and hx by 300 mV. The off-state kicks at
+* 2.5 us jump 20 mV and recover to +5 mV, first order for an off_ring of 0 and
+* damped at off_ring Hz otherwise. Levels, jump and recovery differ from those
+* at 1.1 us, so a reading taken in the wrong window or from the other line
+* shows.
+*
+* Every bias HBT has a fixed Vce, except that hc - hx grows by the fall of hx,
+* and bias_bump adds to the one numbered bias_device (the bench's order) for
+* 20 ns from bias_at. It is compared as abs(device - k) < 0.5, because ngspice
+* can read {device} == 6 as false.
 
 .subckt rl_amp in out vcc gnd iref en t_start=100.05n tau=5n en_load=1g
 + vgb_ring=0       hx_ring=0
 + vgb_zeta=0.5     hx_zeta=0.5
++ vgb_off_ring=0   hx_off_ring=0
 + first_drain=1.9  first_bump=0
 + last_mid=1.0     last_bump=0
++ ref_step=0       last_step=0     step_tau=5n
++ bias_device=-1   bias_bump=1     bias_at=1.8u
 
 * Supply, 10 mA with the bench's 0.5 ohm feed
 rload vcc  gnd  249.5
 ren   en   gnd  {en_load}
 
 * Bias lines
-bvgb  vgb  gnd  v = 0.9
+bvgb  vgb  gnd  v = 0.9 - 0.2 * (time > 1.7u)
 + + (time > 1.1u) * (time < 1.25u) * (4m + 6m * exp(-(time - 1.1u) / 20n)
 +   * cos(6.283185307 * {vgb_ring} * (time - 1.1u)))
 + + (time > 1.3u) * (time < 1.45u) * 10m
@@ -27,6 +43,8 @@ bvgb  vgb  gnd  v = 0.9
 +   * (cos(sqrt(1 - {vgb_zeta}^2) * 314.159265e6 * (time - 1.3u))
 +   + {vgb_zeta} / sqrt(1 - {vgb_zeta}^2)
 +   * sin(sqrt(1 - {vgb_zeta}^2) * 314.159265e6 * (time - 1.3u))))
++ + (time > 2.5u) * (time < 2.65u) * (5m + 15m * exp(-(time - 2.5u) / 20n)
++   * cos(6.283185307 * {vgb_off_ring} * (time - 2.5u)))
 bdb   db   gnd  v = 1.95 + 0.5 * (time < 100n)
 bvcas vcas gnd  v = 1.8
 
@@ -37,11 +55,13 @@ bd3   d3   gnd  v = 1.9
 bd4   d4   gnd  v = 1.9
 
 * Cells and bias
-xc1   fcell t_start={t_start} tau={tau} lift=0.1
-xc2   fcell t_start={t_start} tau={tau}
-xc3   fcell t_start={t_start} tau={tau}
-xc4   fcell t_start={t_start} tau={tau} mid={last_mid} bump={last_bump}
-xbias fbias ring={hx_ring} zeta={hx_zeta}
+xc1   fcell t_start={t_start} tau={tau} step={ref_step} step_tau={step_tau} lift=0.1
+xc2   fcell t_start={t_start} tau={tau} step={ref_step} step_tau={step_tau}
+xc3   fcell t_start={t_start} tau={tau} step={ref_step} step_tau={step_tau}
+xc4   fcell t_start={t_start} tau={tau} step={last_step} step_tau={step_tau}
++     mid={last_mid} bump={last_bump}
+xbias fbias ring={hx_ring} zeta={hx_zeta} off_ring={hx_off_ring}
++     device={bias_device} bump={bias_bump} at={bias_at}
 .ends rl_amp
 
 *==============================================================================
@@ -49,14 +69,16 @@ xbias fbias ring={hx_ring} zeta={hx_zeta}
 *==============================================================================
 * The emitter carries 12.5 ohm times the cell current, as the bench reads it.
 * lift raises the midpoint before enable.
-.subckt fcell t_start=100.05n tau=5n mid=1.0 lift=0 bump=0
+.subckt fcell t_start=100.05n tau=5n mid=1.0 lift=0 bump=0 step=0 step_tau=5n
 be    e    0    v = 12.5 * (1u + 2.899m * (1 - exp(-max(time - {t_start}, 0) / {tau})))
++               * (1 + {step} * (time > 1.3u) * (time < 1.45u)
++               * (1 - exp(-max(time - 1.3u, 0) / {step_tau})))
 +               * (time < 1.7u)
 bmid  mid  0    v = {mid} + {lift} * (time < 100n) + {bump} * (time > 1.6u) * (time < 1.62u)
 .ends fcell
 
-.subckt fbias ring=0 zeta=0.5
-bhx   hx   0    v = 0.9
+.subckt fbias ring=0 zeta=0.5 off_ring=0 device=-1 bump=1 at=1.8u
+bhx   hx   0    v = 0.9 - 0.3 * (time > 1.7u)
 + + (time > 1.1u) * (time < 1.25u) * (4m + 6m * exp(-(time - 1.1u) / 20n)
 +   * cos(6.283185307 * {ring} * (time - 1.1u)))
 + + (time > 1.3u) * (time < 1.45u) * 10m
@@ -64,4 +86,20 @@ bhx   hx   0    v = 0.9
 +   * (cos(sqrt(1 - {zeta}^2) * 314.159265e6 * (time - 1.3u))
 +   + {zeta} / sqrt(1 - {zeta}^2)
 +   * sin(sqrt(1 - {zeta}^2) * 314.159265e6 * (time - 1.3u))))
++ + (time > 2.5u) * (time < 2.65u) * (5m + 15m * exp(-(time - 2.5u) / 20n)
++   * cos(6.283185307 * {off_ring} * (time - 2.5u)))
+
+* Bias HBTs, emitter side first so that a bump moves one Vce alone
+bhit  hit  0    v = {bump} * (time >= {at}) * (time <= {at} + 20n)
+ber   er   0    v = 0.03
+bmr   mr   0    v = v(er) + 0.71 + v(hit) * (abs({device} - 1) < 0.5)
+bx    x    0    v = v(mr) + 0.62 + v(hit) * (abs({device} - 0) < 0.5)
+bhc   hc   0    v = 1.40 + v(hit) * (abs({device} - 2) < 0.5)
++               - v(hit) * (abs({device} - 3) < 0.5)
+bd2   d2   0    v = 0.77 + v(hit) * (abs({device} - 6) < 0.5)
+bd1   d1   0    v = v(d2) + 0.79 + v(hit) * (abs({device} - 5) < 0.5)
+bhb   hb   0    v = v(d1) + 0.83 + v(hit) * (abs({device} - 4) < 0.5)
+bda   da   0    v = 0.80 + v(hit) * (abs({device} - 8) < 0.5)
+brcb  rcb  0    v = v(da) + 0.81 + v(hit) * (abs({device} - 7) < 0.5)
+bex   ex   0    v = 0.42 - v(hit) * (abs({device} - 9) < 0.5)
 .ends fbias
