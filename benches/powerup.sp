@@ -104,7 +104,7 @@ foreach amp xfh xfr xsh xsr xfl
   let t_ramp = t_fast + (ramps gt 2) * (t_slow - t_fast) + (ramps gt 4) * (t_late - t_slow)
   let settle = (t_last - t_ramp) * 1e9
   let settle = settle * (settle gt 0)
-  echo "$amp: cell current $&iend A, settled $&settle ns after the ramp"
+  echo "$amp: cell current $&iend A, settled $&settle ns after the ramp or the late iref"
   if settle gt powerup_settle_ns
     let powerup_settle_ns = settle
   end

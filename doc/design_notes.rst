@@ -765,6 +765,15 @@ When the enable run grew from 2.3 to 2.7 us, a bias bump at 2.28 us no
 longer tested that the bias Vce maximum covers the end of the run. It now
 sits at 2.68 us.
 
+3.8 Power-up tests passed without the fifth amplifier
+-----------------------------------------------------
+
+The power-up stand-in told only four amplifiers apart and took the one with
+the late reference for the fast ramped one, so it always read 0 ns of
+settling and was never the worst. The stand-in now recognises it and
+replays its late reference, and the tests make it the worst for settling
+and for Vce and check that a stuck current on it fails the run.
+
 4. Crossings run
 ================
 

@@ -509,8 +509,8 @@ def test_iref_step(ref_step, last_step, tau, tmp_path):
 # Power-up
 #==============================================================================
 
-COPIES   = ["fh", "fr", "sh", "sr"]
-RAMP_END = {"fh": 20e-9, "fr": 20e-9, "sh": 1.01e-6, "sr": 1.01e-6}
+COPIES   = ["fh", "fr", "sh", "sr", "fl"]
+RAMP_END = {"fh": 20e-9, "fr": 20e-9, "sh": 1.01e-6, "sr": 1.01e-6, "fl": 520e-9}
 
 
 def last_exit(tail, ramp_end, tau):
@@ -524,15 +524,18 @@ def last_exit(tail, ramp_end, tau):
 
 
 @pytest.mark.parametrize("tails, tau, worst", [
-    ({"fh": -0.30, "fr": 0.10, "sh": -0.06, "sr": 0.15}, 20e-9, "fh"),
-    ({"fh": 0.12, "fr": 0.35, "sh": 0.08, "sr": -0.20}, 25e-9, "fr"),
-    ({"fh": -0.10, "fr": 0.05, "sh": -0.45, "sr": 0.30}, 15e-9, "sh"),
-    ({"fh": 0.15, "fr": -0.10, "sh": 0.06, "sr": 0.40}, 30e-9, "sr"),
-    ({"fh": 0.015, "fr": -0.019, "sh": 0.01, "sr": -0.015}, 20e-9, None),
+    ({"fh": -0.30, "fr": 0.10, "sh": -0.06, "sr": 0.15, "fl": 0.20}, 20e-9, "fh"),
+    ({"fh": 0.12, "fr": 0.35, "sh": 0.08, "sr": -0.20, "fl": -0.05}, 25e-9, "fr"),
+    ({"fh": -0.10, "fr": 0.05, "sh": -0.45, "sr": 0.30, "fl": 0.40}, 15e-9, "sh"),
+    ({"fh": 0.15, "fr": -0.10, "sh": 0.06, "sr": 0.40, "fl": -0.25}, 30e-9, "sr"),
+    ({"fh": 0.20, "fr": -0.15, "sh": 0.30, "sr": -0.10, "fl": -0.40}, 20e-9, "fl"),
+    ({"fh": 0.015, "fr": -0.019, "sh": 0.01, "sr": -0.015, "fl": 0.018}, 20e-9, None),
 ])
 def test_powerup_settling(tails, tau, worst, tmp_path):
     # Each copy is the worst once, by an undershoot or an overshoot, and the
-    # last case stays inside the band from each ramp's end.
+    # last case stays inside the band from each ramp's end. xfl settles from
+    # the arrival of its reference, and read from the end of its supply ramp
+    # it would add about 500 ns to every case.
     settle = {copy: last_exit(tails[copy], RAMP_END[copy], tau) for copy in COPIES}
     if worst:
         assert all(settle[worst] > settle[copy] for copy in COPIES if copy != worst)
@@ -543,13 +546,31 @@ def test_powerup_settling(tails, tau, worst, tmp_path):
     assert result["powerup_settle_ns"] == pytest.approx(max(settle.values()) * 1e9, abs=0.05)
 
 
+def failed_settling(log):
+    """Copies whose settling measure failed, from the lines the bench prints
+    for each copy."""
+    failed, missed = [], False
+    for line in log.splitlines():
+        missed = missed or ("t_last" in line and "failed" in line)
+        copy = re.match(r"x(\w+): cell current", line)
+        if copy:
+            if missed:
+                failed.append(copy.group(1))
+            missed = False
+    return failed
+
+
+@pytest.mark.parametrize("copy", ["fr", "fl"])
 @pytest.mark.parametrize("level", [1, 0])
-def test_powerup_current_that_never_crosses_fails(level, tmp_path):
-    # The copies with a ramped reference carry their full current, or none,
-    # from the start. xfr follows xfh, which has already set t_last.
+def test_powerup_current_that_never_crosses_fails(copy, level, tmp_path):
+    # One copy carries its full current, or none, from the start, and follows
+    # a copy that has already set t_last. At 26 ns the tails take xfh and xfr
+    # out of the band, and the other copies still lack their supply or
+    # reference.
     with pytest.raises(kit.SimulationError, match="t_last"):
-        simulate("powerup", "bench_powerup", tmp_path,
-                 stuck=1, stuck_level=level, tail_fh=-0.3)
+        simulate("powerup", "bench_powerup", tmp_path, stuck_copy=COPIES.index(copy),
+                 stuck_level=level, tail_fh=-0.3, tail_fr=0.2)
+    assert failed_settling((tmp_path / "run.log").read_text()) == [copy]
 
 
 POWERUP_VCE = CASCODE_VCE + INPUT_VCE + BIAS_VCE
@@ -565,6 +586,15 @@ def test_powerup_vce(device, tmp_path):
     # Device k peaks on copy k mod 4, at 30 ns or at the end of the run.
     at = "30n" if device // 4 % 2 == 0 else "1.59u"
     result = simulate("powerup", "bench_powerup", tmp_path, bump_copy=device % 4,
+                      bump_device=device, bump=BUMP, bump_at=at)
+    assert result["powerup_vce_max_v"] == pytest.approx(POWERUP_VCE[device] + BUMP, abs=1e-4)
+
+
+@pytest.mark.parametrize("device, at", [(7, "515n"), (12, "1.59u")])
+def test_powerup_vce_of_late_copy(device, at, tmp_path):
+    # xfl alone peaks, on a cell device while its reference arrives or on a
+    # bias device at the end of the run.
+    result = simulate("powerup", "bench_powerup", tmp_path, bump_copy=COPIES.index("fl"),
                       bump_device=device, bump=BUMP, bump_at=at)
     assert result["powerup_vce_max_v"] == pytest.approx(POWERUP_VCE[device] + BUMP, abs=1e-4)
 

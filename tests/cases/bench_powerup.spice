@@ -1,15 +1,18 @@
 *------------------------------------------------------------------------------
 * bench_powerup.spice   Power-up waveforms of known answer in place of rl_amp
 *------------------------------------------------------------------------------
-* The bench's four copies share this stand-in, so each one tells itself from
-* its ports: a ramped reference is absent before the supply, and a slow ramp
-* is still below a quarter of vdd at 15 ns. Copies count 0 to 3 in the order
-* xfh, xfr, xsh, xsr.
+* The bench's five copies share this stand-in, so each one tells itself from
+* its ports: a ramped reference is absent before the supply, a slow ramp is
+* still below a quarter of vdd at 15 ns, and a late reference is still absent
+* at 25 ns on a full supply. Copies count 0 to 4 in the order xfh, xfr, xsh,
+* xsr, xfl, and all are told apart by 26 ns.
 *
-* Every cell current follows vcc and then decays from the ramp's end (20 ns
-* or 1.01 us) as 1 + tail * exp(-t / tail_tau), with cell k taking k / 2.5
-* of the tail, so the sum takes all of it. With stuck set, the copies with a
-* ramped reference carry stuck_level times 2.9 mA from the start instead.
+* Every cell current follows vcc and iref, whichever comes later, and then
+* decays from the ramp's end (20 ns or 1.01 us) or from the late reference's
+* arrival (520 ns) as 1 + tail * exp(-t / tail_tau), with cell k taking
+* k / 2.5 of the tail, so the sum takes all of it. With stuck_copy set, every
+* copy carries stuck_level times 2.9 mA until 26 ns, and copy stuck_copy
+* keeps it to the end.
 *
 * Every Vce is fixed. A bump of 20 ns from bump_at raises device bump_device
 * (the bench's order) of copy bump_copy.
@@ -20,8 +23,8 @@
 * {p} == 6 as false.
 
 .subckt rl_amp in out vcc gnd iref en
-+ tail_fh=0  tail_fr=0  tail_sh=0  tail_sr=0  tail_tau=20n
-+ stuck=0    stuck_level=1
++ tail_fh=0  tail_fr=0  tail_sh=0  tail_sr=0  tail_fl=0  tail_tau=20n
++ stuck_copy=-1  stuck_level=1
 + bump_copy=-1  bump_device=-1  bump=1  bump_at=1.2u
 
 rload vcc  gnd  1meg
@@ -39,16 +42,21 @@ rramp ramp gnd  1t
 bslow gnd  slow i = 1m * (time > 14n) * (time < 16n) * (v(vcc) < {vdd} / 4)
 cslow slow gnd  1p
 rslow slow gnd  1t
-bcopy copy gnd  v = 2 * (v(slow) > 0.5) + (v(ramp) > 0.5)
+blate gnd  late i = 1m * (time > 24n) * (time < 26n) * (i(vref) < 50u) * (v(vcc) > {vdd} / 2)
+clate late gnd  1p
+rlate late gnd  1t
+bcopy copy gnd  v = 2 * (v(slow) > 0.5) + (v(ramp) > 0.5) + 3 * (v(late) > 0.5)
 
 *==============================================================================
 * Cell currents
 *==============================================================================
-btend tend gnd  v = 20n + 990n * (v(slow) > 0.5)
+btend tend gnd  v = 20n + 990n * (v(slow) > 0.5) + 500n * (v(late) > 0.5)
 btail tail gnd  v = {tail_fh} * (abs(v(copy)) < 0.5) + {tail_fr} * (abs(v(copy) - 1) < 0.5)
 +               + {tail_sh} * (abs(v(copy) - 2) < 0.5) + {tail_sr} * (abs(v(copy) - 3) < 0.5)
-bfall fall gnd  v = v(tail) * (time > v(tend)) * exp(-max(time - v(tend), 0) / {tail_tau})
-bon   on   gnd  v = ({stuck} > 0) * (v(ramp) > 0.5) ? {stuck_level} : v(vcc) / {vdd}
++               + {tail_fl} * (abs(v(copy) - 4) < 0.5)
+bheld held gnd  v = ({stuck_copy} > -0.5) * ((time < 26n) + (abs(v(copy) - {stuck_copy}) < 0.5) > 0.5)
+bfall fall gnd  v = v(tail) * (v(held) < 0.5) * (time > v(tend)) * exp(-max(time - v(tend), 0) / {tail_tau})
+bon   on   gnd  v = v(held) > 0.5 ? {stuck_level} : v(vcc) / {vdd} * min(i(vref) / 100u, 1)
 
 *==============================================================================
 * Vce bumps
