@@ -11,7 +11,7 @@ SEED     ?= 1
 # rl_bias is sized for this cell; an Nx 8 cell would draw 40.8 mW
 VARIANT  ?= nx4_re16p0
 EVALS    ?= 150000
-DRAWN    := rl_cell rl_gterm rl_dterm rl_dcblock
+DRAWN    := rl_cell rl_gterm rl_dterm rl_dcblock rl_bias
 
 .PHONY: all typical stimuli tables anneal layout layout-png test signoff pending clean \
         $(addprefix sim-,$(BENCHES))

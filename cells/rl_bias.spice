@@ -119,20 +119,4 @@ xctp2 vcc  vcas           cap_cmim     w=58u   l=58u
 xmvo  vo   enb  gnd  gnd  sg13_hv_nmos w=2u    l=0.45u as=0.68p ad=0.68p ps=4.68u   pd=4.68u
 xrvo  vcas vo   gnd       rppd     w=0.5u  l=50u   b=0
 
-*==============================================================================
-* Estimated wire loads
-*==============================================================================
-xwref iref gnd  cparasitic c=10f
-xwpd  pd   gnd  cparasitic c=20f
-xwx   x    gnd  cparasitic c=20f
-xwmr  mr   gnd  cparasitic c=3f
-xwrb  rb   gnd  cparasitic c=5f
-xwhx  hx   gnd  cparasitic c=10f
-xwhc  hc   gnd  cparasitic c=5f
-xwhb  hb   gnd  cparasitic c=3f
-xwrc  rcb  gnd  cparasitic c=3f
-xwvgb vgb  gnd  cparasitic c=10f
-xwvc  vcas gnd  cparasitic c=15f
-xwenb enb  gnd  cparasitic c=3f
-xwenh enhi gnd  cparasitic c=3f
 .ends rl_bias

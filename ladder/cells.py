@@ -595,9 +595,22 @@ class PathTwoPort:
         return 1 / y11.real, y11.imag / (2 * np.pi * self.frequency[index])
 
 
+CAPACITORS = ("cap_cmim", "cparasitic", "capacitor")
+
+
 def drain_path(bias):
-    """Devices of rl_bias on its drn port, each a kit passive to vcas or gnd."""
-    found = [device for device in bias.devices.values() if "drn" in device.nodes]
+    """Devices of rl_bias on its drn port, each a kit passive to vcas or gnd.
+
+    An extracted capacitor from drn to any other net (vcc, a resistor body)
+    is taken to gnd, since every such net is held at AC ground."""
+    found = []
+    for device in bias.devices.values():
+        if "drn" not in device.nodes:
+            continue
+        if device.model in CAPACITORS:
+            nodes = [node if node in PATH_NODES else "gnd" for node in device.nodes]
+            device = dataclasses.replace(device, nodes=nodes)
+        found.append(device)
     for device in found:
         if device.model not in PATH_MODELS or not set(device.nodes) <= set(PATH_NODES):
             raise CellError(f"{bias.source}: {device.name} ({device.model} "

@@ -18,9 +18,9 @@ RECORD = ROOT / "runs" / "anneal" / "winner_tt.toml"
 OUT = ROOT / "build" / "gds"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
-BLOCKS = ["rl_cell", "rl_gterm", "rl_dterm", "rl_dcblock"]
+BLOCKS = ["rl_cell", "rl_bias", "rl_gterm", "rl_dterm", "rl_dcblock"]
 SIZE_KEYS = ["ctg_side", "ctd_side", "ca_port_side", "ca_gate_side", "rg_width",
-             "ca_back_side", "rd_width", "cd_side"]
+             "ca_back_side", "rd_width", "cd_side", "cg_side"]
 
 #==============================================================================
 # Kit layers and rules, um
@@ -34,6 +34,7 @@ LAYER = {
     "metal4":    (50, 0),  "heatres":   (52, 0),  "via4":      (66, 0),
     "metal5":    (67, 0),  "extblock":  (111, 0), "topvia1":   (125, 0),
     "topmetal1": (126, 0), "polyres":   (128, 0), "vmim":      (129, 0),
+    "res":       (24, 0),  "nwell":     (31, 0),  "thickox":   (44, 0),
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
@@ -101,6 +102,10 @@ def sizes_from_record(path=RECORD):
     if isinstance(nx, bool) or not isinstance(nx, int) or not 1 <= nx <= 10:
         raise lines.RecordError(f"{path}: nx is {nx!r}, not an emitter count of 1 to 10")
     sizes["nx"] = nx
+    units = drawn.get("cg_units")
+    if isinstance(units, bool) or not isinstance(units, int) or not 1 <= units <= 10:
+        raise lines.RecordError(f"{path}: cg_units is {units!r}, not a MIM count of 1 to 10")
+    sizes["cg_units"] = units
     if abs(sizes["rppd_length"] - RPPD_LENGTH) > GRID / 2:
         raise lines.RecordError(f"{path}: rppd_length {sizes['rppd_length']} um, "
                                 f"the blocks are drawn at {RPPD_LENGTH} um")
@@ -235,6 +240,70 @@ def npn_row(cell, npn, x, y, count):
     for cx in centres:
         cell.add(gdstk.Reference(npn, (cx, y)))
     return centres
+
+
+# HV MOS as the kit draws them
+STRIP     = 0.40     # Metal1 over each source and drain
+ACTIV_END = 0.30     # Activ beyond the last gate pitch
+
+
+def hv_mos(cell, x, y, width, length, fingers):
+    """Row of thick-oxide fingers, gates along y, as the kit's nmosHV and pmosHV.
+
+    Returns the Metal1 of each source and drain strip and the GatPoly of each gate.
+    """
+    pitch = length + 0.38
+    strips, gates = [], []
+    for i in range(fingers + 1):
+        left = x + 0.07 + i * pitch
+        # Contact box 5 nm wider than one column needs, so rounding in cuts() keeps it
+        cuts(cell, "cont", (left - 0.075, y - 0.005, left + 0.235, y + width + 0.005))
+        middle = left + 0.08
+        strips.append(rect(cell, "metal1", middle - STRIP / 2, y, middle + STRIP / 2, y + width))
+        if i < fingers:
+            start = left + 0.27
+            gates.append(rect(cell, "gatpoly", start, y - 0.18, start + length, y + width + 0.18))
+    right = x + fingers * pitch + ACTIV_END
+    rect(cell, "activ", x, y, right, y + width)
+    return strips, gates
+
+
+def gate_pad(cell, gate, below=True):
+    """Contacted GatPoly pad on a gate, below or above its Activ."""
+    x0, y0, x1, y1 = gate
+    if below:
+        pad = (x0, y0 - 0.82, x1, y0 - 0.32)
+        rect(cell, "gatpoly", x0, pad[1], x1, y0)
+    else:
+        pad = (x0, y1 + 0.32, x1, y1 + 0.82)
+        rect(cell, "gatpoly", x0, y1, x1, pad[3])
+    cuts(cell, "cont", pad)
+    middle = (x0 + x1) / 2
+    half = max(STRIP, x1 - x0) / 2
+    return rect(cell, "metal1", middle - half, pad[1], middle + half, pad[3])
+
+
+def rsil(cell, x, y, width, length):
+    """rsil body at (x, y), current along y, as the kit's PCell draws it.
+
+    Returns the Metal1 of the bottom and top heads.
+    """
+    rect(cell, "gatpoly", x, y - 0.35, x + width, y + length + 0.35)
+    for layer in ("polyres", "res", "heatres"):
+        rect(cell, layer, x, y, x + width, y + length)
+    rect(cell, "extblock", x - 0.18, y - 0.53, x + width + 0.18, y + length + 0.53)
+    rect(cell, "cont", x + 0.07, y - 0.28, x + width - 0.07, y - 0.12)
+    rect(cell, "cont", x + 0.07, y + length + 0.12, x + width - 0.07, y + length + 0.28)
+    bottom = rect(cell, "metal1", x + 0.02, y - 0.33, x + width - 0.02, y - 0.07)
+    top = rect(cell, "metal1", x + 0.02, y + length + 0.07, x + width - 0.02, y + length + 0.33)
+    return bottom, top
+
+
+def ntap(cell, x0, y0, x1, y1):
+    """Nwell tie under Metal1, inside a drawn NWell."""
+    rect(cell, "activ", x0, y0, x1, y1)
+    rect(cell, "metal1", x0, y0, x1, y1)
+    cuts(cell, "cont", (x0, y0, x1, y1))
 
 
 #==============================================================================
@@ -456,11 +525,440 @@ def draw_dcblock(sizes, npn):
 
 
 #==============================================================================
+# Channel
+#==============================================================================
+
+TRACK       = 0.5
+TRACK_SPACE = 0.5
+PIN         = 0.5
+M4_SPACE    = 0.3
+
+
+class Channel:
+    """Metal3 tracks, one a net, reached from each terminal by a Metal4 pin."""
+
+    def __init__(self, cell, nets, bottom, wide=()):
+        self.cell = cell
+        self.tracks = {}
+        y = bottom
+        for net in nets:
+            height = 3 * TRACK if net in wide else TRACK
+            self.tracks[net] = (y, y + height)
+            y += height + TRACK_SPACE
+        self.top = y - TRACK_SPACE
+        self.spans = {net: [] for net in nets}
+        self.metal4 = []
+
+    def pin(self, net, x, y, layer="metal1", pad=None):
+        """Stack from layer to Metal4 at (x, y) and a Metal4 pin down or up to the track."""
+        if net not in self.tracks:
+            raise LayoutError(f"{self.cell.name}: no track for {net}")
+        half = PIN / 2
+        if pad is None:
+            pad = (x - half, y - half, x + half, y + half)
+        first, last = sorted((METALS.index(layer), METALS.index("metal4")))
+        stack(self.cell, pad, METALS[first], METALS[last])
+        low, high = self.tracks[net]
+        column = (x - half, min(pad[1], low), x + half, max(pad[3], high))
+        rect(self.cell, "metal4", *column)
+        cuts(self.cell, "via3", (x - half, low, x + half, high))
+        self.metal4 += [(net, column), (net, pad)]
+        self.spans[net].append(x)
+        return column
+
+    def finish(self):
+        """Tracks from the first pin to the last, and a spacing check of the pins."""
+        for net, xs in self.spans.items():
+            if not xs:
+                raise LayoutError(f"{self.cell.name}: track {net} has no pin")
+            low, high = self.tracks[net]
+            self.tracks[net] = rect(self.cell, "metal3", min(xs) - PIN / 2, low,
+                                    max(xs) + PIN / 2, high)
+        clashes = []
+        for i, (net, box) in enumerate(self.metal4):
+            for other, near in self.metal4[i + 1:]:
+                if net != other and not (box[2] + M4_SPACE <= near[0] or near[2] + M4_SPACE <= box[0]
+                                         or box[3] + M4_SPACE <= near[1]
+                                         or near[3] + M4_SPACE <= box[1]):
+                    clashes.append(f"{net} at {box} meets {other} at {near}")
+        if clashes:
+            raise LayoutError(f"{self.cell.name}: Metal4 pins too close: " + "; ".join(clashes))
+
+
+#==============================================================================
+# rl_bias
+#==============================================================================
+
+# Replica pair and the cell's emitter units, rows as in rl_cell
+ROW1       = 13.0
+ROW2       = 23.4
+UNIT_WIDTH = 16.0
+UNIT_PITCH = 18.0
+
+# Finger patterns
+MIRROR_DRAINS    = 33
+MIRROR_REFERENCE = (4, 12, 20, 28)   # xmp1 drains among them, the rest are xmp2
+LIFT_FINGERS     = 16
+
+# Resistor bank on the left, (instance, kind, width, length, bottom net, top net)
+BANK = [
+    ("xrvb", "rsil", 0.5, 222.0, "vcas", "drn"),
+    ("xrva", "rsil", 0.5, 222.0, "vcas", "vcc"),
+    ("xrqb", "rppd", 0.5, 161.0, "qxb",  "rcb"),
+    ("xrvo", "rppd", 0.5,  50.0, "vo",   "vcas"),
+    ("xrrs", "rsil", 1.0,  71.0, "rb",   "rr"),
+    ("xrrc", "rppd", 0.5,  32.0, "rct",  "vcc"),
+    ("xrhb", "rppd", 0.5,  29.0, "hb",   "vcc"),
+]
+BANK_PITCH  = 3.0
+BANK_BOTTOM = 3.0
+
+# Short resistors right of the helper, same form
+SHORT = [
+    ("xrx",  1.0,  8.2,  "gnd", "ex"),
+    ("xrph", 2.0, 16.9,  "gnd", "hx"),
+    ("xrrb", 2.0,  3.85, "hx",  "rr"),
+    ("xrho", 1.0,  5.3,  "hx",  "ho"),
+    ("xrct", 0.5,  6.4,  "rcb", "rct"),
+]
+
+TRACKS = ["gnd", "vo", "ho", "enhi", "enb", "pd", "hx", "ex", "qxb", "rcb", "rct", "hb",
+          "rr", "rb", "vcas", "vgb", "x", "vcc"]
+
+
+def npn_at(cell, npn, cx, cy):
+    cell.add(gdstk.Reference(npn, (cx, cy)))
+
+
+def base_stub(cell, cx, cy, bottom):
+    return rect(cell, "metal1", cx + BASE_STUB[0], bottom, cx + BASE_STUB[1], cy + NPN_B[3])
+
+
+def emitter_stub(cell, cx, cy, end):
+    low, high = sorted((end, cy))
+    return rect(cell, "metal2", cx + EMITTER_STUB[0], low, cx + EMITTER_STUB[1], high)
+
+
+def collector_riser(cell, cx, cy, top):
+    return rect(cell, "metal1", cx + NPN_C[0], cy + NPN_C[1], cx + NPN_C[2], top)
+
+
+def diode_link(cell, cx, cy):
+    """Base joined to collector beside the emitter."""
+    rect(cell, "metal1", cx + 0.545, cy + NPN_B[1], cx + 0.925, cy + NPN_C[3])
+
+
+def draw_bias(sizes, npn):
+    cell = gdstk.Cell("rl_bias")
+    channel_bottom = ROW2 + 7.6
+    channel = Channel(cell, TRACKS, channel_bottom, wide=("gnd", "vcc"))
+
+    # Ground rail and substrate tap under the lower rows
+    ground = rect(cell, "metal1", 28.0, ROW1 - 12.4, 200.0, ROW1 - 11.0)
+    ptap(cell, 28.3, ROW1 - 12.1, 199.7, ROW1 - 11.3)
+    for x in (29.0, 83.0, 199.0):
+        channel.pin("gnd", x, ROW1 - 11.7)
+
+    # Emitter units: xre1 to xre4 in series, then the feed xrgf
+    units = []
+    for k in range(5):
+        x = 30.0 + k * UNIT_PITCH
+        units.append((x,) + rppd(cell, x, ROW1 - 9.4, UNIT_WIDTH))
+    for k in range(3):
+        x, low, _ = units[k]
+        _, _, high = units[k + 1]
+        gap = x + UNIT_WIDTH
+        rect(cell, "metal1", low[2] - 0.1, low[1], gap + 1.4, low[3])
+        rect(cell, "metal1", gap + 0.6, low[1], gap + 1.4, high[3])
+        rect(cell, "metal1", gap + 0.6, high[1], high[0] + 0.1, high[3])
+    _, low, _ = units[3]
+    rect(cell, "metal1", low[0], ground[3] - 0.5, low[2], low[3])
+    feed_x, feed_low, _ = units[4]
+    channel.pin("vgb", feed_x + 0.8, (feed_low[1] + feed_low[3]) / 2)
+
+    def emitter_bus(unit, centres):
+        x, _, high = unit
+        rect(cell, "metal1", high[0], high[1], high[2], ROW1 - 6.6)
+        bus = rect(cell, "metal2", x, ROW1 - 8.3, x + UNIT_WIDTH, ROW1 - 6.6)
+        cuts(cell, "via1", (high[0], bus[1], high[2], bus[3]))
+        for cx in centres:
+            emitter_stub(cell, cx, ROW1, ROW1 - 7.0)
+        return bus
+
+    def base_bus(centres, left, right):
+        for cx in centres:
+            base_stub(cell, cx, ROW1, ROW1 - 5.2)
+        return rect(cell, "metal1", left, ROW1 - 5.2, right, ROW1 - 4.2)
+
+    # Replica xqr with its cascode xqrc above, as in rl_cell
+    replica = units[0][0] + UNIT_WIDTH / 2
+    npn_at(cell, npn, replica, ROW1)
+    npn_at(cell, npn, replica, ROW2)
+    emitter_bus(units[0], [replica])
+    base_bus([replica], replica - 3.2, replica + 1.0)
+    channel.pin("rb", replica - 2.8, ROW1 - 4.7)
+    collector_riser(cell, replica, ROW1, ROW1 + 5.2)
+    rect(cell, "metal1", replica - 3.1, ROW1 + 4.2, replica + 3.1, ROW1 + 5.2)
+    emitter_stub(cell, replica, ROW2, ROW1 + 4.2)
+    cuts(cell, "via1", (replica + EMITTER_STUB[0], ROW1 + 4.2, replica + EMITTER_STUB[1], ROW1 + 5.2))
+    base_stub(cell, replica, ROW2, ROW1 + 5.6)
+    rect(cell, "metal1", replica - 3.2, ROW1 + 5.6, replica + 1.0, ROW1 + 6.6)
+    channel.pin("rct", replica - 1.9, ROW1 + 6.1)
+    collector_riser(cell, replica, ROW2, ROW2 + 5.2)
+    rect(cell, "metal1", replica - 3.1, ROW2 + 4.2, replica + 3.1, ROW2 + 5.2)
+    channel.pin("x", replica + 1.4, ROW2 + 4.7)
+
+    # Diode stacks: xqd1 to xqd3 from hb, xqda and xqdb from rcb
+    for first, count, net in ((51.0, 3, "hb"), (74.0, 2, "rcb")):
+        centres = [first + i * NPN_PITCH for i in range(count)]
+        for i, cx in enumerate(centres):
+            npn_at(cell, npn, cx, ROW1)
+            diode_link(cell, cx, ROW1)
+            collector_riser(cell, cx, ROW1, ROW1 + 4.0)
+            if i + 1 < count:
+                emitter_stub(cell, cx, ROW1, ROW1 + 4.0)
+                rect(cell, "metal2", cx + EMITTER_STUB[0], ROW1 + 3.2,
+                     centres[i + 1] - 0.125, ROW1 + 4.0)
+                cuts(cell, "via1", (centres[i + 1] - 0.925, ROW1 + 3.2, centres[i + 1] - 0.125,
+                                    ROW1 + 4.0))
+            else:
+                emitter_stub(cell, cx, ROW1, ground[1])
+                cuts(cell, "via1", (cx + EMITTER_STUB[0], ground[1], cx + EMITTER_STUB[1],
+                                    ground[3]))
+        channel.pin(net, centres[0] - 0.5, ROW1 + 3.5)
+
+    # vcas sink xqx
+    sink = [90.0, 90.0 + NPN_PITCH]
+    for cx in sink:
+        npn_at(cell, npn, cx, ROW1)
+        collector_riser(cell, cx, ROW1, ROW1 + 3.5)
+    rect(cell, "metal1", sink[0] - 1.0, ROW1 + 2.5, sink[1] + 1.0, ROW1 + 3.5)
+    channel.pin("vcas", (sink[0] + sink[1]) / 2, ROW1 + 3.0)
+    base_bus(sink, sink[0] - 3.2, sink[1])
+    channel.pin("qxb", sink[0] - 2.8, ROW1 - 4.7)
+    for cx in sink:
+        emitter_stub(cell, cx, ROW1, ROW1 - 7.0)
+    rect(cell, "metal2", sink[0], ROW1 - 7.0, sink[1] + 1.5, ROW1 - 6.2)
+    channel.pin("ex", sink[1] - 1.6, ROW1 - 6.6, "metal2")
+
+    # Helper xqh, its supply follower xqhc above, hc between them
+    helper_middle = units[4][0] + UNIT_WIDTH / 2
+    helper = [helper_middle - NPN_PITCH / 2, helper_middle + NPN_PITCH / 2]
+    follower = [helper_middle + (i - 1.5) * NPN_PITCH for i in range(4)]
+    for cx in helper:
+        npn_at(cell, npn, cx, ROW1)
+        collector_riser(cell, cx, ROW1, ROW1 + 5.2)
+    emitter_bus(units[4], helper)
+    base_bus(helper, helper[0] - 3.0, helper[1])
+    channel.pin("x", helper[0] - 2.6, ROW1 - 4.7)
+    channel.pin("hx", units[4][0] + UNIT_WIDTH - 0.6, ROW1 - 7.45, "metal2")
+    rect(cell, "metal1", follower[0] - 1.0, ROW1 + 4.2, follower[-1] + 1.0, ROW1 + 5.2)
+    for cx in follower:
+        npn_at(cell, npn, cx, ROW2)
+        emitter_stub(cell, cx, ROW2, ROW1 + 4.2)
+        cuts(cell, "via1", (cx + EMITTER_STUB[0], ROW1 + 4.2, cx + EMITTER_STUB[1], ROW1 + 5.2))
+        base_stub(cell, cx, ROW2, ROW1 + 5.6)
+        collector_riser(cell, cx, ROW2, ROW2 + 5.2)
+    rect(cell, "metal1", follower[0] - 3.0, ROW1 + 5.6, follower[-1] + 1.0, ROW1 + 6.6)
+    channel.pin("hb", follower[0] - 2.6, ROW1 + 6.1)
+    rect(cell, "metal1", follower[0] - 1.0, ROW2 + 4.2, follower[-1] + 1.0, ROW2 + 5.2)
+    channel.pin("vcc", follower[-1] + 0.4, ROW2 + 4.7)
+
+    # Short resistors, bottom heads on the ground rail where they are gnd
+    x = 178.0
+    for _, width, length, bottom_net, top_net in SHORT:
+        low, high = rppd(cell, x, ROW1 - 9.4, width, length)
+        if bottom_net == "gnd":
+            rect(cell, "metal1", low[0], ground[3] - 0.5, low[2], low[3])
+        else:
+            channel.pin(bottom_net, x + width + 0.6, (low[1] + low[3]) / 2)
+            rect(cell, "metal1", low[0], low[1], x + width + 0.85, low[3])
+        channel.pin(top_net, x + width / 2, (high[1] + high[3]) / 2)
+        x += width + 3.2
+
+    # MOS rows and capacitors above the channel, the long resistors left of it
+    top_row = channel.top + 3.0
+    draw_nmos(cell, channel, top_row)
+    draw_pmos(cell, channel, top_row)
+    draw_bank(cell, channel)
+    draw_capacitors(cell, channel, sizes, top_row + 18.2)
+    channel.finish()
+
+    for net in ("vgb", "vcas"):
+        label(cell, net, "metal3", channel.tracks[net])
+    label(cell, "gnd", "metal1", ground)
+    return cell
+
+
+def draw_nmos(cell, channel, y):
+    """Reference mirror, enable stage and off-state switches, gnd rail above."""
+    rail = rect(cell, "metal1", 30.5, y + 11.4, 57.2, y + 12.8)
+    ptap(cell, 30.8, y + 11.6, 56.9, y + 12.6)
+    channel.pin("gnd", 56.7, y + 12.1)
+    sources = []
+
+    # xmn1 and xmn2 side by side, source on the left of each
+    mn1, (mn1_gate,) = hv_mos(cell, 31.0, y, 10.0, 2.0, 1)
+    mn2, (mn2_gate,) = hv_mos(cell, 35.0, y, 10.0, 2.0, 1)
+    sources += [mn1[0], mn2[0]]
+    channel.pin("pd", (mn2[1][0] + mn2[1][2]) / 2, y + 5.0)
+
+    # xmir and xmen in series in one Activ, ens between them
+    enable, (mir_gate, en_gate) = hv_mos(cell, 39.0, y, 2.0, 0.45, 2)
+    sources.append(enable[0])
+    iref = [gate_pad(cell, gate) for gate in (mn1_gate, mn2_gate, mir_gate)]
+    bus = rect(cell, "metal1", iref[0][0], iref[0][1], iref[2][2], iref[0][3])
+    rect(cell, "metal1", mn1[1][0], bus[1], mn1[1][2], y)
+    en = gate_pad(cell, en_gate, below=False)
+    en = rect(cell, "metal1", en[0], en[1], en[2], y + 4.0)
+
+    # xmho and xmvo on one gnd strip, xmen2 beside them
+    switches, switch_gates = hv_mos(cell, 42.5, y, 2.0, 0.45, 2)
+    sources.append(switches[1])
+    slow, (slow_gate,) = hv_mos(cell, 46.0, y, 0.3, 10.0, 1)
+    sources.append(slow[1])
+    enb = [gate_pad(cell, gate) for gate in switch_gates + [slow_gate]]
+    rect(cell, "metal1", enable[2][0], enb[0][1], enb[-1][2], enb[0][3])
+    rect(cell, "metal1", enable[2][0], enb[0][1], enable[2][2], y)
+    channel.pin("enb", (enable[2][0] + enable[2][2]) / 2, y + 1.0)
+    channel.pin("ho", (switches[0][0] + switches[0][2]) / 2, y + 1.0)
+    channel.pin("vo", (switches[2][0] + switches[2][2]) / 2, y + 1.0)
+    channel.pin("enhi", (slow[0][0] + slow[0][2]) / 2, y + 0.15)
+
+    for strip in sources:
+        rect(cell, "metal1", strip[0], strip[3], strip[2], rail[1] + 0.1)
+    rect(cell, "thickox", 30.3, y - 1.6, 57.4, y + 13.2)
+    label(cell, "iref", "metal1", bus)
+    label(cell, "en", "metal1", (en[0], y + 3.0, en[2], en[3]))
+
+
+def draw_pmos(cell, channel, y):
+    """Mirror array with dummies, lift mirror, enable stage and keep-alive, vcc rail above."""
+    left, right = 61.0, 168.5
+    rail = rect(cell, "metal1", left + 0.5, y + 11.4, right - 0.5, y + 12.8)
+    ntap(cell, left + 0.8, y + 11.6, right - 0.8, y + 12.6)
+    channel.pin("vcc", 63.3, y + 12.1)
+    sources = []
+
+    # xmp1 and xmp2 interdigitated, a dummy at each end
+    strips, gates = hv_mos(cell, 62.0, y, 10.0, 0.5, MIRROR_DRAINS * 2 + 2)
+    sources += strips[0:1] + strips[1::2] + strips[-1:]
+    for gate in (gates[0], gates[-1]):
+        pad = gate_pad(cell, gate, below=False)
+        rect(cell, "metal1", pad[0], pad[1], pad[2], rail[1] + 0.1)
+    pd_pads = [gate_pad(cell, gate) for gate in gates[1:-1]]
+    drains = strips[2:-1:2]
+    reference = [drains[i] for i in MIRROR_REFERENCE]
+    output = [strip for strip in drains if strip not in reference]
+    pd_bus = rect(cell, "metal2", 60.0, y + 1.0, reference[-1][2], y + 2.0)
+    x_bus = rect(cell, "metal2", output[0][0], y + 4.0, 155.5, y + 6.0)
+    for strip in reference:
+        cuts(cell, "via1", (strip[0], pd_bus[1], strip[2], pd_bus[3]))
+    for strip in output:
+        cuts(cell, "via1", (strip[0], x_bus[1], strip[2], x_bus[3]))
+    riser = rect(cell, "metal1", 60.0, y - 1.0, 60.8, pd_bus[3])
+    cuts(cell, "via1", (riser[0], pd_bus[1], riser[2], pd_bus[3]))
+    channel.pin("pd", 60.4, y - 0.4)
+    channel.pin("x", 100.0, y + 5.0, "metal2")
+
+    # Lift mirror xmpl, lf on the odd strips to the switch xmps
+    lift, lift_gates = hv_mos(cell, 124.5, y, 10.0, 0.5, LIFT_FINGERS)
+    sources += lift[0::2]
+    pd_pads += [gate_pad(cell, gate) for gate in lift_gates]
+    rect(cell, "metal1", riser[0], pd_pads[0][1], pd_pads[-1][2], pd_pads[0][3])
+    switch, (switch_gate,) = hv_mos(cell, 141.0, y, 10.0, 0.45, 1)
+    lf = rect(cell, "metal2", lift[1][0], y + 1.0, switch[0][2], y + 2.0)
+    for strip in lift[1::2] + switch[0:1]:
+        cuts(cell, "via1", (strip[0], lf[1], strip[2], lf[3]))
+    tab = rect(cell, "metal1", switch[1][0], y + 8.0, switch[1][2] + 1.2, y + 8.5)
+    channel.pin("rb", tab[2] - 0.25, y + 8.25)
+    channel.pin("enhi", (switch_gate[0] + switch_gate[2]) / 2, y - 0.75,
+                pad=gate_pad(cell, switch_gate))
+
+    # Enable second stage xmpu2
+    rise, (rise_gate,) = hv_mos(cell, 145.5, y, 10.0, 0.45, 1)
+    sources.append(rise[0])
+    channel.pin("enb", (rise_gate[0] + rise_gate[2]) / 2, y - 0.75, pad=gate_pad(cell, rise_gate))
+    tab = rect(cell, "metal1", rise[1][0], y + 8.0, rise[1][2] + 1.2, y + 8.5)
+    channel.pin("enhi", tab[2] - 0.25, y + 8.25)
+
+    # Keep-alive xmka into x, first-stage load xmpu, gates on gnd
+    keep, (keep_gate,) = hv_mos(cell, 149.5, y, 1.0, 5.0, 1)
+    sources.append(keep[0])
+    rect(cell, "metal1", keep[1][0], keep[1][3], keep[1][2], x_bus[3])
+    cuts(cell, "via1", (keep[1][0], x_bus[1], keep[1][2], x_bus[3]))
+    load, (load_gate,) = hv_mos(cell, 156.5, y, 0.5, 10.0, 1)
+    sources.append(load[0])
+    ground = [gate_pad(cell, gate) for gate in (keep_gate, load_gate)]
+    rect(cell, "metal1", ground[0][0], ground[0][1], ground[1][2], ground[0][3])
+    channel.pin("gnd", ground[0][0] + 0.5, y - 0.75)
+    tab = rect(cell, "metal1", load[1][0], y, load[1][2] + 0.6, y + 0.5)
+    channel.pin("enb", tab[2] - 0.25, y + 0.25)
+
+    for strip in sources:
+        rect(cell, "metal1", strip[0], strip[3], strip[2], rail[1] + 0.1)
+    rect(cell, "psd", 61.82, y - 1.2, right - 0.84, y + 11.15)
+    label(cell, "vcc", "metal1", rail)
+    rect(cell, "nwell", left, y - 1.6, right, y + 13.4)
+    rect(cell, "thickox", left, y - 1.6, right, y + 13.4)
+
+
+def draw_bank(cell, channel):
+    """Long resistors standing side by side, top heads wired back down."""
+    for i, (_, kind, width, length, bottom_net, top_net) in enumerate(BANK):
+        x = 1.0 + i * BANK_PITCH
+        draw = rsil if kind == "rsil" else rppd
+        low, high = draw(cell, x, BANK_BOTTOM, width, length)
+        channel.pin(bottom_net, x + width / 2, (low[1] + low[3]) / 2)
+        if top_net == "drn":
+            label(cell, "drn", "metal1", high)
+            continue
+        tab = rect(cell, "metal1", high[0], high[1], x + width + 1.15, high[3])
+        channel.pin(top_net, tab[2] - 0.25, (high[1] + high[3]) / 2)
+
+
+def plate_pad(cell, top, x, y):
+    """TopMetal1 from a top plate down to a via pad whose top edge is at y."""
+    pad = (x - PAD / 2, y - PAD, x + PAD / 2, y)
+    reach = min(max(x, top[0] + TM1_WIDTH / 2), top[2] - TM1_WIDTH / 2)
+    rect(cell, "topmetal1", reach - TM1_WIDTH / 2, y - PAD, reach + TM1_WIDTH / 2, top[1] + 1.0)
+    rect(cell, "topmetal1", min(pad[0], reach - TM1_WIDTH / 2), pad[1],
+         max(pad[2], reach + TM1_WIDTH / 2), pad[3])
+    return pad
+
+
+def draw_capacitors(cell, channel, sizes, y):
+    """Two rows of MIMs over the devices, plates of one net on one Metal5."""
+    # Row over the devices: xcc and xchb on a vcc plate, xctp on vcas
+    cc_top, cc_plate = mim(cell, 33.0, y, 64.0)
+    hb_top, hb_plate = mim(cell, 99.0, y, 36.0)
+    rect(cell, "metal5", cc_plate[2] - 1.0, y, hb_plate[0] + 1.0, y + 36.0)
+    ctp, ctp_plate = mim_grid(cell, 141.0, y, 58.0, 2, 1)
+    pads = y - MIM_M5 - 1.5
+    channel.pin("x", 70.0, 0, "topmetal1", pad=plate_pad(cell, cc_top, 70.0, pads))
+    channel.pin("hb", 117.0, 0, "topmetal1", pad=plate_pad(cell, hb_top, 117.0, pads))
+    channel.pin("vcc", 175.0, 0, "topmetal1", pad=plate_pad(cell, ctp[0, 0][0], 175.0, pads))
+    channel.pin("vcc", 80.0, 0, "metal5", pad=(79.75, cc_plate[1], 80.25, cc_plate[1] + 0.5))
+    channel.pin("vcas", 190.0, 0, "metal5", pad=(189.75, ctp_plate[1], 190.25, ctp_plate[1] + 0.5))
+
+    # Upper row: xcen and CG on a gnd plate
+    upper = y + 64.0 + 2 * MIM_M5 + 5.0
+    en_top, en_plate = mim(cell, 33.0, upper, 20.0)
+    side = sizes["cg_side"]
+    cg, cg_plate = mim_grid(cell, 56.0, upper, side, sizes["cg_units"], 1)
+    rect(cell, "metal5", en_plate[2] - 1.0, upper, cg_plate[0] + 1.0, upper + 20.0)
+    pads = upper - MIM_M5 - 1.5
+    channel.pin("enhi", 27.5, 0, "topmetal1", pad=plate_pad(cell, en_top, 27.5, pads))
+    channel.pin("vgb", 105.0, 0, "topmetal1", pad=plate_pad(cell, cg[0, 0][0], 105.0, pads))
+    channel.pin("gnd", 172.0, 0, "metal5", pad=(171.75, cg_plate[1], 172.25, cg_plate[1] + 0.5))
+
+
+#==============================================================================
 # Build
 #==============================================================================
 
-DRAW = {"rl_cell": draw_cell, "rl_gterm": draw_gterm, "rl_dterm": draw_dterm,
-        "rl_dcblock": draw_dcblock}
+DRAW = {"rl_cell": draw_cell, "rl_bias": draw_bias, "rl_gterm": draw_gterm,
+        "rl_dterm": draw_dterm, "rl_dcblock": draw_dcblock}
 
 
 def draw(sizes, names=BLOCKS):

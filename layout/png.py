@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BLOCKS = ["rl_cell", "rl_gterm", "rl_dterm", "rl_dcblock"]
+BLOCKS = ["rl_cell", "rl_bias", "rl_gterm", "rl_dterm", "rl_dcblock"]
 GAP = 25.0
 ZOOM = 2.5
 
@@ -25,6 +25,8 @@ LAYERS = [
     ((5, 0), "#d62728", 0.7),    # GatPoly
     ((8, 0), "#1f5fbf", 0.5),    # Metal1
     ((10, 0), "#9467bd", 0.5),   # Metal2
+    ((30, 0), "#17becf", 0.5),   # Metal3
+    ((50, 0), "#8c564b", 0.5),   # Metal4
     ((67, 0), "#ff9f1c", 0.45),  # Metal5
     ((36, 0), "#e377c2", 0.5),   # MIM
     ((126, 0), "#bcbd22", 0.35), # TopMetal1
@@ -63,7 +65,7 @@ def main(argv=None):
             return 1
         cells.append(top_cell(path, name))
 
-    figure, axes = plt.subplots(figsize=(11, 4.2), dpi=150)
+    figure, axes = plt.subplots(figsize=(13, 4.2), dpi=150)
     x = 0.0
     for cell in cells:
         (x0, y0), (x1, y1) = cell.bounding_box()

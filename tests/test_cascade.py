@@ -264,6 +264,25 @@ def test_drain_path_takes_kit_passives_to_vcas_only():
         cells.drain_path(bias)
 
 
+def test_drain_path_takes_extracted_capacitors_to_ground():
+    # Extraction ties drn to vcc and to a floating resistor body; both are
+    # AC ground for the path, while a resistor to another net stays refused.
+    bias = cells.read_subckts(
+        ".subckt rl_bias iref en vgb vcas drn vcc gnd\n"
+        "x16   drn  vcas gnd  rsil     l=0.222m w=0.5u\n"
+        "cw15  drn  net_1_3   2e-17\n"
+        "cw16  drn  vcc       6e-18\n"
+        ".ends rl_bias\n", "bias")["rl_bias"]
+    path = {device.name: device for device in cells.drain_path(bias)}
+    assert path["cw15"].nodes == ["drn", "gnd"]
+    assert path["cw16"].nodes == ["drn", "gnd"]
+    assert path["x16"].nodes == ["drn", "vcas", "gnd"]
+    assert cells.path_line(path["cw15"]) == "cw15 p1 0 2e-17"
+    bias.devices["rw1"] = cells.Device("rw1", ["drn", "net_1_3"], "resistor", {"r": 10.0})
+    with pytest.raises(cells.CellError, match="rw1"):
+        cells.drain_path(bias)
+
+
 def test_drain_path_of_the_bias_is_a_light_load(tmp_path):
     path = cells.characterise_path(ROOT / "cells" / "rl_bias.spice", "tt", tmp_path)
     assert path.devices

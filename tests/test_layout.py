@@ -10,13 +10,17 @@ import tomllib
 import gdstk
 import pytest
 
-from ladder import kit, lines
+from ladder import cells, kit, lines
 
 ROOT = kit.ROOT
 RECORD = ROOT / "runs" / "anneal" / "winner_tt.toml"
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "layout" / "core.py"
+BIAS = ROOT / "cells" / "rl_bias.spice"
 
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+RES = (24, 0)
 MIM = (36, 0)
 POLYRES = (128, 0)
 
@@ -65,6 +69,10 @@ def rppd_widths(cell):
     return sorted(width for width, _ in boxes(cell, POLYRES))
 
 
+def rounded(sizes):
+    return sorted((round(width, 3), round(length, 3)) for width, length in sizes)
+
+
 def um(value):
     return value * 1e6
 
@@ -86,7 +94,7 @@ def expected(record):
     }
 
 
-@pytest.mark.parametrize("block", core.BLOCKS)
+@pytest.mark.parametrize("block", [name for name in core.BLOCKS if name != "rl_bias"])
 def test_drawn_sizes_equal_the_record(record, drawn, block):
     sides, widths = expected(record)[block]
     assert mim_sides(drawn[block]) == pytest.approx(sorted(sides), abs=TOLERANCE)
@@ -98,21 +106,73 @@ def test_one_kit_npn_an_emitter(record, drawn):
     assert names == ["npn13G2"] * (2 * record["cell"]["nx"])
 
 
-@pytest.mark.parametrize("block", core.BLOCKS)
+@pytest.mark.parametrize("block", [name for name in core.BLOCKS if name != "rl_bias"])
 def test_rppd_drawn_at_the_recorded_length(record, drawn, block):
     length = um(record["cell"]["rppd_length"])
     for _, height in boxes(drawn[block], POLYRES):
         assert height == pytest.approx(length, abs=TOLERANCE)
 
 
+#==============================================================================
+# rl_bias against its netlist
+#==============================================================================
+
+@pytest.fixture(scope="module")
+def bias():
+    return cells.read_cell(BIAS, "rl_bias")
+
+
+def netlist_sizes(bias, model):
+    return [(um(device.params["w"]), um(device.params["l"]))
+            for device in bias.devices.values() if device.model == model]
+
+
+def test_bias_mims_equal_the_netlist_and_the_record(record, drawn, bias):
+    cg = [device for name, device in bias.devices.items() if name.startswith("xcg")]
+    assert len(cg) == record["drawn"]["cg_units"]
+    sides = [width for width, length in netlist_sizes(bias, "cap_cmim")]
+    assert mim_sides(drawn["rl_bias"]) == pytest.approx(sorted(sides), abs=TOLERANCE)
+    for device in cg:
+        assert um(device.params["w"]) == pytest.approx(um(record["drawn"]["cg_side"]),
+                                                       abs=TOLERANCE)
+
+
+def test_bias_resistors_equal_the_netlist(drawn, bias):
+    silicided = boxes(drawn["rl_bias"], RES)
+    poly = [size for size in boxes(drawn["rl_bias"], POLYRES) if size not in silicided]
+    assert rounded(silicided) == rounded(netlist_sizes(bias, "rsil"))
+    assert rounded(poly) == rounded(netlist_sizes(bias, "rppd"))
+
+
+def test_bias_fingers_equal_the_netlist(drawn, bias):
+    layers = [drawn["rl_bias"].get_polygons(layer=layer, datatype=datatype)
+              for layer, datatype in (ACTIV, GATPOLY)]
+    channels = gdstk.boolean(*layers, "and")
+    found = []
+    for polygon in channels:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((y1 - y0, x1 - x0))
+    expected = []
+    for device in bias.devices.values():
+        if device.model.startswith("sg13_hv_"):
+            fingers = int(device.params.get("ng", 1))
+            expected += [(um(device.params["w"]) / fingers, um(device.params["l"]))] * fingers
+    # A dummy at each end of the xmp1 and xmp2 array
+    expected += [(10.0, 0.5)] * 2
+    assert rounded(found) == rounded(expected)
+
+
 def test_a_changed_record_moves_the_drawing(record, tmp_path):
     changed = dict(record)
-    changed["drawn"] = dict(record["drawn"], ctg_side=9.0e-6, rg_width=6.0e-6)
+    changed["drawn"] = dict(record["drawn"], ctg_side=9.0e-6, rg_width=6.0e-6, cg_units=2,
+                            cg_side=72.0e-6)
     path = tmp_path / "winner.toml"
     lines.write_record(path, changed)
-    cells = core.draw(core.sizes_from_record(path), ["rl_cell", "rl_gterm"])
-    assert any(abs(side - 9.0) < TOLERANCE for side in mim_sides(cells["rl_cell"]))
-    assert rppd_widths(cells["rl_gterm"]) == pytest.approx([6.0], abs=TOLERANCE)
+    blocks = core.draw(core.sizes_from_record(path), ["rl_cell", "rl_gterm", "rl_bias"])
+    assert any(abs(side - 9.0) < TOLERANCE for side in mim_sides(blocks["rl_cell"]))
+    assert rppd_widths(blocks["rl_gterm"]) == pytest.approx([6.0], abs=TOLERANCE)
+    assert [side for side in mim_sides(blocks["rl_bias"]) if side > 70] == pytest.approx(
+        [72.0, 72.0], abs=TOLERANCE)
 
 
 def test_each_block_is_its_own_top_cell(drawn, tmp_path):
@@ -140,7 +200,8 @@ def test_garbled_record_fails():
 
 
 @pytest.mark.parametrize("change", [{"ctd_side": "6.69 um"}, {"cd_side": -5e-5},
-                                    {"rd_width": 3.83}, {"ca_gate_side": None}])
+                                    {"rd_width": 3.83}, {"ca_gate_side": None},
+                                    {"cg_side": None}])
 def test_bad_size_in_record_fails(record, tmp_path, change):
     broken = dict(record)
     broken["drawn"] = {key: value for key, value in record["drawn"].items()
@@ -149,6 +210,18 @@ def test_bad_size_in_record_fails(record, tmp_path, change):
     path = tmp_path / "winner.toml"
     lines.write_record(path, broken)
     with pytest.raises(lines.RecordError, match="not a size in metres"):
+        core.sizes_from_record(path)
+
+
+@pytest.mark.parametrize("units", [0, 2.0, "3", None])
+def test_bad_cg_count_in_record_fails(record, tmp_path, units):
+    broken = dict(record)
+    broken["drawn"] = {key: value for key, value in record["drawn"].items() if key != "cg_units"}
+    if units is not None:
+        broken["drawn"]["cg_units"] = units
+    path = tmp_path / "winner.toml"
+    lines.write_record(path, broken)
+    with pytest.raises(lines.RecordError, match="not a MIM count"):
         core.sizes_from_record(path)
 
 
