@@ -373,7 +373,8 @@ def draw_cell(sizes, npn):
     # Ground rail under everything, bottom plates joined to it
     left = min(plate_g[0], plate_d[0])
     ground = rect(cell, "metal1", left, -12.4, plate_b[2], re_low[3])
-    rect(cell, "metal5", left, plate_g[1], left + 2.0, plate_d[3])
+    # Strap reaches the narrower plate too, whatever the two trims
+    rect(cell, "metal5", left, plate_g[1], max(plate_g[0], plate_d[0]) + 2.0, plate_d[3])
     rect(cell, "metal5", left, ground[1], plate_g[2], plate_g[1])
     stack(cell, (left, ground[1], plate_g[2], ground[1] + 2.4), "metal1", "metal5")
     rect(cell, "metal5", plate_b[0], ground[1], plate_b[2], plate_b[1])
