@@ -885,3 +885,36 @@ Magic gives 29 fF from the rl_dcblock line side to gnd, from the MIM edges,
 whatever the TopMetal1 cover. Splitting the MIMs raised it by about the
 square root of two. The annealer scores the extracted block, so it absorbs
 this load with the port coils.
+
+5.7 Contacts dropped on exact-fit boxes
+---------------------------------------
+
+A contact box of exactly one contact and two enclosures (0.30 um) got no
+contact, because 0.36 // 0.36 gave 0 in floating point. HV MOS contact
+boxes are drawn 5 nm wider.
+
+5.8 First DRC of rl_bias
+------------------------
+
+The first run reported NW.e1, pSD.i and pSD.i1 at the 10 um long PMOS
+(xmpu), whose well and implant edges were fixed rather than taken from the
+device, M2.c1 where the x bus ended before a drain via, and TM1.b where the
+capacitor top-plate via pads sat 1.62 um from the MIM top plates against
+1.64 um. The edges now follow the device, the bus was extended and the
+pads moved 0.5 um.
+
+5.9 Resistor bodies extract as floating nets
+--------------------------------------------
+
+Magic extracts each resistor body as a net of its own (for example 28 fF
+from the body of xrvb to gnd), so a long resistor's substrate capacitance is
+not on its terminals in the extracted netlist. The annealer takes an
+extracted capacitor from drn to such a net, or to vcc, as one to ground.
+
+5.10 rl_cell trims left a plate floating
+----------------------------------------
+
+The Metal5 strap that joins the two trim MIM bottom plates to ground was
+2 um wide at the wider plate's left edge. A winner whose trims differed by
+more than 2 um left the narrower plate floating, and extraction of rl_cell
+failed. The strap now reaches the narrower plate's edge as well.
