@@ -471,7 +471,7 @@ a second follower (xqhc) whose base is vcc clamped by three diode-connected
 HBTs. At -40 C the clamp is idle and the helper collector sits one Vbe below
 vcc, which leaves the helper at least 0.4 V at 2.375 V. At 105 C the clamp
 holds the helper collector near 1.3 V, which keeps the helper below 1.5 V at
-2.625 V when vgb undershoots at turn-off. A 2.4 pF capacitor from the clamp
+2.625 V when vgb undershoots at turn-off. A 1.9 pF capacitor from the clamp
 node to vcc supplies the follower's base charge when the helper charges CG.
 The replica feed (rb) is 16 times the mean resistance from the helper emitter
 to the cell bases (feed, RG, half the gate coils), because each cell input
@@ -490,7 +490,7 @@ gate in series with the first enable stage treats a missing reference as en
 low, which also applies the off-state vcas step.
 
 Enable. en drives a ratioed HV NMOS inverter (enb) and a second CMOS stage
-(enhi) whose falling edge is slow (weak pull-down and 2.4 pF). With en low,
+(enhi) whose falling edge is slow (weak pull-down and 0.6 pF). With en low,
 a 200 uA copy of the reference (xmpl through the switch xmps) flows into rb,
 lifts the replica base 0.2 V above the helper emitter, and the loop lowers
 vgb by as much. The replica keeps its full current, so the loop stays fast
@@ -514,7 +514,7 @@ is Vbe times a ratio of rsil to rppd. The ratio removes the resistor corner
 coefficient against the Vbe slope leaves the on-state cascode Vce flat to
 within 30 mV from -40 to 105 C. The cascode base current of the four cells
 also flows through that Thevenin resistance and would add 50 to 100 mV at
-the slow corner. A 84 kohm resistor in the base of xqx lowers its current by
+the slow corner. An 84 kohm resistor in the base of xqx lowers its current by
 the same amount when the current gain falls, which cancels it. Following
 half the drain drop means a cell that is turning on or off sees its cascode
 midpoint move with it, so the cascode Vce does not peak part way through
