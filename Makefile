@@ -34,17 +34,17 @@ typical: stimuli layout
 stimuli: build/stimuli/prbs7.spice
 
 build/stimuli/prbs7.spice: ladder/prbs.py $(VENV)/installed
-	$(PYTHON) -m ladder.prbs $@
+	$(PYTHON) -m ladder prbs $@
 
 # Device tables
 tables: $(VENV)/installed
-	$(PYTHON) -m ladder.tables --out runs/tables
+	$(PYTHON) -m ladder tables --out runs/tables
 
 # Parasitic-aware sizing. Drawn blocks are scored as extracted, the way
 # sign-off simulates them, so the layout of the last record comes first.
 anneal: layout
 	signoff extract $(CONFIG) $(DRAWN)
-	$(PYTHON) -m ladder.anneal --corner tt --seed $(SEED) --evaluations $(EVALS) --variant $(VARIANT) --out runs/anneal
+	$(PYTHON) -m ladder anneal --corner tt --seed $(SEED) --evaluations $(EVALS) --variant $(VARIANT) --out runs/anneal
 
 # Drawn core, one GDS a block in build/gds
 layout: $(VENV)/installed

@@ -9,7 +9,7 @@ rl_amp eye testbench
 .include cells/rl_dterm.spice
 .include cells/rl_dcblock.spice
 
-* Written by `python3 -m ladder.prbs build/stimuli/prbs7.spice`
+* Written by `python3 -m ladder prbs build/stimuli/prbs7.spice`
 .include build/stimuli/prbs7.spice
 
 *==============================================================================
@@ -87,7 +87,7 @@ let vce_min_input_v = vecmin(vce[4,7])
 
 print supply_mw vce_max_v vce_min_v vce_min_cascode_v vce_min_input_v
 
-* Output over the last two periods on a 1 ps grid, for ladder.eye_post
+* Output over the last two periods on a 1 ps grid, for `python3 -m ladder eye-post`
 let lin-tstart = 12.7e-9
 let lin-tstop  = 38.1e-9
 let lin-tstep  = 1e-12

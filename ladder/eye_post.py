@@ -5,7 +5,7 @@
 prints height_mv and width_ui. Exits non-zero, printing no figure, when the
 waveform is missing or cannot be measured.
 
-Usage: python3 -m ladder.eye_post
+Usage: python3 -m ladder eye-post
 """
 
 import os
@@ -15,7 +15,7 @@ import sys
 from ladder import eye
 
 
-def main(environ=None):
+def post(environ=None):
     environ = os.environ if environ is None else environ
     folder = environ.get("SIGNOFF_DIR")
     if not folder:
@@ -38,7 +38,3 @@ def main(environ=None):
     print(f"height_mv = {result.height * 1e3:.2f}")
     print(f"width_ui = {result.width:.4f}")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -94,3 +94,16 @@ def run(deck, workdir, name="run", timeout=600):
         detail = "; ".join(bad[:3]) or f"exit {result.returncode}"
         raise SimulationError(f"{path}: {detail}")
     return log
+
+
+def printed(log, expression):
+    """Value of one `print` line of an ngspice log."""
+    key = expression.replace(" ", "").lower()
+    for line in log.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.replace(" ", "").lower() == key:
+            try:
+                return float(value.split()[0].split(",")[0])
+            except (IndexError, ValueError):
+                break
+    raise SimulationError(f"ngspice printed no {expression}")

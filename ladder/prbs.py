@@ -4,12 +4,10 @@
 """PRBS7 pattern (x^7 + x^6 + 1) and the piecewise-linear source of the eye
 testbench.
 
-Usage: python3 -m ladder.prbs build/stimuli/prbs7.spice
+Usage: python3 -m ladder prbs build/stimuli/prbs7.spice
 """
 
-import argparse
 import pathlib
-import sys
 
 # Pattern
 ORDER  = 7
@@ -30,7 +28,7 @@ EDGE = 20e-12
 RAMP = EDGE / 0.8
 
 SUBCIRCUIT = "prbs7"
-GENERATOR  = "python3 -m ladder.prbs"
+GENERATOR  = "python3 -m ladder prbs"
 
 
 def pattern(count=PERIOD, state=SEED):
@@ -102,17 +100,8 @@ def source_text():
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog=GENERATOR,
-        description="Write the PRBS7 source of the eye testbench.")
-    parser.add_argument("output", type=pathlib.Path)
-    args = parser.parse_args(argv)
-
-    args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(source_text())
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def write_source(output):
+    """Write the include file, making its folder if needed."""
+    output = pathlib.Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(source_text())

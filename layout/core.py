@@ -11,7 +11,7 @@ import tomllib
 
 import gdstk
 
-from ladder import lines
+from ladder.record import RecordError, read_record
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RECORD = ROOT / "runs" / "anneal" / "winner_tt.toml"
@@ -83,32 +83,32 @@ class LayoutError(RuntimeError):
 def sizes_from_record(path=RECORD):
     """Drawn sizes of the annealing winner, in um, and the cell's emitter count."""
     try:
-        record = lines.read_record(path)
+        record = read_record(path)
     except (tomllib.TOMLDecodeError, UnicodeDecodeError, OSError) as error:
-        raise lines.RecordError(f"{path}: unreadable winner record ({error})") from error
+        raise RecordError(f"{path}: unreadable winner record ({error})") from error
     drawn = record.get("drawn")
     cell = record.get("cell")
     if not isinstance(drawn, dict) or not isinstance(cell, dict):
-        raise lines.RecordError(f"{path}: no [drawn] or [cell] table")
+        raise RecordError(f"{path}: no [drawn] or [cell] table")
     sizes = {}
     for table, key in [(drawn, name) for name in SIZE_KEYS] + [(cell, "re_width"),
                                                                 (cell, "rppd_length")]:
         value = table.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) \
                 or not math.isfinite(value) or not 0 < value < 1e-3:
-            raise lines.RecordError(f"{path}: {key} is {value!r}, not a size in metres")
+            raise RecordError(f"{path}: {key} is {value!r}, not a size in metres")
         sizes[key] = snap(value * 1e6)
     nx = cell.get("nx")
     if isinstance(nx, bool) or not isinstance(nx, int) or not 1 <= nx <= 10:
-        raise lines.RecordError(f"{path}: nx is {nx!r}, not an emitter count of 1 to 10")
+        raise RecordError(f"{path}: nx is {nx!r}, not an emitter count of 1 to 10")
     sizes["nx"] = nx
     units = drawn.get("cg_units")
     if isinstance(units, bool) or not isinstance(units, int) or not 1 <= units <= 10:
-        raise lines.RecordError(f"{path}: cg_units is {units!r}, not a MIM count of 1 to 10")
+        raise RecordError(f"{path}: cg_units is {units!r}, not a MIM count of 1 to 10")
     sizes["cg_units"] = units
     if abs(sizes["rppd_length"] - RPPD_LENGTH) > GRID / 2:
-        raise lines.RecordError(f"{path}: rppd_length {sizes['rppd_length']} um, "
-                                f"the blocks are drawn at {RPPD_LENGTH} um")
+        raise RecordError(f"{path}: rppd_length {sizes['rppd_length']} um, "
+                          f"the blocks are drawn at {RPPD_LENGTH} um")
     return sizes
 
 
@@ -995,7 +995,7 @@ def main(argv=None):
     try:
         sizes = sizes_from_record(args.record)
         paths = write(draw(sizes, args.blocks), args.out)
-    except (lines.RecordError, LayoutError) as error:
+    except (RecordError, LayoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for path in paths:

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from ladder import anneal, cascade, lines
+from ladder import annealer, cascade, cost, record, sizing, topology
+from ladder.netlist import NetlistError
 
 Z0 = 50.0
 
@@ -26,7 +27,7 @@ def ladder_s11(inductance, load, capacitance, frequency, sections=5):
     return (z - Z0) / (z + Z0)
 
 
-LADDER_VARIABLES = [anneal.Variable("l", 50e-12, 5e-9), anneal.Variable("r", 10.0, 200.0)]
+LADDER_VARIABLES = [annealer.Variable("l", 50e-12, 5e-9), annealer.Variable("r", 10.0, 200.0)]
 LADDER_START = {"l": 200e-12, "r": 100.0}
 
 
@@ -44,29 +45,29 @@ def ladder_cost(capacitance, counter=None):
 
 @pytest.mark.parametrize("capacitance", [120e-15, 300e-15])
 def test_annealer_finds_constant_k_inductance(capacitance):
-    result = anneal.anneal(ladder_cost(capacitance), LADDER_VARIABLES, LADDER_START,
-                           anneal.Schedule(2000), seed=7)
+    result = annealer.anneal(ladder_cost(capacitance), LADDER_VARIABLES, LADDER_START,
+                             annealer.Schedule(2000), seed=7)
     assert result.best["l"] == pytest.approx(Z0 ** 2 * capacitance, rel=0.02)
     assert result.best["r"] == pytest.approx(Z0, rel=0.02)
 
 
 def test_annealer_keeps_its_evaluation_count_and_seed():
     counter = []
-    first = anneal.anneal(ladder_cost(200e-15, counter), LADDER_VARIABLES, LADDER_START,
-                          anneal.Schedule(1500), seed=11)
+    first = annealer.anneal(ladder_cost(200e-15, counter), LADDER_VARIABLES, LADDER_START,
+                            annealer.Schedule(1500), seed=11)
     assert first.evaluations == 1500
     assert len(counter) == 1500
 
-    again = anneal.anneal(ladder_cost(200e-15), LADDER_VARIABLES, LADDER_START,
-                          anneal.Schedule(1500), seed=11)
-    other = anneal.anneal(ladder_cost(200e-15), LADDER_VARIABLES, LADDER_START,
-                          anneal.Schedule(1500), seed=12)
+    again = annealer.anneal(ladder_cost(200e-15), LADDER_VARIABLES, LADDER_START,
+                            annealer.Schedule(1500), seed=11)
+    other = annealer.anneal(ladder_cost(200e-15), LADDER_VARIABLES, LADDER_START,
+                            annealer.Schedule(1500), seed=12)
     assert again.best == first.best
     assert other.best != first.best
 
 
 def test_schedule_cools_geometrically_and_lengthens():
-    schedule = anneal.Schedule(10000)
+    schedule = annealer.Schedule(10000)
     lengths = schedule.lengths()
     assert lengths.sum() + schedule.probes() == 10000
     assert lengths[-2] > lengths[0]
@@ -74,9 +75,9 @@ def test_schedule_cools_geometrically_and_lengthens():
 
 
 def test_choice_variable_moves_between_choices():
-    variables = [anneal.Variable("pick", 0, 0, choices=4)]
-    result = anneal.anneal(lambda design: abs(design["pick"] - 2), variables, {"pick": 0},
-                           anneal.Schedule(200), seed=1)
+    variables = [annealer.Variable("pick", 0, 0, choices=4)]
+    result = annealer.anneal(lambda design: abs(design["pick"] - 2), variables, {"pick": 0},
+                             annealer.Schedule(200), seed=1)
     assert result.best["pick"] == 2
 
 
@@ -97,7 +98,7 @@ def s_set(s21, s11=0.01, s22=0.01, s12=0.0):
 def test_flat_delay_line_terms():
     delay = 40e-12
     s21 = 2.0 * np.exp(-2j * np.pi * FREQUENCY * delay)
-    terms = anneal.cost_terms(FREQUENCY, s_set(s21, s22=0.5))
+    terms = cost.cost_terms(FREQUENCY, s_set(s21, s22=0.5))
     assert terms["gain_mean_db"] == pytest.approx(20 * np.log10(2.0))
     assert terms["gain_spread_db"] == pytest.approx(0, abs=1e-9)
     assert terms["ripple_db"] == pytest.approx(0, abs=1e-9)
@@ -114,7 +115,7 @@ def test_delay_step_and_gain_slope():
     delay = np.where(FREQUENCY <= 8e9, 50e-12, 30e-12)
     phase = -2 * np.pi * np.cumsum(np.r_[FREQUENCY[0], np.diff(FREQUENCY)] * delay)
     gain_db = 8 + 2 * (FREQUENCY - 1e9) / 15e9
-    terms = anneal.cost_terms(FREQUENCY, s_set(10 ** (gain_db / 20) * np.exp(1j * phase)))
+    terms = cost.cost_terms(FREQUENCY, s_set(10 ** (gain_db / 20) * np.exp(1j * phase)))
     assert terms["delay_variation_ps"] == pytest.approx(20, abs=0.01)
     assert terms["slope_mean_db_ghz"] == pytest.approx(2 / 15)
     assert terms["ripple_db"] == pytest.approx(2.0)
@@ -126,41 +127,41 @@ def test_worst_match_is_the_larger_peak_either_way(first, second):
     s11 = np.full(len(FREQUENCY), 0.01 + 0j)
     s11[np.argmin(np.abs(FREQUENCY - 3e9))] = 10 ** (first / 20)
     s11[np.argmin(np.abs(FREQUENCY - 12e9))] = 10 ** (second / 20)
-    terms = anneal.cost_terms(FREQUENCY, s_set(2.0, s11=s11, s22=s11[::-1]))
+    terms = cost.cost_terms(FREQUENCY, s_set(2.0, s11=s11, s22=s11[::-1]))
     assert terms["s11_max_db"] == pytest.approx(-5.0)
     assert terms["s22_max_db"] == pytest.approx(-5.0)
 
 
 def test_input_impedance_from_s11():
-    terms = anneal.cost_terms(FREQUENCY, s_set(2.0, s11=1 / 3))
+    terms = cost.cost_terms(FREQUENCY, s_set(2.0, s11=1 / 3))
     assert terms["zin_mean_ohm"] == pytest.approx(100.0)
     assert terms["zin_spread_ohm"] == pytest.approx(0, abs=1e-9)
 
 
 def test_weights_reward_gain_and_punish_each_miss():
-    good = anneal.cost_terms(FREQUENCY, s_set(3.2 * np.exp(-2j * np.pi * FREQUENCY * 40e-12),
-                                              s11=0.05, s22=0.05))
-    total, parts = anneal.weigh(good)
+    good = cost.cost_terms(FREQUENCY, s_set(3.2 * np.exp(-2j * np.pi * FREQUENCY * 40e-12),
+                                            s11=0.05, s22=0.05))
+    total, parts = cost.weigh(good)
     for name in ("gain_short", "ripple", "s11_edge", "s22_edge", "delay_edge", "stability"):
         assert parts[name] == 0
     assert parts["gain_mean"] < 0
 
     weak = dict(good, gain_mean_db=7.3)
-    assert anneal.weigh(weak)[1]["gain_short"] == pytest.approx(
-        anneal.WEIGHTS["gain_short"] * (anneal.TARGETS["gain_db"] - 7.3))
+    assert cost.weigh(weak)[1]["gain_short"] == pytest.approx(
+        cost.WEIGHTS["gain_short"] * (cost.TARGETS["gain_db"] - 7.3))
     unstable = dict(good, mu_min=0.95)
-    assert anneal.weigh(unstable)[0] > total + 1
+    assert cost.weigh(unstable)[0] > total + 1
     mismatched = dict(good, s22_max_db=-6.0)
-    assert anneal.weigh(mismatched)[1]["s22_edge"] == pytest.approx(
-        anneal.WEIGHTS["s22_edge"] * (-6.0 - anneal.TARGETS["match_db"]))
+    assert cost.weigh(mismatched)[1]["s22_edge"] == pytest.approx(
+        cost.WEIGHTS["s22_edge"] * (-6.0 - cost.TARGETS["match_db"]))
 
 
 def test_back_end_stays_constant_resistance():
     for rd in (45.0, 55.0):
-        design = anneal.complete({"rd": rd})
-        assert cascade.coil_resistance(design["lch"]) == pytest.approx(rd)
+        design = cost.complete({"rd": rd})
+        assert topology.coil_resistance(design["lch"]) == pytest.approx(rd)
         assert design["lch"] == pytest.approx(rd ** 2 * design["cd"])
-    lch, cd = lines.constant_resistance(50.0)
+    lch, cd = record.constant_resistance(50.0)
     assert lch == pytest.approx(9.947e-9, rel=1e-3)
     assert cd == pytest.approx(3.979e-12, rel=1e-3)
 
@@ -176,12 +177,12 @@ def test_drawn_blocks_follow_the_configuration(tmp_path):
         'layout = "build/gds/{cell}.gds"\n'
         '[[cell]]\nname = "rl_dterm"\nlayout = ""\n'
         '[[cell]]\nname = "rl_dcblock"\nlayout = "gds/block.gds"\n')
-    assert anneal.drawn_blocks(config) == {"rl_cell": "build/gds/rl_cell.gds",
+    assert sizing.drawn_blocks(config) == {"rl_cell": "build/gds/rl_cell.gds",
                                            "rl_bias": "build/gds/rl_bias.gds",
                                            "rl_gterm": "build/gds/rl_gterm.gds",
                                            "rl_dcblock": "gds/block.gds"}
-    with pytest.raises(anneal.cells.CellError, match="no sign-off configuration"):
-        anneal.drawn_blocks(tmp_path / "absent.toml")
+    with pytest.raises(NetlistError, match="no sign-off configuration"):
+        sizing.drawn_blocks(tmp_path / "absent.toml")
 
 
 def test_stale_extraction_is_refused(tmp_path):
@@ -195,7 +196,7 @@ def test_stale_extraction_is_refused(tmp_path):
     gds.write_bytes(b"gds")
     import os
     os.utime(netlist, (1000, 1000))
-    with pytest.raises(anneal.cells.CellError, match="older than"):
-        anneal.extracted_netlists(tmp_path, config, folder)
+    with pytest.raises(NetlistError, match="older than"):
+        sizing.extracted_netlists(tmp_path, config, folder)
     os.utime(gds, (500, 500))
-    assert anneal.extracted_netlists(tmp_path, config, folder) == {"rl_gterm": netlist}
+    assert sizing.extracted_netlists(tmp_path, config, folder) == {"rl_gterm": netlist}

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 import skrf
 
-from ladder import cascade, cells, kit, lines
+from ladder import cascade, characterise, kit, netlist, record, topology, twoport
+from ladder.passives import measure_passives
 
 ROOT = kit.ROOT
 CASES = ROOT / "tests" / "cases"
@@ -53,7 +54,7 @@ def test_constant_k_ladder_matches_image_parameters(line):
 
     state = ladder_state(line, 4, inductance, capacitance, omega)
     block = state[line:line + 2, line:line + 2]
-    s = cascade.abcd_to_s(block)
+    s = twoport.abcd_to_s(block)
     s21, s11 = image_s(4, inductance, capacitance, omega)
 
     assert np.allclose(s[1, 0], s21, rtol=1e-9, atol=1e-12)
@@ -75,9 +76,9 @@ def test_constant_k_ladder_matches_image_parameters(line):
 def test_matched_ladder_reflects_little_and_mismatched_one_does():
     capacitance = 300e-15
     omega = 2 * np.pi * np.array([1e9, 2e9])
-    matched = cascade.abcd_to_s(
+    matched = twoport.abcd_to_s(
         ladder_state(cascade.GATE, 4, 50.0 ** 2 * capacitance, capacitance, omega)[:2, :2])
-    doubled = cascade.abcd_to_s(
+    doubled = twoport.abcd_to_s(
         ladder_state(cascade.GATE, 4, 2 * 50.0 ** 2 * capacitance, capacitance, omega)[:2, :2])
     assert np.max(np.abs(matched[0, 0])) < 0.01
     assert np.min(np.abs(doubled[0, 0])) > 0.1
@@ -96,7 +97,7 @@ def one_tap(y21, y12, gate_end=100.0, drain_back=200.0):
     state = cascade.far_end(np.full(count, 1 / gate_end, complex))
     cascade.through_tap(state, y)
     through = np.broadcast_to(np.eye(2)[:, :, None], (2, 2, count)).astype(complex)
-    return cascade.abcd_to_s(cascade.close(state, np.full(count, 1 / drain_back, complex),
+    return twoport.abcd_to_s(cascade.close(state, np.full(count, 1 / drain_back, complex),
                                            through, through))
 
 
@@ -130,7 +131,7 @@ def test_single_tap_with_feedback(y21, y12):
 
 def test_abcd_and_y_conversions_agree():
     y = np.array([[0.02 + 0.01j, -0.001], [0.03 - 0.002j, 0.015 + 0.004j]])[:, :, None]
-    abcd = cascade.y_to_abcd(y)
+    abcd = twoport.y_to_abcd(y)
     # Port 2 open: V1 / V2 = A
     z = np.linalg.inv(y[:, :, 0])
     assert np.isclose(abcd[0, 0, 0], z[0, 0] / z[1, 0])
@@ -170,7 +171,7 @@ wrs2p passive.s2p
 @pytest.fixture(scope="module")
 def passive_run(tmp_path_factory):
     work = tmp_path_factory.mktemp("passive_amp")
-    passives = cells.measure_passives("tt", work)
+    passives = measure_passives("tt", work)
     deck = PASSIVE_DECK.format(
         header=kit.header(kit.corners()["tt"]), top=ROOT / "top" / "rl_amp.spice",
         gterm=ROOT / "cells" / "rl_gterm.spice", dterm=ROOT / "cells" / "rl_dterm.spice",
@@ -178,20 +179,20 @@ def passive_run(tmp_path_factory):
         blocks=CASES / "anneal_passive_blocks.spice")
     kit.run(deck, work, "passive")
     network = skrf.Network(str(work / "passive.s2p"))
-    path = cells.characterise_path(CASES / "anneal_passive_blocks.spice", "tt", work)
+    path = characterise.characterise_path(CASES / "anneal_passive_blocks.spice", "tt", work)
     return passives, network, path
 
 
 def passive_amplifier(passives, frequency, path):
-    blocks = cells.read_subckts((CASES / "anneal_passive_blocks.spice").read_text())
+    blocks = netlist.read_subckts((CASES / "anneal_passive_blocks.spice").read_text())
     omega = 2 * np.pi * frequency
     y = cascade.subckt_admittance(blocks["rl_cell"], ["b", "c"], omega, passives)
-    table = [cells.CellTwoPort({"name": "passive"}, frequency, np.moveaxis(y, -1, 0), {})]
+    table = [characterise.CellTwoPort({"name": "passive"}, frequency, np.moveaxis(y, -1, 0), {})]
     amplifier = cascade.Amplifier(passives, table, frequency,
                                   drawn={"rl_bias": CASES / "anneal_passive_blocks.spice"},
                                   path=path)
     cg = passives.mim(100e-6)
-    design = lines.read_design(passives, cg=cg, variant=0)
+    design = record.read_design(passives, cg=cg, variant=0)
     design.update(ctg=0.0, ctd=0.0)
     return amplifier, design
 
@@ -250,41 +251,41 @@ def test_drain_path_must_be_given(passive_run):
 
 
 def test_drain_path_takes_kit_passives_to_vcas_only():
-    bias = cells.read_subckts(
+    bias = netlist.read_subckts(
         ".subckt rl_bias iref en vgb vcas drn vcc gnd\n"
         "xrvb  drn  vcas gnd  rsil     w=0.5u l=222u b=0\n"
         "xqd   drn  vcas x    gnd  npn13G2  Nx=1\n"
         ".ends rl_bias\n", "bias")["rl_bias"]
-    with pytest.raises(cells.CellError, match="xqd"):
-        cells.drain_path(bias)
+    with pytest.raises(characterise.CellError, match="xqd"):
+        characterise.drain_path(bias)
     bias.devices.pop("xqd")
-    bias.devices["xrvc"] = cells.Device("xrvc", ["drn", "vcc", "gnd"], "rsil",
-                                        {"w": 0.5e-6, "l": 222e-6, "b": 0})
-    with pytest.raises(cells.CellError, match="xrvc"):
-        cells.drain_path(bias)
+    bias.devices["xrvc"] = netlist.Device("xrvc", ["drn", "vcc", "gnd"], "rsil",
+                                          {"w": 0.5e-6, "l": 222e-6, "b": 0})
+    with pytest.raises(characterise.CellError, match="xrvc"):
+        characterise.drain_path(bias)
 
 
 def test_drain_path_takes_extracted_capacitors_to_ground():
     # Extraction ties drn to vcc and to a floating resistor body; both are
     # AC ground for the path, while a resistor to another net stays refused.
-    bias = cells.read_subckts(
+    bias = netlist.read_subckts(
         ".subckt rl_bias iref en vgb vcas drn vcc gnd\n"
         "x16   drn  vcas gnd  rsil     l=0.222m w=0.5u\n"
         "cw15  drn  net_1_3   2e-17\n"
         "cw16  drn  vcc       6e-18\n"
         ".ends rl_bias\n", "bias")["rl_bias"]
-    path = {device.name: device for device in cells.drain_path(bias)}
+    path = {device.name: device for device in characterise.drain_path(bias)}
     assert path["cw15"].nodes == ["drn", "gnd"]
     assert path["cw16"].nodes == ["drn", "gnd"]
     assert path["x16"].nodes == ["drn", "vcas", "gnd"]
-    assert cells.path_line(path["cw15"]) == "cw15 p1 0 2e-17"
-    bias.devices["rw1"] = cells.Device("rw1", ["drn", "net_1_3"], "resistor", {"r": 10.0})
-    with pytest.raises(cells.CellError, match="rw1"):
-        cells.drain_path(bias)
+    assert characterise.path_line(path["cw15"]) == "cw15 p1 0 2e-17"
+    bias.devices["rw1"] = netlist.Device("rw1", ["drn", "net_1_3"], "resistor", {"r": 10.0})
+    with pytest.raises(characterise.CellError, match="rw1"):
+        characterise.drain_path(bias)
 
 
 def test_drain_path_of_the_bias_is_a_light_load(tmp_path):
-    path = cells.characterise_path(ROOT / "cells" / "rl_bias.spice", "tt", tmp_path)
+    path = characterise.characterise_path(ROOT / "cells" / "rl_bias.spice", "tt", tmp_path)
     assert path.devices
     # vcas is AC ground in the cascade, which holds while the path is kilohms
     resistance, capacitance = path.at(1e9)
@@ -298,13 +299,13 @@ def test_cascade_refuses_a_changed_top_level(tmp_path):
     for name in ("rl_amp", "rl_coil", "rl_lines"):
         (tmp_path / "top" / f"{name}.spice").write_text(
             (ROOT / "top" / f"{name}.spice").read_text())
-    for name in cascade.BLOCKS + (cascade.BIAS,):
+    for name in topology.BLOCKS + (topology.BIAS,):
         (tmp_path / "cells" / f"{name}.spice").write_text(
             (ROOT / "cells" / f"{name}.spice").read_text())
     top = tmp_path / "top" / "rl_amp.spice"
     top.write_text(top.read_text().replace("xlg2  g2   g3   gnd", "xlg2  g3   g2   gnd"))
-    with pytest.raises(cascade.CascadeError, match="xlg2"):
-        cascade.read_top(tmp_path)
+    with pytest.raises(topology.TopologyError, match="xlg2"):
+        topology.read_top(tmp_path)
 
 
 #==============================================================================
@@ -350,7 +351,7 @@ def bias_path_runs(tmp_path_factory):
     assert top.count(BIAS_LINE) == 1
     blocks = work / "blocks.spice"
     blocks.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text()
-                              for name in ("rl_cell", "rl_bias") + cascade.BLOCKS))
+                              for name in ("rl_cell", "rl_bias") + topology.BLOCKS))
     spice = {}
     for name, text in (("drawn", top),
                        ("cut", top.replace(BIAS_LINE, BIAS_LINE.replace(" db ", " dbx")
@@ -366,11 +367,11 @@ def bias_path_runs(tmp_path_factory):
 def test_cascade_follows_the_drain_path_of_the_bias(bias_path_runs):
     work, spice = bias_path_runs
     frequency = spice["drawn"].f
-    passives = cells.measure_passives("tt", work)
-    variant = cells.VARIANTS[lines.read_variant()]
-    table = [cells.characterise(ROOT / "cells" / "rl_cell.spice", "tt", variant, work)]
-    path = cells.characterise_path(ROOT / "cells" / "rl_bias.spice", "tt", work)
-    design = lines.read_design(passives, variant=0)
+    passives = measure_passives("tt", work)
+    variant = characterise.VARIANTS[record.read_variant()]
+    table = [characterise.characterise(ROOT / "cells" / "rl_cell.spice", "tt", variant, work)]
+    path = characterise.characterise_path(ROOT / "cells" / "rl_bias.spice", "tt", work)
+    design = record.read_design(passives, variant=0)
     with_path = cascade.Amplifier(passives, table, frequency, path=path).s_parameters(design)
     open_path = dataclasses.replace(path, y=np.zeros_like(path.y))
     without = cascade.Amplifier(passives, table, frequency, path=open_path).s_parameters(design)

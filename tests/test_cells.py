@@ -9,7 +9,8 @@ import sys
 import numpy as np
 import pytest
 
-from ladder import cells, kit
+from ladder import characterise, kit, netlist
+from ladder.passives import PassiveError, measure_passives
 
 ROOT = kit.ROOT
 CASES = ROOT / "tests" / "cases"
@@ -30,18 +31,18 @@ def command(*args):
     ("91.3u", 91.3e-6), ("4f", 4e-15), ("1.5meg", 1.5e6), ("230f", 230e-15),
     ("0.5u", 0.5e-6), ("12", 12.0), ("2.5e-3", 2.5e-3), ("10pF", 10e-12)])
 def test_spice_numbers(text, value):
-    assert cells.spice_number(text) == pytest.approx(value)
+    assert netlist.spice_number(text) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("text", ["", "u", "4x", "1.2.3", "{lpi}"])
 def test_spice_number_refuses_garbage(text):
     with pytest.raises(ValueError):
-        cells.spice_number(text)
+        netlist.spice_number(text)
 
 
 def test_garbled_cell_stops_with_its_line():
-    with pytest.raises(cells.CellError, match=r"garbled_cell.spice line 14: parameter Nx"):
-        cells.read_cell(GARBLED, "rl_cell")
+    with pytest.raises(netlist.NetlistError, match=r"garbled_cell.spice line 14: parameter Nx"):
+        netlist.read_cell(GARBLED, "rl_cell")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -52,20 +53,20 @@ def test_garbled_cell_stops_with_its_line():
     (".subckt rl_cell b c vcas gnd\nxre e gnd gnd rppd w=16q l=0.5u\n.ends\n", "not a number"),
 ])
 def test_reader_refuses_broken_lines(text, message):
-    with pytest.raises(cells.CellError, match=message):
-        cells.read_subckts(text, "case")
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.read_subckts(text, "case")
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(cells.CellError, match="no such netlist"):
-        cells.read_cell(tmp_path / "absent.spice", "rl_cell")
+    with pytest.raises(netlist.NetlistError, match="no such netlist"):
+        netlist.read_cell(tmp_path / "absent.spice", "rl_cell")
 
 
 def test_variant_edits_copy_only():
     text = CELL.read_text()
     variant = {"name": "nx6_re13p0", "nx": 6, "re_width": 13.0}
-    edited, _ = cells.variant_netlist(text, variant)
-    cell = cells.read_subckts(edited)["rl_cell"]
+    edited, _ = characterise.variant_netlist(text, variant)
+    cell = netlist.read_subckts(edited)["rl_cell"]
     assert cell.device("xq1").params["nx"] == 6
     assert cell.device("xq2").params["nx"] == 6
     assert cell.device("xre").params["w"] == pytest.approx(13e-6)
@@ -75,7 +76,7 @@ def test_variant_edits_copy_only():
 
 
 def test_cli_refuses_garbled_cell(tmp_path):
-    result = command("ladder.cells", "--cell", str(GARBLED), "--work", str(tmp_path))
+    result = command("ladder", "cells", "--cell", str(GARBLED), "--work", str(tmp_path))
     assert result.returncode != 0
     assert "error:" in result.stderr and "garbled_cell.spice" in result.stderr
     assert "Nx" in result.stderr
@@ -85,7 +86,7 @@ def test_anneal_cli_refuses_garbled_cell(tmp_path):
     for folder in ("top", "cells"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     before = {path: path.read_bytes() for path in (tmp_path / "cells").iterdir()}
-    result = command("ladder.anneal", "--cell", str(GARBLED), "--evaluations", "100",
+    result = command("ladder", "anneal", "--cell", str(GARBLED), "--evaluations", "100",
                      "--root", str(tmp_path), "--netlists", "schematic",
                      "--out", str(tmp_path / "runs"), "--lines", str(tmp_path / "lines.spice"),
                      "--work", str(tmp_path / "work"))
@@ -102,7 +103,7 @@ def test_anneal_cli_refuses_garbled_cell(tmp_path):
 
 @pytest.fixture(scope="module")
 def passives(tmp_path_factory):
-    return cells.measure_passives("tt", tmp_path_factory.mktemp("passives"))
+    return measure_passives("tt", tmp_path_factory.mktemp("passives"))
 
 
 def test_passives_follow_the_cards(passives):
@@ -115,13 +116,13 @@ def test_passives_follow_the_cards(passives):
     assert passives.mim_side(passives.mim(51.5e-6)) == pytest.approx(51.5e-6)
     assert passives.mim_series == pytest.approx(0.055)
     assert passives.wire_scale == pytest.approx(1.0)
-    with pytest.raises(cells.CellError, match="length"):
+    with pytest.raises(PassiveError, match="length"):
         passives.rppd(4e-6, 2e-6)
 
 
 def test_cell_two_port_at_operating_point(tmp_path):
-    variant = next(v for v in cells.VARIANTS if v["nx"] == 4 and v["re_width"] == 16.0)
-    entry = cells.characterise(CELL, "tt", variant, tmp_path)
+    variant = next(v for v in characterise.VARIANTS if v["nx"] == 4 and v["re_width"] == 16.0)
+    entry = characterise.characterise(CELL, "tt", variant, tmp_path)
     assert entry.bias["current"] == pytest.approx(2.9e-3, rel=0.01)
     assert entry.bias["mid"] == pytest.approx(entry.bias["drain"] - 0.95, abs=0.02)
 
@@ -141,6 +142,7 @@ def test_cell_two_port_at_operating_point(tmp_path):
 
 
 def test_open_collector_cell_stops_extraction(tmp_path):
-    variant = cells.VARIANTS[0]
-    with pytest.raises(cells.CellError, match="bias search failed"):
-        cells.characterise(CASES / "anneal_cell_open_collector.spice", "tt", variant, tmp_path)
+    variant = characterise.VARIANTS[0]
+    with pytest.raises(characterise.CellError, match="bias search failed"):
+        characterise.characterise(CASES / "anneal_cell_open_collector.spice", "tt", variant,
+                                  tmp_path)

@@ -240,7 +240,7 @@ def run_post(folder):
     environ.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environ["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "ladder.eye_post"],
+    return subprocess.run([sys.executable, "-m", "ladder", "eye-post"],
                           cwd=kit.ROOT, env=environ, capture_output=True,
                           text=True)
 

@@ -10,7 +10,7 @@ import tomllib
 import gdstk
 import pytest
 
-from ladder import cells, kit, lines
+from ladder import kit, netlist, record as records
 
 ROOT = kit.ROOT
 RECORD = ROOT / "runs" / "anneal" / "winner_tt.toml"
@@ -40,7 +40,7 @@ core = load_core()
 
 @pytest.fixture(scope="module")
 def record():
-    return lines.read_record(RECORD)
+    return records.read_record(RECORD)
 
 
 @pytest.fixture(scope="module")
@@ -119,7 +119,7 @@ def test_rppd_drawn_at_the_recorded_length(record, drawn, block):
 
 @pytest.fixture(scope="module")
 def bias():
-    return cells.read_cell(BIAS, "rl_bias")
+    return netlist.read_cell(BIAS, "rl_bias")
 
 
 def netlist_sizes(bias, model):
@@ -167,7 +167,7 @@ def test_a_changed_record_moves_the_drawing(record, tmp_path):
     changed["drawn"] = dict(record["drawn"], ctg_side=9.0e-6, rg_width=6.0e-6, cg_units=2,
                             cg_side=72.0e-6)
     path = tmp_path / "winner.toml"
-    lines.write_record(path, changed)
+    records.write_record(path, changed)
     blocks = core.draw(core.sizes_from_record(path), ["rl_cell", "rl_gterm", "rl_bias"])
     assert any(abs(side - 9.0) < TOLERANCE for side in mim_sides(blocks["rl_cell"]))
     assert rppd_widths(blocks["rl_gterm"]) == pytest.approx([6.0], abs=TOLERANCE)
@@ -188,14 +188,14 @@ def test_each_block_is_its_own_top_cell(drawn, tmp_path):
 #==============================================================================
 
 def test_missing_record_fails(tmp_path):
-    with pytest.raises(lines.RecordError, match="no winner record"):
+    with pytest.raises(records.RecordError, match="no winner record"):
         core.sizes_from_record(tmp_path / "winner_tt.toml")
 
 
 def test_garbled_record_fails():
     with pytest.raises(tomllib.TOMLDecodeError):
         tomllib.loads((CASES / "layout_record_garbled.toml").read_text())
-    with pytest.raises(lines.RecordError, match="unreadable"):
+    with pytest.raises(records.RecordError, match="unreadable"):
         core.sizes_from_record(CASES / "layout_record_garbled.toml")
 
 
@@ -208,8 +208,8 @@ def test_bad_size_in_record_fails(record, tmp_path, change):
                        if change.get(key, 0) is not None}
     broken["drawn"].update({key: value for key, value in change.items() if value is not None})
     path = tmp_path / "winner.toml"
-    lines.write_record(path, broken)
-    with pytest.raises(lines.RecordError, match="not a size in metres"):
+    records.write_record(path, broken)
+    with pytest.raises(records.RecordError, match="not a size in metres"):
         core.sizes_from_record(path)
 
 
@@ -220,8 +220,8 @@ def test_bad_cg_count_in_record_fails(record, tmp_path, units):
     if units is not None:
         broken["drawn"]["cg_units"] = units
     path = tmp_path / "winner.toml"
-    lines.write_record(path, broken)
-    with pytest.raises(lines.RecordError, match="not a MIM count"):
+    records.write_record(path, broken)
+    with pytest.raises(records.RecordError, match="not a MIM count"):
         core.sizes_from_record(path)
 
 

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# lines.py   Line coil file, winner record and netlist values
+# record.py   Drawn sizes, netlist values and the winner record
 #------------------------------------------------------------------------------
 
 import math
@@ -7,10 +7,10 @@ import pathlib
 import re
 import tomllib
 
-from ladder import cascade, cells
+from ladder import characterise, kit, netlist, topology
+from ladder.passives import RPPD_LENGTH
 
-ROOT = cells.ROOT
-LINES = ROOT / "top" / "rl_lines.spice"
+LINES = kit.ROOT / "top" / "rl_lines.spice"
 
 # Drawn grids
 SIZE_STEP = 0.01e-6
@@ -46,19 +46,19 @@ def snap(value, step):
 
 def constant_resistance(rd):
     """Choke and CD of the constant-resistance back end for a given RD."""
-    lch = rd / cascade.coil_resistance(1.0)
+    lch = rd / topology.coil_resistance(1.0)
     return lch, lch / rd ** 2
 
 
 def drawn(design, passives):
     """Drawn sizes of a design: coils in H, MIM sides and rppd widths in m."""
-    sizes = {name: snap(design[name], COIL_STEP) for name in cascade.LINE_COILS}
+    sizes = {name: snap(design[name], COIL_STEP) for name in topology.LINE_COILS}
     for _, _, kind, variable in SIZED_DEVICES:
         if kind == "mim":
             sizes[f"{variable}_side"] = snap(passives.mim_side(design[variable]), SIZE_STEP)
         else:
             sizes[f"{variable}_width"] = snap(
-                passives.rppd_width(design[variable], cascade.RPPD_LENGTH), SIZE_STEP)
+                passives.rppd_width(design[variable], RPPD_LENGTH), SIZE_STEP)
     units = max(1, math.ceil(design["cg"] / passives.mim(MIM_LARGEST_SIDE)))
     sizes["cg_units"] = units
     sizes["cg_side"] = snap(passives.mim_side(design["cg"] / units), SIZE_STEP)
@@ -73,15 +73,33 @@ def drawn(design, passives):
 def from_drawn(design, sizes, passives):
     """The design with every value taken back from its drawn size."""
     result = dict(design)
-    for name in cascade.LINE_COILS:
+    for name in topology.LINE_COILS:
         result[name] = sizes[name]
     for _, _, kind, variable in SIZED_DEVICES:
         if kind == "mim":
             result[variable] = passives.mim(sizes[f"{variable}_side"])
         else:
-            result[variable] = passives.rppd(sizes[f"{variable}_width"], cascade.RPPD_LENGTH)
+            result[variable] = passives.rppd(sizes[f"{variable}_width"], RPPD_LENGTH)
     result["cg"] = sizes["cg_units"] * passives.mim(sizes["cg_side"])
     return result
+
+
+def hold_ends(ends, design, sizes, passives, tries=8):
+    """Drawn sizes with each arm coil moved by grid steps until its m is in range."""
+    sizes = dict(sizes)
+    for _ in range(tries):
+        winner = from_drawn(design, sizes, passives)
+        outside = {end: values["m"] for end, values in ends.report(winner).items()
+                   if not topology.M_RANGE[0] <= values["m"] <= topology.M_RANGE[1]}
+        if not outside:
+            return sizes, winner
+        for end, m in outside.items():
+            coil = topology.END_ARMS[end][0]
+            # A larger coil lowers the resonance and with it m
+            step = COIL_STEP if m > topology.M_RANGE[1] else -COIL_STEP
+            sizes[coil] = snap(sizes[coil] + step, COIL_STEP)
+    raise ValueError(f"drawn ends stay outside m {topology.M_RANGE[0]} to {topology.M_RANGE[1]}: "
+                     + ", ".join(f"{end} {m:.3f}" for end, m in outside.items()))
 
 
 #==============================================================================
@@ -100,10 +118,10 @@ def read_lines(path=LINES):
         if not match:
             raise RecordError(f"{path} line {number}: cannot read {line.strip()!r}")
         try:
-            values[match.group(1).lower()] = cells.spice_number(match.group(2))
+            values[match.group(1).lower()] = netlist.spice_number(match.group(2))
         except ValueError:
             raise RecordError(f"{path} line {number}: {match.group(2)} is not a number") from None
-    missing = [name for name in cascade.LINE_COILS if name not in values]
+    missing = [name for name in topology.LINE_COILS if name not in values]
     if missing:
         raise RecordError(f"{path}: no value for {', '.join(missing)}")
     return values
@@ -117,9 +135,9 @@ def device_size(device):
     return width, length
 
 
-def read_cg(root=ROOT):
+def read_cg(root=kit.ROOT):
     """CG of rl_bias as its xcg MIMs, each as (w, l)."""
-    bias = cells.read_cell(pathlib.Path(root) / "cells" / "rl_bias.spice", "rl_bias")
+    bias = netlist.read_cell(pathlib.Path(root) / "cells" / "rl_bias.spice", "rl_bias")
     units = [device_size(device) for name, device in sorted(bias.devices.items())
              if name.startswith("xcg") and device.model == "cap_cmim"]
     if not units:
@@ -127,41 +145,41 @@ def read_cg(root=ROOT):
     return units
 
 
-def read_variant(root=ROOT):
+def read_variant(root=kit.ROOT):
     """Index of the cell variant that rl_cell is drawn as."""
-    cell = cells.read_cell(pathlib.Path(root) / "cells" / "rl_cell.spice", "rl_cell")
-    cells.check_cell(cell)
+    cell = netlist.read_cell(pathlib.Path(root) / "cells" / "rl_cell.spice", "rl_cell")
+    characterise.check_cell(cell)
     nx = {cell.device(name).params["nx"] for name in ("xq1", "xq2")}
     width = cell.device("xre").params["w"]
-    for index, variant in enumerate(cells.VARIANTS):
+    for index, variant in enumerate(characterise.VARIANTS):
         if nx == {variant["nx"]} and abs(width - variant["re_width"] * 1e-6) < 1e-9:
             return index
     raise RecordError(f"rl_cell (Nx {sorted(nx)}, RE width {width * 1e6:g} um) "
                       "is no characterised variant")
 
 
-def read_sizes(root=ROOT):
+def read_sizes(root=kit.ROOT):
     """Drawn sizes of every sized device in the netlists, by variable."""
     root = pathlib.Path(root)
     subckts = {}
     sizes = {}
     for block, instance, kind, variable in SIZED_DEVICES:
         if block not in subckts:
-            subckts[block] = cells.read_cell(root / "cells" / f"{block}.spice", block)
+            subckts[block] = netlist.read_cell(root / "cells" / f"{block}.spice", block)
         width, length = device_size(subckts[block].device(instance))
         if kind == "mim":
             if abs(width - length) > 1e-9:
                 raise RecordError(f"{block} {instance} is not square")
             sizes[f"{variable}_side"] = width
         else:
-            if abs(length - cascade.RPPD_LENGTH) > 1e-9:
-                raise RecordError(f"{block} {instance} is not {cascade.RPPD_LENGTH * 1e6:g} um long")
+            if abs(length - RPPD_LENGTH) > 1e-9:
+                raise RecordError(f"{block} {instance} is not {RPPD_LENGTH * 1e6:g} um long")
             sizes[f"{variable}_width"] = width
     sizes.update(read_lines(root / "top" / "rl_lines.spice"))
     return sizes
 
 
-def read_design(passives, root=ROOT, cg=None, variant=None):
+def read_design(passives, root=kit.ROOT, cg=None, variant=None):
     """The design that the netlists hold now, with CG and the cell variant
     from rl_bias and rl_cell unless given."""
     sizes = read_sizes(root)
@@ -193,8 +211,8 @@ def write_lines(path, sizes, command):
         f"* Generated by `{command}`. Do not edit by hand.",
         "",
     ]
-    width = max(len(name) for name in cascade.LINE_COILS)
-    for name in cascade.LINE_COILS:
+    width = max(len(name) for name in topology.LINE_COILS)
+    for name in topology.LINE_COILS:
         lines.append(f".param {name:<{width}} = {picohenry(sizes[name])}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
@@ -284,7 +302,7 @@ READ_FILES = ["top/rl_amp.spice", "top/rl_coil.spice", "cells/rl_cell.spice",
               "cells/rl_bias.spice"]
 
 
-def fingerprint(root=ROOT, extracted=()):
+def fingerprint(root=kit.ROOT, extracted=()):
     """The annealer's input netlists without the lines that it writes."""
     written = {instance for _, instance, _, _ in SIZED_DEVICES} | {"xq1", "xq2", "xre"}
 
@@ -306,7 +324,7 @@ def fingerprint(root=ROOT, extracted=()):
     return found
 
 
-def write_netlists(sizes, variant, root=ROOT):
+def write_netlists(sizes, variant, root=kit.ROOT):
     """Set every sized device of the block netlists and CG in rl_bias."""
     folder = pathlib.Path(root) / "cells"
     texts = {}
@@ -332,17 +350,17 @@ def write_netlists(sizes, variant, root=ROOT):
     check_netlists(sizes, variant, root)
 
 
-def check_netlists(sizes, variant, root=ROOT):
+def check_netlists(sizes, variant, root=kit.ROOT):
     """Raise unless the netlists hold the drawn sizes and cell variant."""
     found = read_sizes(root)
     units = read_cg(root)
     wrong = [key for key in sizes if key in found
-             and abs(found[key] - sizes[key]) > 0.5 * (COIL_STEP if key in cascade.LINE_COILS
+             and abs(found[key] - sizes[key]) > 0.5 * (COIL_STEP if key in topology.LINE_COILS
                                                        else SIZE_STEP)]
     if len(units) != sizes["cg_units"] or any(
             abs(side - sizes["cg_side"]) > 0.5 * SIZE_STEP for unit in units for side in unit):
         wrong.append("cg")
-    if cells.VARIANTS[read_variant(root)]["name"] != variant["name"]:
+    if characterise.VARIANTS[read_variant(root)]["name"] != variant["name"]:
         wrong.append("variant")
     if wrong:
         raise RecordError(f"netlists under {root} do not hold {', '.join(wrong)}")

@@ -1,0 +1,187 @@
+#------------------------------------------------------------------------------
+# cost.py   Annealer variables and cost of rl_amp
+#------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from ladder import cascade, record, twoport
+from ladder.annealer import Variable
+
+BAND = (1e9, 16e9)
+
+
+#==============================================================================
+# Variables
+#==============================================================================
+
+# Line coils stay at 150 pH and up because the cell pitch alone brings that much
+VARIABLES = [
+    Variable("lg", 150e-12, 800e-12),
+    Variable("ld", 150e-12, 800e-12),
+    Variable("lgi", 50e-12, 800e-12),
+    Variable("lgo", 50e-12, 800e-12),
+    Variable("ldi", 50e-12, 800e-12),
+    Variable("ldo", 50e-12, 800e-12),
+    Variable("lpi", 30e-12, 600e-12),
+    Variable("lpo", 30e-12, 600e-12),
+    # MIMs of 2 um and up
+    Variable("ctg", 6.5e-15, 400e-15),
+    Variable("ctd", 6.5e-15, 400e-15),
+    # Each end by its m, each arm MIM by its place in the range that Ends allows
+    Variable("m_input", 0.4, 0.8, log=False),
+    Variable("m_gate_end", 0.4, 0.8, log=False),
+    Variable("m_drain_back", 0.4, 0.8, log=False),
+    Variable("m_output", 0.4, 0.8, log=False),
+    Variable("ca_port_level", 0.0, 1.0, log=False),
+    Variable("ca_gate_level", 0.0, 1.0, log=False),
+    Variable("ca_back_level", 0.0, 1.0, log=False),
+    Variable("rg", 25.0, 75.0, log=False),
+    # RD sets the choke drop, so it stays near the 0.58 V of the bias budget
+    Variable("rd", 45.0, 55.0, log=False),
+    # vgb stiff from 30 MHz (design review, finding 5)
+    Variable("cg", 15e-12, 25e-12),
+]
+
+# Constant-k first cut (m = 0.6) from which every run starts
+START = {
+    "lg": 354e-12, "ld": 398e-12, "lgi": 283e-12, "lgo": 283e-12,
+    "ldi": 318e-12, "ldo": 318e-12, "lpi": 100e-12, "lpo": 100e-12,
+    "ctg": 85e-15, "ctd": 110e-15,
+    "m_input": 0.6, "m_gate_end": 0.6, "m_drain_back": 0.6, "m_output": 0.6,
+    "ca_port_level": 0.5, "ca_gate_level": 0.5, "ca_back_level": 0.5,
+    "rg": 50.0, "rd": 50.0, "cg": 20e-12,
+}
+START_VARIANT = "nx4_re16p0"
+
+
+def variables_for(table):
+    """Annealer variables, the cell variant chosen among the characterised ones."""
+    return VARIABLES + [Variable("variant", 0, 0, choices=len(table))]
+
+
+def start_for(table):
+    names = [entry.variant["name"] for entry in table]
+    return {**START, "variant": names.index(START_VARIANT) if START_VARIANT in names else 0}
+
+
+#==============================================================================
+# Cost
+#==============================================================================
+
+# Cost terms after Design and Computer Aided Optimization of a Fully Integrated
+# CMOS RF Distributed Amplifier, section 3.3.2, summed with fixed weights rather
+# than as relative changes, plus hinge terms at the band edges
+
+# Levels beyond which a hinge term counts
+TARGETS = {
+    "gain_db":   9.3,
+    "ripple_db": 1.2,
+    "match_db":  -11.5,
+    "delay_ps":  10.0,
+    "mu":        1.05,
+}
+WEIGHTS = {
+    "gain_mean":          0.5,    # per dB, reward
+    "gain_short":         4.0,    # per dB under the gain target
+    "gain_spread":        2.5,    # per dB standard deviation
+    "slope_mean":         10.0,   # per dB/GHz
+    "slope_spread":       3.0,    # per dB/GHz standard deviation
+    "phase_slope_spread": 0.3,    # per ps standard deviation of group delay
+    "zin_mean":           0.1,    # per ohm of mean |Zin| from 50 ohm
+    "zin_spread":         0.1,    # per ohm standard deviation of |Zin|
+    "ripple":             3.0,    # per dB over the ripple target
+    "s11_edge":           1.0,    # per dB over the match target
+    "s22_edge":           1.0,    # per dB over the match target
+    "delay_edge":         0.3,    # per ps of group-delay variation over target
+    "delay_low":          0.2,    # per ps between 1 GHz and the band median
+    "stability":          50.0,   # per unit of mu under its target
+}
+
+
+def complete(design):
+    """Design with the constant-resistance back end filled in from RD."""
+    design = dict(design)
+    design["lch"], design["cd"] = record.constant_resistance(design["rd"])
+    return design
+
+
+def anneal_frequencies():
+    """0.1 GHz steps over the band, coarser outside it for mu."""
+    low = np.arange(1, 10) * 0.1e9
+    band = np.arange(10, 161) * 0.1e9
+    high = np.arange(17, 61) * 1e9
+    return np.round(np.concatenate([low, band, high]))
+
+
+def cost_terms(frequency, s):
+    """Cost terms of one S-parameter set over the band."""
+    inside = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
+    band = frequency[inside] / 1e9
+    s21 = s[1, 0, inside]
+    s11 = s[0, 0, inside]
+    gain = 10 * np.log10(s21.real ** 2 + s21.imag ** 2)
+    slope = np.diff(gain) / np.diff(band)
+    # Phase steps between neighbours need no unwrapping on a 0.1 GHz grid
+    step = np.angle(s21[1:] * np.conj(s21[:-1]))
+    delay = -step / (2 * np.pi * np.diff(frequency[inside])) * 1e12
+    zin = np.abs(cascade.Z0 * (1 + s11) / (1 - s11))
+    s11_db = 10 * np.log10(np.max(s11.real ** 2 + s11.imag ** 2))
+    s22 = s[1, 1, inside]
+    s22_db = 10 * np.log10(np.max(s22.real ** 2 + s22.imag ** 2))
+    mu = float(np.min(twoport.mu_factor(s)))
+    return {
+        "gain_mean_db": float(np.mean(gain)),
+        "gain_spread_db": float(np.std(gain)),
+        "slope_mean_db_ghz": float(np.mean(slope)),
+        "slope_spread_db_ghz": float(np.std(slope)),
+        "phase_slope_spread_ps": float(np.std(delay)),
+        "zin_mean_ohm": float(np.mean(zin)),
+        "zin_spread_ohm": float(np.std(zin)),
+        "ripple_db": float(np.ptp(gain)),
+        "s11_max_db": float(s11_db),
+        "s22_max_db": float(s22_db),
+        "delay_variation_ps": float(np.ptp(delay)),
+        "delay_low_ps": float(abs(delay[0] - np.median(delay))),
+        "mu_min": mu,
+    }
+
+
+def weigh(terms):
+    hinge = lambda value: max(0.0, value)
+    parts = {
+        "gain_mean": -WEIGHTS["gain_mean"] * min(terms["gain_mean_db"], TARGETS["gain_db"] + 1),
+        "gain_short": WEIGHTS["gain_short"] * hinge(TARGETS["gain_db"] - terms["gain_mean_db"]),
+        "gain_spread": WEIGHTS["gain_spread"] * terms["gain_spread_db"],
+        "slope_mean": WEIGHTS["slope_mean"] * abs(terms["slope_mean_db_ghz"]),
+        "slope_spread": WEIGHTS["slope_spread"] * terms["slope_spread_db_ghz"],
+        "phase_slope_spread": WEIGHTS["phase_slope_spread"] * terms["phase_slope_spread_ps"],
+        "zin_mean": WEIGHTS["zin_mean"] * abs(terms["zin_mean_ohm"] - cascade.Z0),
+        "zin_spread": WEIGHTS["zin_spread"] * terms["zin_spread_ohm"],
+        "ripple": WEIGHTS["ripple"] * hinge(terms["ripple_db"] - TARGETS["ripple_db"]),
+        "s11_edge": WEIGHTS["s11_edge"] * hinge(terms["s11_max_db"] - TARGETS["match_db"]),
+        "s22_edge": WEIGHTS["s22_edge"] * hinge(terms["s22_max_db"] - TARGETS["match_db"]),
+        "delay_edge": WEIGHTS["delay_edge"] * hinge(terms["delay_variation_ps"]
+                                                    - TARGETS["delay_ps"]),
+        "delay_low": WEIGHTS["delay_low"] * terms["delay_low_ps"],
+        "stability": WEIGHTS["stability"] * hinge(TARGETS["mu"] - terms["mu_min"]),
+    }
+    return sum(parts.values()), parts
+
+
+class Scorer:
+    """Cost of a design on the cascade of one corner."""
+
+    def __init__(self, amplifier, ends):
+        self.amplifier = amplifier
+        self.ends = ends
+
+    def design(self, point):
+        """Every value of rl_amp from one annealer point."""
+        return self.ends.fill(complete(point))
+
+    def __call__(self, point):
+        s = self.amplifier.s_parameters(self.design(point))
+        total, _ = weigh(cost_terms(self.amplifier.frequency, s))
+        return total if np.isfinite(total) else math.inf

@@ -143,4 +143,25 @@ The crossings run (passives against transistors) is `signoff sim runs/crossings/
 | tests/ | Unit tests, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | Design notes, the design review and a picture of the drawn core |
 
+The package `ladder` is split along the data flow of the sizing run, from the netlists and kit values to the written netlists and record. It has one command line, `python3 -m ladder COMMAND`, whose commands are anneal, cells, tables, prbs and eye-post. Its modules are listed below.
+
+| Module | Holds |
+|---|---|
+| netlist | The reader of schematic and extracted netlists of kit devices, as subcircuits of devices. |
+| kit | The corner headers of the SG13G2 models from the limits file, and a plain ngspice runner. |
+| passives | The MIM, rppd and wire-load values of the kit, fitted from one ngspice run at a corner. |
+| characterise | The Y parameters of each rl_cell variant at its operating point and of the rl_bias devices on the drain line. |
+| twoport | Two-port and nodal matrix algebra over frequency, with no knowledge of the amplifier. |
+| topology | The rl_amp instances that the cascade mirrors, the coil model and the m-derived line ends. |
+| cascade | The two-line transfer-matrix cascade that gives the S parameters and band figures of a design. |
+| annealer | A simulated annealer over named variables, with a geometric schedule and a fixed seed. |
+| cost | The annealer variables, the starting design and the weighted cost of one S-parameter set. |
+| record | The drawn sizes, the writer and reader of the sized netlist values, and the winner record. |
+| sizing | The sizing run, from the extracted blocks to the written netlists and record. |
+| cli | The command line, with one command for each tool of the package. |
+| eye | The eye height and width of a PRBS7 waveform, measured against the sent pattern. |
+| eye_post | The eye figures of an eye testbench run, printed for the sign-off post step. |
+| prbs | The PRBS7 pattern and the piecewise-linear source of the eye testbench. |
+| tables | The npn13G2 tables of gm, ft, input capacitance and delay against collector current. |
+
 Open items are listed in signoff/pending, which CI prints.
