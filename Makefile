@@ -7,13 +7,17 @@ PYTHON   := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG   := signoff/resonant_ladder.toml
 BENCHES  := sparam noise eye enable powerup
-SEED     ?= 1
+SEEDS    ?= 1-8
+JOBS     ?= 8
+POLISH   ?= 3000
 # rl_bias is sized for this cell; an Nx 8 cell would draw 40.8 mW
 VARIANT  ?= nx4_re16p0
 EVALS    ?= 150000
 DRAWN    := rl_cell rl_gterm rl_dterm rl_dcblock rl_bias
+CORNERS  := tt slow_cold fast_hot
 
-.PHONY: all typical stimuli tables anneal layout layout-png test signoff pending clean \
+.PHONY: all typical stimuli tables anneal layout layout-png test signoff datasheet \
+        touchstone pending clean \
         $(addprefix sim-,$(BENCHES))
 
 all: stimuli
@@ -42,9 +46,12 @@ tables: $(VENV)/installed
 
 # Parasitic-aware sizing. Drawn blocks are scored as extracted, the way
 # sign-off simulates them, so the layout of the last record comes first.
+# The seeds run side by side, one process a core, and the best is kept.
 anneal: layout
 	signoff extract $(CONFIG) $(DRAWN)
-	$(PYTHON) -m ladder anneal --corner tt --seed $(SEED) --evaluations $(EVALS) --variant $(VARIANT) --out runs/anneal
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m ladder anneal --corner tt --extremes \
+	    --seeds $(SEEDS) --jobs $(JOBS) --evaluations $(EVALS) --polish $(POLISH) \
+	    --variant $(VARIANT) --out runs/anneal
 
 # Drawn core, one GDS a block in build/gds
 layout: $(VENV)/installed
@@ -65,6 +72,20 @@ $(addprefix sim-,$(BENCHES)): sim-%: stimuli layout
 # Sign-off
 signoff: stimuli layout
 	signoff run $(CONFIG)
+
+# Datasheet plots and table from the runs that `make signoff` leaves in
+# build/signoff, so run that first
+datasheet: $(VENV)/installed
+	$(PYTHON) -m ladder datasheet
+
+# Model of each corner as Touchstone with noise parameters, on the blocks
+# extracted from the present layout
+touchstone: layout
+	signoff extract $(CONFIG) $(DRAWN)
+	@for corner in $(CORNERS); do \
+	    $(PYTHON) -m ladder model --corner $$corner \
+	        --touchstone build/touchstone/rl_amp_$$corner.s2p || exit 1; \
+	done
 
 pending:
 	@cat signoff/pending

@@ -63,6 +63,14 @@ class Result:
     evaluations: int
     accepted: int
     start_temperature: float
+    trace: list = dataclasses.field(default_factory=list)   # (evaluation, best cost)
+
+    def evaluations_within(self, share=0.01):
+        """Evaluations after which the best cost stayed within a share of the final."""
+        for evaluation, cost in self.trace:
+            if abs(cost - self.cost) <= share * abs(self.cost):
+                return evaluation
+        return self.evaluations
 
 
 def anneal(cost, variables, start, schedule, seed):
@@ -98,6 +106,7 @@ def anneal(cost, variables, start, schedule, seed):
     current = dict(start)
     current_cost = evaluate(current)
     best, best_cost = dict(current), current_cost
+    trace = [(count, best_cost)]
 
     # Starting temperature: 80% acceptance of the uphill probes
     rises = []
@@ -124,5 +133,45 @@ def anneal(cost, variables, start, schedule, seed):
                 accepted += 1
                 if current_cost < best_cost:
                     best, best_cost = dict(current), current_cost
+                    trace.append((count, best_cost))
         temperature *= cooling
-    return Result(best, best_cost, count, accepted, start_temperature)
+    return Result(best, best_cost, count, accepted, start_temperature, trace)
+
+
+#==============================================================================
+# Local polish
+#==============================================================================
+
+def polish(cost, variables, start, evaluations, step_start=0.02, step_end=5e-4):
+    """Coordinate pattern search in unit space from start, within a count.
+
+    Each continuous variable in turn is tried one step up and one down, and
+    the step halves once a whole round finds nothing better.
+    """
+    count = 0
+    current = dict(start)
+    current_cost = cost(current)
+    count += 1
+    trace = [(count, current_cost)]
+    step = step_start
+    continuous = [variable for variable in variables if not variable.choices]
+    while step >= step_end and count < evaluations:
+        improved = False
+        for variable in continuous:
+            for sign in (1, -1):
+                if count >= evaluations:
+                    break
+                unit = variable.to_unit(current[variable.name]) + sign * step
+                if not 0 <= unit <= 1:
+                    continue
+                proposal = dict(current, **{variable.name: variable.from_unit(unit)})
+                proposal_cost = cost(proposal)
+                count += 1
+                if proposal_cost < current_cost:
+                    current, current_cost = proposal, proposal_cost
+                    trace.append((count, current_cost))
+                    improved = True
+                    break
+        if not improved:
+            step /= 2
+    return Result(current, current_cost, count, len(trace) - 1, 0.0, trace)

@@ -107,14 +107,148 @@ def through_tap(state, y):
     state[DRAIN + 1] += y[1, 0] * gate + y[1, 1] * drain
 
 
-def close(state, y_drain_back, abcd_in, abcd_out):
-    """Overall ABCD from the gate input port to the drain output port."""
+#==============================================================================
+# Line ends through the bias
+#==============================================================================
+# rl_bias joins the far gate end (vgb, behind RG) to the drain back end (vcc
+# and drn at db), so the two line ends form one two-port over (ge, db).
+
+BIAS_NODES = ("vgb", "vcc", "db")
+
+
+def line_ends(gate, drain, bias=None):
+    """Admittance and noise of the line ends over (ge, db).
+
+    gate and drain are (Y, C) of the gate end over (ge, vgb) and of the drain
+    back end over (db, vcc); bias is (Y, noise power) of rl_bias over (vgb,
+    vcc, drn), or None where the ends already hold it. C may be None.
+    """
+    order = ["ge", "db", "vgb", "vcc"]
+    count = gate[0].shape[-1]
+    y = np.zeros((4, 4, count), complex)
+    c = np.zeros((4, 4, count), complex)
+    for (block_y, block_c), nodes in ((gate, (0, 2)), (drain, (1, 3))):
+        index = np.ix_(nodes, nodes)
+        y[index] += block_y
+        if block_c is not None:
+            c[index] += block_c
+    if bias is not None:
+        bias_y, bias_noise = bias
+        index = [order.index(node) for node in BIAS_NODES]
+        y[np.ix_(index, index)] += bias_y
+        for port, node in enumerate(index):
+            c[node, node] += bias_noise[port]
+    return twoport.reduce_noisy(y, c, 2)
+
+
+#==============================================================================
+# Two-line transfer
+#==============================================================================
+# The far-end states are the gate voltage at ge, the drain voltage and current
+# at do0, and a current into ge that the bias sets from db. With noise, each
+# source is one more column, a unit injection: a current into a line node for
+# a cell port or an end, a voltage in series for a coil. Closing the two ends
+# leaves each noise column as a chain noise vector at gi0.
+
+LINE_ORDER = [("lgo", "ldo")] + [("lg", "ld")] * 3 + [("lgi", "ldi")]
+
+
+def line_start(y_ends, sources=0):
+    """Far-end states, and one zero column a noise source after them."""
+    count = y_ends.shape[-1]
+    state = np.zeros((4, 4 + sources, count), complex)
+    state[:, :3] = far_end(y_ends[0, 0])
+    state[GATE + 1, 3] = 1
+    return state
+
+
+def close_ends(state, y_ends):
+    """Rows at gi0 of every column once the two ends hold.
+
+    At db, Id + y_dd Vd + y_dg Vge + i_db = 0, and the far-end current into ge
+    is y_gd Vd; both fix the gate voltage a0 and that current a3. Returns the
+    ABCD matrix of the lines, the rows of every noise column and those of a
+    unit noise current drawn at db.
+    """
+    y_gd, y_dg, y_dd = y_ends[0, 1], y_ends[1, 0], y_ends[1, 1]
     rows = state[:2]
-    constraint = state[3] + y_drain_back * state[2]
-    middle = np.empty((2, 2) + y_drain_back.shape, complex)
-    middle[:, 0] = rows[:, 1] - rows[:, 0] * (constraint[1] / constraint[0])
-    middle[:, 1] = rows[:, 2] - rows[:, 0] * (constraint[2] / constraint[0])
-    return twoport.product(twoport.product(abcd_in, middle), abcd_out)
+    voltage = state[DRAIN]
+    kcl = state[DRAIN + 1] + y_dd * voltage
+    m00, m01 = kcl[0] + y_dg, kcl[3]
+    m10, m11 = -y_gd * voltage[0], 1 - y_gd * voltage[3]
+    determinant = m00 * m11 - m01 * m10
+
+    def at_input(column, first, second):
+        a0 = -(m11 * first - m01 * second) / determinant
+        a3 = -(m00 * second - m10 * first) / determinant
+        return column + rows[:, 0] * a0 + rows[:, 3] * a3
+
+    columns = [at_input(rows[:, index], kcl[index], -y_gd * voltage[index])
+               for index in range(state.shape[1])]
+    middle = np.stack(columns[1:3], axis=1)
+    zero = np.zeros_like(y_dd)
+    back = at_input(np.zeros_like(rows[:, 0]), 1 + zero, zero)
+    return middle, columns[4:], back
+
+
+def line_transfer(omega, coils, taps, ends, temperature=None):
+    """ABCD, and with a temperature the chain noise correlation, of the lines
+    from gi0 to do0.
+
+    taps holds (Y, short-circuit noise correlation) of each cell from g1/d1
+    to g4/d4, ends (Y, C) of the line ends over (ge, db) from line_ends.
+    """
+    y_ends, c_ends = ends
+    parts = {name: coil_parts(coils[name], omega) for pair in LINE_ORDER for name in pair}
+    noisy = temperature is not None
+
+    # Noise columns after the four far-end ones: ge, coils, cell ports
+    powers, coil_columns, tap_columns = [], [], []
+    if noisy:
+        thermal = 4 * twoport.BOLTZMANN * temperature
+        powers.append(None)
+        for gate, drain in LINE_ORDER:
+            coil_columns.append((4 + len(powers), 5 + len(powers)))
+            powers += [thermal * topology.coil_resistance(coils[gate]),
+                       thermal * topology.coil_resistance(coils[drain])]
+        for _ in taps:
+            tap_columns.append(4 + len(powers))
+            powers += [None, None]
+
+    state = line_start(y_ends, len(powers))
+    if noisy:
+        state[GATE + 1, 4] = 1
+
+    # Far end first, so tap 4 comes right after the far-end coils
+    for step, (gate, drain) in enumerate(LINE_ORDER):
+        for line, name, column in ((GATE, gate, 0), (DRAIN, drain, 1)):
+            z, y = parts[name]
+            state[line + 1] += y * state[line]
+            state[line] += z * state[line + 1]
+            if noisy:
+                state[line, coil_columns[step][column]] += 1
+            state[line + 1] += y * state[line]
+        if step < len(taps):
+            number = len(taps) - 1 - step
+            through_tap(state, taps[number][0])
+            if noisy:
+                state[GATE + 1, tap_columns[number]] += 1
+                state[DRAIN + 1, tap_columns[number] + 1] += 1
+
+    middle, vectors, back = close_ends(state, y_ends)
+    if not noisy:
+        return middle, None
+
+    # Ends as one correlated pair, each cell as another, coils alone
+    chain = twoport.sandwich(np.stack([vectors[0], back], axis=1), c_ends)
+    for number, column in enumerate(tap_columns):
+        pair = np.stack([vectors[column - 4], vectors[column - 3]], axis=1)
+        chain += twoport.sandwich(pair, taps[number][1])
+    for offset, power in enumerate(powers):
+        if power is not None:
+            single = vectors[offset]
+            chain += single[:, None] * np.conj(single)[None, :] * power
+    return middle, chain
 
 
 #==============================================================================
@@ -125,13 +259,18 @@ class Amplifier:
     """rl_amp between 50 ohm ports, scored from cell Y and kit passives."""
 
     def __init__(self, passives, table, frequency, root=kit.ROOT, drawn=None, parsed=None,
-                 path=None):
+                 path=None, temperature=None, bias=None):
         """drawn names the netlist of each extracted block; parsed, as (top,
         blocks) from topology.read_top, stands in for reading the netlists
         again; path is the two-port of the rl_bias devices on drn
-        (characterise.characterise_path)."""
+        (characterise.characterise_path); temperature, in kelvin, is that of
+        the passives' noise, for table entries that carry their chain noise;
+        bias holds the ports of rl_bias at the amplifier's bias
+        (characterise.characterise_bias), which then stand in for the drain
+        path, with the drawn CG taken out of them so that CG can be sized."""
         self.passives = passives
         self.path = path
+        self.temperature = temperature
         self.frequency = np.asarray(frequency, float)
         self.omega = 2 * np.pi * self.frequency
         grid = table[0].frequency
@@ -139,9 +278,29 @@ class Amplifier:
         if np.max(np.abs(grid[self.points] - self.frequency)) > 1e3:
             raise CascadeError("frequencies are not on the cell grid")
         self.cell_y = [np.moveaxis(entry.y[self.points], 0, -1) for entry in table]
+        self.cell_chain = [None if entry.chain is None
+                           else np.moveaxis(entry.chain[self.points], 0, -1) for entry in table]
         self.top, self.blocks = parsed if parsed else topology.read_top(root, drawn)
+        self.bias = None
+        if bias is not None:
+            index = np.array([int(np.argmin(np.abs(bias.frequency - f))) for f in self.frequency])
+            if np.max(np.abs(bias.frequency[index] - self.frequency)) > 1e3:
+                raise CascadeError("frequencies are not on the bias-port grid")
+            bias_y = np.moveaxis(bias.y[index], 0, -1).copy()
+            bias_y[0, 0] -= self.drawn_cg()
+            self.bias = (bias_y, np.moveaxis(bias.noise[index], 0, -1))
         self.ends = {name: self._prepare(name, keep, names)
                      for name, (keep, names) in topology.ENDS.items()}
+
+    def drawn_cg(self):
+        """Admittance of the CG MIMs that rl_bias holds."""
+        units = [device for device in self.blocks[topology.BIAS].devices.values()
+                 if device.model == "cap_cmim" and sorted(device.nodes) == ["gnd", "vgb"]]
+        if not units:
+            raise CascadeError("rl_bias has no MIM from vgb to gnd for CG")
+        return sum(mim_admittance(self.passives.mim(unit.params["w"],
+                                                    unit.params.get("l", unit.params["w"])),
+                                  self.omega, self.passives) for unit in units)
 
     def _instance(self, name):
         device = self.top.devices.get(name)
@@ -163,10 +322,10 @@ class Amplifier:
                     raise CascadeError(f"rl_amp {name} has no line coil value")
                 sized.append(("coil", device.nodes[0], device.nodes[1], parameter))
             elif device.model == topology.BIAS and end == "drain_back":
-                fixed.extend(self._drain_path(device, keep))
+                if self.bias is None:
+                    fixed.extend(self._drain_path(device, keep))
             elif device.model == topology.BIAS:
-                # At vgb rl_bias enters as CG alone. Its 12.5 ohm feed to the
-                # helper emitter only matters below the band.
+                # CG is sized here; the rest of rl_bias joins the two ends
                 sized.append(("cg", device.nodes[2], "gnd", "cg"))
             elif device.model in self.blocks:
                 block = self.blocks[device.model]
@@ -285,33 +444,58 @@ class Amplifier:
         memory[key] = twoport.eliminate(y, end["count"])
         return memory[key]
 
+    def cells_at(self, design, point=slice(None)):
+        """Cell Y with the sized trims, and with noise its correlation."""
+        omega = self.omega[point]
+        y = self.cell_y[design["variant"]][:, :, point].copy()
+        chain = self.cell_chain[design["variant"]]
+        c = None
+        if self.temperature is not None and chain is not None:
+            c = twoport.chain_to_admittance(y, chain[:, :, point])
+        for port, trim in ((0, "ctg"), (1, "ctd")):
+            trim_y = mim_admittance(design[trim], omega, self.passives)
+            y[port, port] += trim_y
+            if c is not None:
+                c[port, port] += 4 * twoport.BOLTZMANN * self.temperature * trim_y.real
+        return y, c
+
+    def transfer(self, design, point=slice(None), noisy=False):
+        """ABCD and chain noise between the 50 ohm ports at the points."""
+        if noisy and (self.temperature is None or self.cell_chain[design["variant"]] is None):
+            raise CascadeError("the cell table or the amplifier carries no noise")
+        cache = {}
+        ends = {name: self._end(name, design, cache)[:, :, point] for name in topology.ENDS}
+        noise = {name: twoport.thermal(y, self.temperature) if noisy else None
+                 for name, y in ends.items()}
+        bias = None
+        if self.bias is not None:
+            bias = (self.bias[0][:, :, point], self.bias[1][:, point])
+        lines = line_ends((ends["gate_end"], noise["gate_end"]),
+                          (ends["drain_back"], noise["drain_back"]), bias)
+        y, c = self.cells_at(design, point)
+        coils = {name: design[name] for pair in LINE_ORDER for name in pair}
+        core = line_transfer(self.omega[point], coils, [(y, c)] * 4, lines,
+                             self.temperature if noisy else None)
+        first = (twoport.y_to_abcd(ends["input"]), None)
+        last = (twoport.y_to_abcd(ends["output"]), None)
+        if noisy:
+            first = twoport.admittance_to_chain(ends["input"], noise["input"])
+            last = twoport.admittance_to_chain(ends["output"], noise["output"])
+            return twoport.chain_cascade(twoport.chain_cascade(first, core), last)
+        return twoport.product(twoport.product(first[0], core[0]), last[0]), None
+
     def s_parameters(self, design):
         """S parameters between the 50 ohm ports, indexed [row, column, frequency]."""
-        omega = self.omega
-        cache = {}
-        y_in = self._end("input", design, cache)
-        y_gate_end = self._end("gate_end", design, cache)[0, 0]
-        y_drain_back = self._end("drain_back", design, cache)[0, 0]
-        y_out = self._end("output", design, cache)
+        return twoport.abcd_to_s(self.transfer(design)[0], Z0)
 
-        y = self.cell_y[design["variant"]].copy()
-        y[0, 0] += mim_admittance(design["ctg"], omega, self.passives)
-        y[1, 1] += mim_admittance(design["ctd"], omega, self.passives)
-
-        coil = {name: coil_parts(design[name], omega)
-                for name in ("lgi", "lg", "lgo", "ldi", "ld", "ldo")}
-        state = far_end(y_gate_end)
-        through_coil(state, GATE, coil["lgo"])
-        through_coil(state, DRAIN, coil["ldo"])
-        for number in range(4):
-            through_tap(state, y)
-            if number < 3:
-                through_coil(state, GATE, coil["lg"])
-                through_coil(state, DRAIN, coil["ld"])
-        through_coil(state, GATE, coil["lgi"])
-        through_coil(state, DRAIN, coil["ldi"])
-        total = close(state, y_drain_back, twoport.y_to_abcd(y_in), twoport.y_to_abcd(y_out))
-        return twoport.abcd_to_s(total, Z0)
+    def noise_factor(self, design, frequency):
+        """Noise factor at one grid point, the end networks' noise thermal
+        (Twiss) and that of rl_bias as measured at its ports."""
+        index = int(np.argmin(np.abs(self.frequency - frequency)))
+        if abs(self.frequency[index] - frequency) > 1e3:
+            raise CascadeError(f"{frequency / 1e9:g} GHz is not on the scoring grid")
+        _, chain = self.transfer(design, slice(index, index + 1), noisy=True)
+        return float(twoport.noise_factor(chain)[0].real)
 
     def forget(self):
         """Drop the end networks kept from earlier designs."""

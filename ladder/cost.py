@@ -75,29 +75,42 @@ def start_for(table):
 # than as relative changes, plus hinge terms at the band edges
 
 # Levels beyond which a hinge term counts
+# The worst corner is scored, so the gain target sits near the 7.8 dB
+# worst-corner budget rather than at the typical 9 dB
 TARGETS = {
-    "gain_db":   9.3,
+    "gain_db":   8.2,
     "ripple_db": 1.2,
     "match_db":  -11.5,
-    "delay_ps":  10.0,
-    "mu":        1.05,
+    "delay_ps":  15.0,
+    "mu":        1.03,
+    "nf_db":     6.0,
 }
 WEIGHTS = {
     "gain_mean":          0.5,    # per dB, reward
     "gain_short":         4.0,    # per dB under the gain target
     "gain_spread":        2.5,    # per dB standard deviation
-    "slope_mean":         10.0,   # per dB/GHz
+    "slope_mean":         10.0,   # per dB/GHz of fitted slope
     "slope_spread":       3.0,    # per dB/GHz standard deviation
     "phase_slope_spread": 0.3,    # per ps standard deviation of group delay
-    "zin_mean":           0.1,    # per ohm of mean |Zin| from 50 ohm
-    "zin_spread":         0.1,    # per ohm standard deviation of |Zin|
+    "zin_mean":           0.1,    # per ohm, mean distance of Zin from 50 ohm
+    "zin_spread":         0.1,    # per ohm, spread of Zin about its mean
     "ripple":             3.0,    # per dB over the ripple target
-    "s11_edge":           1.0,    # per dB over the match target
-    "s22_edge":           1.0,    # per dB over the match target
-    "delay_edge":         0.3,    # per ps of group-delay variation over target
-    "delay_low":          0.2,    # per ps between 1 GHz and the band median
-    "stability":          50.0,   # per unit of mu under its target
+    "s11_edge":           3.0,    # per dB over the match target
+    "s22_edge":           3.0,    # per dB over the match target
+    "delay_edge":         0.6,    # per ps of group-delay variation over target
+    "delay_low":          0.2,    # per ps between 1 to 2 GHz and the band median
+    "stability":          150.0,  # per unit of mu under its target
+    "noise":              2.0,    # per dB of NF at 8 GHz over its target
 }
+
+# Worst of several corners, term by term: least gain and mu, largest of
+# every other term, the slope by its size
+LEAST = ("gain_mean_db", "mu_min")
+SIGNED = ("slope_mean_db_ghz",)
+
+# Low-band window of the delay term, and the point of the noise term
+DELAY_LOW = (1e9, 2e9)
+NOISE_POINT = 8e9
 
 
 def complete(design):
@@ -108,11 +121,13 @@ def complete(design):
 
 
 def anneal_frequencies():
-    """0.1 GHz steps over the band, coarser outside it for mu."""
+    """0.1 GHz steps below and over the band, 1 GHz to 40 GHz, then 0.2 GHz
+    steps where the least mu sits, near the lines' cutoff."""
     low = np.arange(1, 10) * 0.1e9
     band = np.arange(10, 161) * 0.1e9
-    high = np.arange(17, 61) * 1e9
-    return np.round(np.concatenate([low, band, high]))
+    middle = np.arange(17, 40) * 1e9
+    high = np.arange(200, 301) * 0.2e9
+    return np.round(np.concatenate([low, band, middle, high]))
 
 
 def cost_terms(frequency, s):
@@ -123,10 +138,14 @@ def cost_terms(frequency, s):
     s11 = s[0, 0, inside]
     gain = 10 * np.log10(s21.real ** 2 + s21.imag ** 2)
     slope = np.diff(gain) / np.diff(band)
+    centred = band - np.mean(band)
+    fitted = np.dot(centred, gain) / np.dot(centred, centred)
     # Phase steps between neighbours need no unwrapping on a 0.1 GHz grid
     step = np.angle(s21[1:] * np.conj(s21[:-1]))
     delay = -step / (2 * np.pi * np.diff(frequency[inside])) * 1e12
-    zin = np.abs(cascade.Z0 * (1 + s11) / (1 - s11))
+    middle = 0.5 * (band[1:] + band[:-1]) * 1e9
+    low = (middle >= DELAY_LOW[0]) & (middle <= DELAY_LOW[1])
+    zin = cascade.Z0 * (1 + s11) / (1 - s11)
     s11_db = 10 * np.log10(np.max(s11.real ** 2 + s11.imag ** 2))
     s22 = s[1, 1, inside]
     s22_db = 10 * np.log10(np.max(s22.real ** 2 + s22.imag ** 2))
@@ -134,18 +153,32 @@ def cost_terms(frequency, s):
     return {
         "gain_mean_db": float(np.mean(gain)),
         "gain_spread_db": float(np.std(gain)),
-        "slope_mean_db_ghz": float(np.mean(slope)),
+        "slope_mean_db_ghz": float(fitted),
         "slope_spread_db_ghz": float(np.std(slope)),
         "phase_slope_spread_ps": float(np.std(delay)),
-        "zin_mean_ohm": float(np.mean(zin)),
-        "zin_spread_ohm": float(np.std(zin)),
+        "zin_mean_ohm": float(np.mean(np.abs(zin - cascade.Z0))),
+        "zin_spread_ohm": float(np.sqrt(np.mean(np.abs(zin - np.mean(zin)) ** 2))),
         "ripple_db": float(np.ptp(gain)),
         "s11_max_db": float(s11_db),
         "s22_max_db": float(s22_db),
         "delay_variation_ps": float(np.ptp(delay)),
-        "delay_low_ps": float(abs(delay[0] - np.median(delay))),
+        "delay_low_ps": float(abs(np.mean(delay[low]) - np.median(delay))),
         "mu_min": mu,
     }
+
+
+def worst(terms):
+    """The worst of several sets of cost terms, term by term."""
+    result = {}
+    for name in terms[0]:
+        values = [entry[name] for entry in terms]
+        if name in LEAST:
+            result[name] = min(values)
+        elif name in SIGNED:
+            result[name] = max(values, key=abs)
+        else:
+            result[name] = max(values)
+    return result
 
 
 def weigh(terms):
@@ -157,7 +190,7 @@ def weigh(terms):
         "slope_mean": WEIGHTS["slope_mean"] * abs(terms["slope_mean_db_ghz"]),
         "slope_spread": WEIGHTS["slope_spread"] * terms["slope_spread_db_ghz"],
         "phase_slope_spread": WEIGHTS["phase_slope_spread"] * terms["phase_slope_spread_ps"],
-        "zin_mean": WEIGHTS["zin_mean"] * abs(terms["zin_mean_ohm"] - cascade.Z0),
+        "zin_mean": WEIGHTS["zin_mean"] * terms["zin_mean_ohm"],
         "zin_spread": WEIGHTS["zin_spread"] * terms["zin_spread_ohm"],
         "ripple": WEIGHTS["ripple"] * hinge(terms["ripple_db"] - TARGETS["ripple_db"]),
         "s11_edge": WEIGHTS["s11_edge"] * hinge(terms["s11_max_db"] - TARGETS["match_db"]),
@@ -167,21 +200,42 @@ def weigh(terms):
         "delay_low": WEIGHTS["delay_low"] * terms["delay_low_ps"],
         "stability": WEIGHTS["stability"] * hinge(TARGETS["mu"] - terms["mu_min"]),
     }
+    if "nf_8g_db" in terms:
+        parts["noise"] = WEIGHTS["noise"] * hinge(terms["nf_8g_db"] - TARGETS["nf_db"])
     return sum(parts.values()), parts
 
 
 class Scorer:
-    """Cost of a design on the cascade of one corner."""
+    """Cost of a design, the worst of the cascades of several corners.
 
-    def __init__(self, amplifier, ends):
-        self.amplifier = amplifier
+    The ends are filled from the first corner's cell, so every corner
+    judges the same drawn design.
+    """
+
+    def __init__(self, amplifiers, ends, noise=True):
+        self.amplifiers = list(amplifiers)
         self.ends = ends
+        self.noise = noise
 
     def design(self, point):
         """Every value of rl_amp from one annealer point."""
         return self.ends.fill(complete(point))
 
+    def terms(self, design):
+        """Cost terms of a filled design at each corner."""
+        found = []
+        for amplifier in self.amplifiers:
+            terms = cost_terms(amplifier.frequency, amplifier.s_parameters(design))
+            if self.noise:
+                factor = amplifier.noise_factor(design, NOISE_POINT)
+                terms["nf_8g_db"] = float(10 * np.log10(factor))
+            found.append(terms)
+        return found
+
+    def forget(self):
+        for amplifier in self.amplifiers:
+            amplifier.forget()
+
     def __call__(self, point):
-        s = self.amplifier.s_parameters(self.design(point))
-        total, _ = weigh(cost_terms(self.amplifier.frequency, s))
+        total, _ = weigh(worst(self.terms(self.design(point))))
         return total if np.isfinite(total) else math.inf

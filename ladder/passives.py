@@ -117,14 +117,16 @@ vs{n} s{n} 0 dc 0 ac 1
 xrs{n} s{n} s{n} 0 rppd w={w}u l={l:g}u b=0"""
 
 
-def measure_passives(corner_name, workdir):
-    """Fit the kit passive values at one corner from one ngspice run."""
+def measure_passives(corner_name, workdir, header=None):
+    """Fit the kit passive values at one corner from one ngspice run, with
+    the models of the corner or of a given header file."""
     corner = kit.corners()[corner_name]
     probes = "\n".join(RPPD_PROBE.format(n=n, w=w, l=RPPD_LENGTH * 1e6)
                        for n, w in enumerate(RPPD_WIDTHS))
     prints = "\n".join(f"print real(-1/i(va{n})) imag(-i(va{n}))/omega imag(-i(vs{n}))/omega"
                        for n in range(len(RPPD_WIDTHS)))
-    deck = PASSIVE_DECK.format(header=kit.header(corner), rppd=probes, prints=prints)
+    models = kit.header(corner) if header is None else f".include {header}"
+    deck = PASSIVE_DECK.format(header=models, rppd=probes, prints=prints)
     log = kit.run(deck, workdir, "passives")
     value = lambda text: kit.printed(log, text)
 

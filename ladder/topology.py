@@ -55,11 +55,12 @@ CORE = {
     "xc4": (["g4", "d4", "vcas", "gnd"], "rl_cell", None),
 }
 
-# End networks, each reduced onto the nodes it shares with the core or a port
+# End networks, each reduced onto the nodes it shares with the core, a port
+# or rl_bias
 ENDS = {
     "input": (["in", "gi0"], ["xlpi", "xbi", "xlgai"]),
-    "gate_end": (["ge"], ["xlgae", "xgt", "xbias"]),
-    "drain_back": (["db"], ["xlch", "xdt", "xldab", "xbias"]),
+    "gate_end": (["ge", "vgb"], ["xlgae", "xgt", "xbias"]),
+    "drain_back": (["db", "vcc"], ["xlch", "xdt", "xldab", "xbias"]),
     "output": (["do0", "out"], ["xldao", "xbo", "xlpo"]),
 }
 

@@ -88,3 +88,116 @@ def mu_factor(s):
 
 def db(values):
     return 20 * np.log10(np.abs(values))
+
+
+#==============================================================================
+# Noise correlation algebra
+#==============================================================================
+# Matrices are indexed [row, column, frequency]. Spectra are one-sided, so a
+# resistor R at temperature T has a current noise of 4 k T / R.
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+KELVIN = 273.15
+
+
+def thermal(y, temperature):
+    """Current noise correlation of a passive admittance matrix (Twiss)."""
+    return 2 * BOLTZMANN * temperature * (y + np.conj(np.swapaxes(y, 0, 1)))
+
+
+def sandwich(t, c):
+    """t c t^H over frequency."""
+    return np.einsum("ikf,klf,jlf->ijf", t, c, np.conj(t))
+
+
+def admittance_to_chain(y, c):
+    """ABCD matrix and chain correlation (en, in at the input) of a two-port
+    given by its Y matrix and short-circuit current correlation."""
+    abcd = y_to_abcd(y)
+    zero, one = np.zeros_like(abcd[0, 0]), np.ones_like(abcd[0, 0])
+    t = np.array([[zero, abcd[0, 1]], [one, abcd[1, 1]]])
+    return abcd, sandwich(t, c)
+
+
+def chain_to_admittance(y, chain):
+    """Short-circuit current correlation of a two-port from its chain one."""
+    zero, one = np.zeros_like(y[0, 0]), np.ones_like(y[0, 0])
+    t = np.array([[-y[0, 0], one], [-y[1, 0], zero]])
+    return sandwich(t, chain)
+
+
+def chain_cascade(first, second):
+    """Two (ABCD, chain correlation) pairs in cascade."""
+    a1, c1 = first
+    a2, c2 = second
+    return product(a1, a2), c1 + sandwich(a1, c2)
+
+
+def noise_factor(chain, source=50.0):
+    """Noise factor for a source impedance at T0."""
+    source = np.asarray(source, complex)
+    power = (chain[0, 0].real + np.abs(source) ** 2 * chain[1, 1].real
+             + 2 * np.real(np.conj(source) * chain[0, 1]))
+    return 1 + power / (4 * BOLTZMANN * T0 * source.real)
+
+
+def noise_parameters(chain):
+    """Fmin, optimum source admittance and Rn of a chain correlation."""
+    c = chain / (4 * BOLTZMANN * T0)
+    rn = c[0, 0].real
+    susceptance = c[0, 1].imag / rn
+    conductance = np.sqrt(np.maximum(c[1, 1].real / rn - susceptance ** 2, 0))
+    fmin = 1 + 2 * (rn * conductance + c[0, 1].real)
+    return fmin, conductance + 1j * susceptance, rn
+
+
+#==============================================================================
+# End networks with noise
+#==============================================================================
+
+class NoisyNodal(Nodal):
+    """Admittance matrix of a small network and the correlation of its
+    noise currents, both over frequency."""
+
+    def __init__(self, nodes, count, temperature):
+        super().__init__(nodes, count)
+        self.c = np.zeros_like(self.y)
+        self.temperature = temperature
+
+    def add(self, a, b, y):
+        """A passive branch, with its thermal noise."""
+        super().add(a, b, y)
+        self.add_noise(a, b, 4 * BOLTZMANN * self.temperature * np.real(y))
+
+    def add_quiet(self, a, b, y):
+        super().add(a, b, y)
+
+    def add_noise(self, a, b, power):
+        i, j = self.index.get(a), self.index.get(b)
+        if i is not None:
+            self.c[i, i] += power
+        if j is not None:
+            self.c[j, j] += power
+        if i is not None and j is not None:
+            self.c[i, j] -= power
+            self.c[j, i] -= power
+
+    def reduce(self, keep):
+        """Admittance and noise correlation onto the kept nodes, in their order."""
+        order = [self.index[node] for node in keep]
+        order += [number for number in range(len(self.nodes)) if number not in order]
+        return reduce_noisy(self.y[order][:, order], self.c[order][:, order], len(keep))
+
+
+def reduce_noisy(y, c, count):
+    """Admittance and noise correlation onto the first count nodes."""
+    inner = np.moveaxis(y[count:, count:], -1, 0)
+    if not inner.shape[1]:
+        return y, c
+    # Kept currents take i_k - Y_ki Y_ii^-1 i_i of the inner ones
+    coupling = np.moveaxis(y[:count, count:], -1, 0)
+    transfer = -np.linalg.solve(np.swapaxes(inner, 1, 2), np.swapaxes(coupling, 1, 2))
+    t = np.concatenate([np.broadcast_to(np.eye(count), (len(transfer), count, count)),
+                        np.swapaxes(transfer, 1, 2)], axis=2)
+    return eliminate(y, count), sandwich(np.moveaxis(t, 0, -1), c)

@@ -66,6 +66,35 @@ def test_annealer_keeps_its_evaluation_count_and_seed():
     assert other.best != first.best
 
 
+def test_trace_records_each_new_best():
+    result = annealer.anneal(ladder_cost(200e-15), LADDER_VARIABLES, LADDER_START,
+                             annealer.Schedule(1500), seed=3)
+    evaluations = [evaluation for evaluation, _ in result.trace]
+    costs = [cost for _, cost in result.trace]
+    assert evaluations == sorted(evaluations) and costs == sorted(costs, reverse=True)
+    assert costs[-1] == result.cost
+    assert result.evaluations_within(0.0) == evaluations[-1]
+    assert result.evaluations_within(0.01) <= evaluations[-1]
+
+
+def test_polish_reaches_the_known_ladder_within_its_count():
+    capacitance = 200e-15
+    counter = []
+    start = {"l": 0.4e-9, "r": 60.0}
+    result = annealer.polish(ladder_cost(capacitance, counter), LADDER_VARIABLES, start, 600)
+    assert len(counter) <= 600
+    assert result.best["l"] == pytest.approx(Z0 ** 2 * capacitance, rel=0.02)
+    assert result.cost <= ladder_cost(capacitance)(start)
+
+
+def test_seeds_side_by_side_match_one_at_a_time():
+    scorer = ladder_cost(200e-15)
+    alone = sizing.anneal_seeds(scorer, LADDER_VARIABLES, LADDER_START, [4, 5], 800, jobs=1)
+    together = sizing.anneal_seeds(scorer, LADDER_VARIABLES, LADDER_START, [4, 5], 800, jobs=2)
+    assert [(seed, result.best, result.cost) for seed, result, _ in alone] == \
+        [(seed, result.best, result.cost) for seed, result, _ in together]
+
+
 def test_schedule_cools_geometrically_and_lengthens():
     schedule = annealer.Schedule(10000)
     lengths = schedule.lengths()
@@ -104,7 +133,7 @@ def test_flat_delay_line_terms():
     assert terms["ripple_db"] == pytest.approx(0, abs=1e-9)
     assert terms["delay_variation_ps"] == pytest.approx(0, abs=1e-6)
     assert terms["phase_slope_spread_ps"] == pytest.approx(0, abs=1e-6)
-    assert terms["zin_mean_ohm"] == pytest.approx(50 * 1.01 / 0.99)
+    assert terms["zin_mean_ohm"] == pytest.approx(50 * 1.01 / 0.99 - 50)
     # Unilateral with S11 = 0: mu = 1 / |S22|
     assert terms["mu_min"] == pytest.approx(2.0)
     assert terms["s22_max_db"] == pytest.approx(20 * np.log10(0.5))
@@ -134,8 +163,44 @@ def test_worst_match_is_the_larger_peak_either_way(first, second):
 
 def test_input_impedance_from_s11():
     terms = cost.cost_terms(FREQUENCY, s_set(2.0, s11=1 / 3))
-    assert terms["zin_mean_ohm"] == pytest.approx(100.0)
+    assert terms["zin_mean_ohm"] == pytest.approx(50.0)
     assert terms["zin_spread_ohm"] == pytest.approx(0, abs=1e-9)
+
+
+def test_input_impedance_keeps_its_phase():
+    # |Zin| = 50 ohm at every point, yet the phase swings from -45 to +45 degrees
+    angle = np.linspace(-np.pi / 4, np.pi / 4, len(FREQUENCY))
+    zin = 50 * np.exp(1j * angle)
+    terms = cost.cost_terms(FREQUENCY, s_set(2.0, s11=(zin - 50) / (zin + 50)))
+    assert terms["zin_mean_ohm"] > 10
+    assert terms["zin_spread_ohm"] > 10
+
+
+def test_low_band_terms_read_a_window_not_a_point():
+    # One bad point at 1 GHz moves neither the fitted slope nor the low-band delay much
+    delay = 40e-12
+    gain = np.full(len(FREQUENCY), 2.0)
+    gain[np.argmin(np.abs(FREQUENCY - 1e9))] = 2.6
+    terms = cost.cost_terms(FREQUENCY, s_set(gain * np.exp(-2j * np.pi * FREQUENCY * delay)))
+    assert abs(terms["slope_mean_db_ghz"]) < 0.01
+    assert terms["delay_low_ps"] == pytest.approx(0, abs=1e-6)
+
+
+def test_worst_of_corners_term_by_term():
+    first = {"gain_mean_db": 9.0, "mu_min": 1.02, "ripple_db": 1.0, "slope_mean_db_ghz": 0.05}
+    second = {"gain_mean_db": 8.0, "mu_min": 1.05, "ripple_db": 1.5, "slope_mean_db_ghz": -0.08}
+    worst = cost.worst([first, second])
+    assert worst == {"gain_mean_db": 8.0, "mu_min": 1.02, "ripple_db": 1.5,
+                     "slope_mean_db_ghz": -0.08}
+
+
+def test_noise_term_counts_above_its_target():
+    terms = cost.cost_terms(FREQUENCY, s_set(2.0))
+    quiet = cost.weigh(dict(terms, nf_8g_db=cost.TARGETS["nf_db"] - 1))[1]
+    loud = cost.weigh(dict(terms, nf_8g_db=cost.TARGETS["nf_db"] + 0.5))[1]
+    assert quiet["noise"] == 0
+    assert loud["noise"] == pytest.approx(0.5 * cost.WEIGHTS["noise"])
+    assert "noise" not in cost.weigh(terms)[1]
 
 
 def test_weights_reward_gain_and_punish_each_miss():
@@ -200,3 +265,9 @@ def test_stale_extraction_is_refused(tmp_path):
         sizing.extracted_netlists(tmp_path, config, folder)
     os.utime(gds, (500, 500))
     assert sizing.extracted_netlists(tmp_path, config, folder) == {"rl_gterm": netlist}
+
+
+def test_seed_lists():
+    from ladder import cli
+    assert cli.seed_list("1-3,5") == [1, 2, 3, 5]
+    assert cli.seed_list("7") == [7]

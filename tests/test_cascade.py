@@ -94,11 +94,12 @@ def one_tap(y21, y12, gate_end=100.0, drain_back=200.0):
     count = 3
     y = np.zeros((2, 2, count), complex)
     y[1, 0], y[0, 1] = y21, y12
-    state = cascade.far_end(np.full(count, 1 / gate_end, complex))
+    ends = np.zeros((2, 2, count), complex)
+    ends[0, 0], ends[1, 1] = 1 / gate_end, 1 / drain_back
+    state = cascade.line_start(ends)
     cascade.through_tap(state, y)
-    through = np.broadcast_to(np.eye(2)[:, :, None], (2, 2, count)).astype(complex)
-    return twoport.abcd_to_s(cascade.close(state, np.full(count, 1 / drain_back, complex),
-                                           through, through))
+    middle, _, _ = cascade.close_ends(state, ends)
+    return twoport.abcd_to_s(middle)
 
 
 def nodal_s(y21, y12, gate_end, drain_back, z0=50.0):
