@@ -12,7 +12,7 @@ JOBS     ?= 8
 POLISH   ?= 3000
 # rl_bias is sized for this cell; an Nx 8 cell would draw 40.8 mW
 VARIANT  ?= nx4_re16p0
-EVALS    ?= 150000
+EVALS    ?= 100000
 DRAWN    := rl_cell rl_gterm rl_dterm rl_dcblock rl_bias
 CORNERS  := tt slow_cold fast_hot
 

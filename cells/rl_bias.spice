@@ -92,9 +92,9 @@ xrho  hx   ho   gnd       rppd     w=1u    l=5.3u  b=0
 * 12.5 ohm feed keeps CG off the helper emitter and charges the input block
 * in about 6 ns
 xrgf  hx   vgb  gnd       rppd     w=16u   l=0.5u  b=0
-xcg1  vgb  gnd            cap_cmim w=65.42u l=65.42u
-xcg2  vgb  gnd            cap_cmim w=65.42u l=65.42u
-xcg3  vgb  gnd            cap_cmim w=65.42u l=65.42u
+xcg1  vgb  gnd            cap_cmim w=74.48u l=74.48u
+xcg2  vgb  gnd            cap_cmim w=74.48u l=74.48u
+xcg3  vgb  gnd            cap_cmim w=74.48u l=74.48u
 
 *==============================================================================
 * Cascode bias vcas

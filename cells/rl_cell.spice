@@ -19,6 +19,6 @@ xcb   cb   gnd            cap_cmim w=25u  l=25u
 
 * Line trims, from `make anneal`
 * Tap capacitance less cell, coil halves and wiring
-xctg  b    gnd            cap_cmim w=5.16u l=5.16u
-xctd  c    gnd            cap_cmim w=6.97u l=6.97u
+xctg  b    gnd            cap_cmim w=4.77u l=4.77u
+xctd  c    gnd            cap_cmim w=6.98u l=6.98u
 .ends rl_cell

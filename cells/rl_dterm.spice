@@ -6,8 +6,8 @@
 
 * Constant-resistance back end, from `make anneal`
 * RD equals the choke resistance and CD = Lch / RD^2, so RD carries no DC
-xrd   line rdc  gnd  rppd     w=3.87u  l=0.5u  b=0
-xcd   rdc  vcc       cap_cmim w=50.67u l=50.67u
+xrd   line rdc  gnd  rppd     w=4.16u  l=0.5u  b=0
+xcd   rdc  vcc       cap_cmim w=52.53u l=52.53u
 
 * Back m-derived arm MIM, from `make anneal`
 * Coil outside the core

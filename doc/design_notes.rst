@@ -438,6 +438,202 @@ the ripple at -40 C), and the worst S11, S22 and group-delay variation at
 fast_hot. The noise-figure stretch row of 5 dB is still missed at 105 C at
 every corner (5.53 to 6.19 dB).
 
+1.19 One seed was not a converged search
+----------------------------------------
+
+A review of the landed design found that seed 1 at 150,000 evaluations
+rebuilt the committed winner exactly, while seed 1 at 100,000 and seeds 2
+and 3 at 150,000 found designs of 17 to 20% lower cost, so the result was a
+point of one random path rather than a minimum. ``make anneal`` now runs
+eight fixed seeds side by side, one process a core (the seeds are forked
+from one scorer, so each keeps its own numpy generator and a run gives the
+same result whether its seeds run together or one at a time, which
+tests/test_anneal.py holds). The best seed is then polished by a coordinate
+pattern search in the unit space of the continuous variables, up to 3,000
+evaluations with its step halved from 0.02 to 0.0005. The record keeps the
+cost of every seed, the evaluations each needed to come within 1% of its own
+final cost, and the polish.
+
+1.20 Only the typical corner was scored
+---------------------------------------
+
+The cost saw tt at 2.5 V and 27 C alone, while the worst margins sat at
+slow_cold at 105 C and 2.375 V. The sizing run now characterises the cell,
+the bias ports, the passives and the drain path at five places (tt at its
+own supply and temperature, and slow_cold and fast_hot each at their own
+supply and both temperature ends), takes each cell at its bias in the whole
+amplifier (the fixture of section 6.3), and scores a design on all five
+cascades. Each cost term takes its worst over the five, the least gain and
+mu and the largest of every other term. The ends are filled from the tt
+cell, so every place judges the same drawn design. The noise figure at
+8 GHz enters from the cascade's own noise, with the end networks' noise
+thermal (Twiss) and that of rl_bias as measured at its ports.
+
+The cascade also takes rl_bias as the three-port of section 6.4 with its
+drawn CG taken out, so CG can still be sized. Against the whole amplifier in
+ngspice at tt the annealer's cascade then differed by at most 0.070 dB of
+S21 from 0.1 to 60 GHz and 0.003 dB on the mean (the design of section
+1.18), where the CG-alone cascade was 0.90 dB off at 0.2 GHz.
+
+1.21 Terms that read the band edge or missed the minimum
+--------------------------------------------------------
+
+mu was scored on 1 GHz steps above 17 GHz, and its minimum fell between
+points. The scoring grid is now 0.1 GHz from 0.1 to 16 GHz, 1 GHz from 17 to
+39 GHz and 0.2 GHz from 40 to 60 GHz, where the least mu sits (near 57 GHz
+and at 60 GHz). The input-impedance terms took |Zin| and so ignored its
+phase; they now measure the distance of Zin from 50 ohm in the complex plane.
+The mean slope was a mean of neighbour differences, which telescopes to the
+two band-edge points, and the low-band delay term read the delay of the first
+0.1 GHz step alone. The slope is now a least-squares fit over the band and
+the low-band delay a mean from 1 to 2 GHz. The terms and their weights are
+listed below. Each is taken at its worst over the five places.
+
+==================  ==========================================================  ========================
+Term                Measures                                                    Weight
+==================  ==========================================================  ========================
+gain_mean           Mean S21 over 1 to 16 GHz, a reward up to 9.2 dB             0.5 per dB
+gain_short          Mean S21 below 8.2 dB                                       4 per dB
+gain_spread         Standard deviation of S21 in dB over the band               2.5 per dB
+slope_mean          Fitted slope of S21 in dB against frequency                10 per dB/GHz
+slope_spread        Standard deviation of the 0.1 GHz slopes                    3 per dB/GHz
+phase_slope_spread  Standard deviation of the group delay over the band         0.3 per ps
+zin_mean            Mean distance of Zin from 50 ohm                            0.1 per ohm
+zin_spread          RMS distance of Zin from its own mean                       0.1 per ohm
+ripple              Peak-to-peak S21 above 1.2 dB                               3 per dB
+s11_edge            Largest S11 above -11.5 dB                                  1.5 per dB
+s22_edge            Largest S22 above -11.5 dB                                  1.5 per dB
+delay_edge          Group-delay variation above 15 ps                           0.6 per ps
+delay_low           Mean delay from 1 to 2 GHz against the band median          0.2 per ps
+stability           Least mu from 0.1 to 60 GHz below 1.03                      150 per unit
+noise               Noise figure at 8 GHz above 6 dB                            2 per dB
+gain_guard          Mean S21 below 7.8 dB                                       10 per dB
+ripple_guard        Peak-to-peak S21 above 2.2 dB                               10 per dB
+s11_guard           Largest S11 above -9.5 dB                                   5 per dB
+s22_guard           Largest S22 above -9.5 dB                                   5 per dB
+delay_guard         Group-delay variation above 22 ps                           3 per ps
+noise_guard         Noise figure at 8 GHz above 6.3 dB                          5 per dB
+==================  ==========================================================  ========================
+
+The guards (section 1.25) keep each figure that a row of the specification
+judges inside its limit with some margin, and only count past their level.
+
+1.22 The first worst-corner cost gave up S22 for gain
+-----------------------------------------------------
+
+With the targets of the typical-corner cost (9.3 dB of gain, S11 and S22 at
+1 dB a dB over -11.5 dB), the worst-corner run (8 seeds of 40,000
+evaluations) raised the gain at slow_cold and 105 C from 7.84 to 9.30 dB by
+leaving the drain line unmatched, with S22 at -4.5 dB at every place. The
+gain target now sits at 8.2 dB, near the worst-corner budget of 7.8 dB, and
+S11 and S22 weighed 3 a dB (1.5 a dB once the guards of section 1.25 came). A second trial with mu weighed 400 a unit against
+1.03 and the delay term at 1 a ps lost the gain instead (7.06 dB at
+slow_cold and 105 C) while mu rose only from 1.015 to 1.017, so the weights
+of the table above sit between the two. Both trials, like the run of
+section 1.24, still scored every place with the tt values of the passives.
+
+1.23 mu is held near 1.02 by the output at 60 GHz
+-------------------------------------------------
+
+Above 30 GHz S21 and S12 are small, so mu falls to 1/|S22|, and the least mu
+is set by the reflection of the output at 57 to 60 GHz (-0.13 dB of return
+loss gives 1.015). The earlier schematic design reached 1.022 there. The
+attempts below, all on the extracted blocks, stayed under it.
+
+=====  ===================================================================  ============================
+Run    Change                                                               Least mu, worst place
+=====  ===================================================================  ============================
+1      Typical-corner cost, one seed (section 1.18)                         1.0145
+2      Worst-corner cost, mu 150 a unit against 1.03, 8 seeds of 40,000     1.015
+3      mu 400 a unit, delay 1 a ps, 6 seeds of 40,000                       1.017, gain 7.06 dB
+4      lpo and ldo of the design of section 1.18 swept by 0.1 to 2 times    1.020 at best, S22 -5.8 dB
+5      The flow of section 1.26, guards and corner passives, sign-off run   1.0138
+=====  ===================================================================  ============================
+
+Runs 2 and 3 are the trials of section 1.22, run 4 a sweep on the cascade at
+tt, and run 5 the extracted winner in ngspice. Only the output coil lpo moves this mu much. lpo at 0.4 times with ldo
+halved gives 1.0199 with an in-band S22 of -5.8 dB, and with ldo kept 1.0183
+with -9.6 dB. The cause is the loss of the output
+network near 60 GHz, where the coil model's Q is 75 and the 50 pF port
+block and the extracted wiring are nearly lossless, so a larger margin would
+need a lossy element at the output that the band does not see.
+
+
+1.24 Every corner was scored with the typical passive values
+-----------------------------------------------------------
+
+The first full corner-aware run (8 seeds of 150,000 evaluations, 33 minutes
+on 8 cores) scored each place with the design's resistances and
+capacitances as values, so a drawn rppd kept its tt resistance at fast_hot.
+It predicted -11.65 dB of S22 and 21.8 ps of group-delay variation at
+fast_hot, 105 C and 2.625 V, and the drawn winner gave -9.57 dB and 24.8 ps
+(the latter at 2.375 V) in ngspice, 0.2 ps inside the limit. Read back from
+the drawn sizes with the fast_hot passives, RG was 52.4 ohm instead of
+57.0 ohm and CG 22.5 pF instead of 25.0 pF, and the cascade then gave
+-9.58 dB and 24.7 ps. Each place now takes the sizes that the design draws
+with the tt passives and reads them back with its own (record.at_corner),
+and the run was repeated.
+
+
+1.25 The corrected run traded the limits for match
+-------------------------------------------------
+
+With the corner passives of section 1.24, the repeated run (8 seeds of
+150,000 evaluations, 40 minutes) converged, seven seeds within 0.2% of each
+other at a cost of 20.73 to 20.78, but its winner predicted 25.9 ps of
+group-delay variation at fast_hot and 105 C and 2.87 dB of ripple at
+slow_cold and 105 C, against limits of 25 ps and 3 dB. The match terms at
+3 a dB had bought S11 and S22 of -11.5 dB at every place with the two
+figures that rows judge. The cost of the earlier design of section 1.18
+was 27.10 on the same five places, so the search was not at fault. Guards
+now hold every judged figure inside its limit (the last six rows of the
+table of section 1.21), and the match terms were eased to 1.5 a dB. On the
+same places the earlier design then scores 21.55 and the run's winner
+39.23. A trial of 8 seeds of 20,000 evaluations reached 18.80 with 8.20 dB
+of worst gain, 1.77 dB of ripple, -9.52 dB of S11, -9.54 dB of S22, 22.0 ps
+and a noise figure of 5.95 dB in the cascade, and ``make anneal`` was run
+again with these weights and 100,000 evaluations a seed.
+
+
+1.26 Winner of the corner-aware flow
+------------------------------------
+
+``make anneal`` with the weights of section 1.21 (8 seeds of 100,000
+evaluations, 25.5 minutes on 8 cores, record runs/anneal/winner_tt.toml)
+left five seeds within 0.26% of each other (18.57 to 18.61) and three in a
+second basin (26.85 to 26.87). Each seed came within 1% of its own final
+cost after 62,921 to 73,681 evaluations, and the polish took the best from
+18.567 to 18.544 in 1,192 evaluations. The winner was drawn, extracted and
+signed off whole (``signoff run signoff/resonant_ladder.toml`` of
+2026-12-23 06:50, SIGNOFF PASS). The table gives the worst of each row at
+each corner over its supply and temperature extremes, on the extracted
+layout, beside the worst over all corners of the design of section 1.18.
+
+=====================================  =========  =========  =========  ==============
+Row                                    tt         slow_cold  fast_hot   Section 1.18
+=====================================  =========  =========  =========  ==============
+Mean S21, nominal                      9.73 dB                          9.35 dB
+Mean S21                               9.02 dB    8.20 dB    9.78 dB    7.80 dB
+Ripple                                 1.24 dB    1.84 dB    1.02 dB    1.95 dB
+S11                                    -10.58 dB  -10.83 dB  -9.42 dB   -9.47 dB
+S22                                    -11.55 dB  -13.27 dB  -9.49 dB   -9.37 dB
+Group-delay variation                  20.79 ps   21.66 ps   21.37 ps   21.06 ps
+Stability factor mu                    1.0140     1.0138     1.0140     1.0145
+Noise figure at 8 GHz                  5.55 dB    5.89 dB    5.27 dB    6.18 dB
+Eye height                             492 mV     473 mV     511 mV     462 mV
+Mean S21, 1 to 20 GHz (stretch)        8.74 dB    7.63 dB    9.77 dB    7.28 dB
+=====================================  =========  =========  =========  ==============
+
+Against the earlier schematic design that the review measured (0.69 dB of
+mean gain, 0.34 dB of noise figure and 0.022 of mu as worst-corner margins),
+the extracted core now has 1.20 dB, 1.11 dB and 0.014. The mu margin stays
+below, as section 1.23 explains. The supply power with the PRBS7 at tt rose
+from 38.9 to 39.66 mW against 40 mW while the quiescent power stayed at
+33.5 mW, so the rise is in the current drawn under the signal swing, and the
+bias-loop kick overshoot rose from 12.9 to 16.7% against 20%. Neither cause
+was traced further, and both are thin margins that the cost does not see.
+
+
 2. Bias
 =======
 
@@ -918,3 +1114,108 @@ The Metal5 strap that joins the two trim MIM bottom plates to ground was
 2 um wide at the wider plate's left edge. A winner whose trims differed by
 more than 2 um left the narrower plate floating, and extraction of rl_cell
 failed. The strap now reaches the narrower plate's edge as well.
+
+6. Model of errors and noise
+============================
+
+6.1 Model
+---------
+
+The model (ladder/model.py and the two-line transfer of ladder/cascade.py)
+cascades ABCD matrices and chain noise correlation matrices (en, in at the
+input) from the far ends of the two lines to the ports. The four cells are
+Y two-ports with their short-circuit noise correlation, each coil is the
+coil model with its series noise 4kTR, and the port blocks, terminations,
+arms, the supply feed and the vcc decoupling are reduced from their extracted
+netlists onto the nodes they share with the lines, each element with its
+thermal noise, so a passive network carries 2kT(Y + Y^H). rl_bias enters as
+the three-port of section 6.4. Each unit noise source is one more column of
+the transfer, and closing the two ends leaves each column as a chain noise
+vector at the gate input. tests/test_model.py holds the transfer with coupled
+ends and correlated noise to a plain nodal solve of the same network, a
+matched attenuator to a noise factor equal to its loss, a lossless ladder to
+the noise of its termination alone, and a cascade to Friis.
+
+Every parameter is simulated at the corner being judged, through the header
+and netlist that sign-off gives the model bench, and the bench simulates the
+whole amplifier through the same files. Each cell is held at the node
+voltages that the whole amplifier's operating point gives it, so it carries
+exactly its own current (2.94 mA at tt against the 2.9 mA of the sizing
+fixture). Its chain noise comes from the input noise of five fixture copies
+with noiseless source impedances (a short, a current drive, 50 ohm, 50 ohm
+with 1 nH and 50 ohm with 0.4 pF), solved per point by least squares. A
+sixth copy (25 ohm with 0.5 nH) checks the fit, and its input noise was
+predicted to within 1e-7 at every point.
+
+6.2 Below-band error of the CG-alone cascade
+--------------------------------------------
+
+With rl_bias entering as CG alone, the cascade of the design of section 1.18
+was 0.68 dB off ngspice at 0.1 GHz and 0.90 dB at 0.2 GHz, with S11 4.6 dB
+off at 0.1 GHz (``python3 -m ladder model --corner tt`` before the bias ports,
+extracted blocks). The vgb port of rl_bias reads 62 + j16 ohm at 0.1 GHz, not
+the -j80 ohm of CG, because the helper follower with its 12.5 ohm feed holds
+vgb there. With the measured vgb port the error fell to 0.09 dB at 0.1 GHz
+and at most 0.23 dB (at 0.5 GHz) over the band above -20 dB, and 0.21 to
+0.25 dB at the three corners.
+
+6.3 The voltage-held cell has a second state
+--------------------------------------------
+
+The cell fixture holds base, collector and vcas at the amplifier's voltages.
+Held by a voltage, the self-heated cell has two operating points, and one
+fixture copy settled cold while the others ran at 2.9 mA, so the noise fit
+missed its readings by a factor of 12. Every copy now starts from the
+amplifier's emitter, midpoint and cascode-base voltages and the two thermal
+nodes (7.5 and 9.9 K above ambient at tt), and the characterisation fails
+unless every copy's emitter lands within 1 mV of the amplifier's.
+
+6.4 rl_bias couples the two line ends
+-------------------------------------
+
+With the vgb, vcc and drn ports each taken alone, 0.23 dB of S21 error was
+left at 0.5 GHz and the group delay at 1 GHz read 47.8 ps against 55.6 ps.
+The helper follows x, and x follows vcc through the 6 pF pole MIM, so vcc
+drives vgb with about 10 mS, as much as the port's own conductance. rl_bias
+is now characterised as a three-port over vgb, vcc and drn (each port in turn
+driven with the others held, the held sources giving the transfer terms),
+and the gate end behind RG and the drain back end with vcc are reduced
+together through it onto ge and db. The far-end current into ge then depends
+on the drain voltage at db, which the transfer carries as a fourth far-end
+state, and the two end conditions are solved together. The error fell to
+0.069 dB and the delay at 1 GHz to 52.4 against 55.6 ps. The noise of the
+bias ports is taken as uncorrelated between ports, and vcas is taken as AC
+ground as in the cell fixture; holding vcas at AC ground in ngspice moved
+S21 by 0.06 dB near 1 GHz, which is most of what remains.
+
+6.5 Model against the transistors
+---------------------------------
+
+The table gives the model bench's figures for the design of section 1.26 in
+``signoff run signoff/resonant_ladder.toml`` of 2026-12-23 06:50, model
+against the whole amplifier simulated as extracted transistors at each
+corner's own supply and temperature.
+
+=========================================  =========  =========  =========
+Figure                                     tt         slow_cold  fast_hot
+=========================================  =========  =========  =========
+Mean S21 error, 1 to 16 GHz (model_error)  0.0022 dB  0.0021 dB  0.0023 dB
+Largest S21 error where S21 > -20 dB       0.074 dB   0.088 dB   0.071 dB
+Mean S21, model                            9.737 dB   9.333 dB   9.884 dB
+Noise figure at 8 GHz, model               4.748 dB   4.311 dB   5.261 dB
+Noise figure at 8 GHz, .noise              4.749 dB   4.312 dB   5.261 dB
+Largest NF difference, 1 to 16 GHz         0.008 dB   0.006 dB   0.010 dB
+mu, model                                  1.0145     1.0138     1.0143
+Cell current at the amplifier's bias       2.94 mA    2.82 mA    3.07 mA
+=========================================  =========  =========  =========
+
+6.6 Second circuit fault
+------------------------
+
+The fault cell_cascode_mim enters the cascode-base MIM of rl_cell at the size
+of a line trim (2.8 um a side for 25 um) in both the schematic and the
+drawing, so the drawn cell still matches its schematic. The cascode base is
+then no longer held at AC ground and the amplifier goes unstable: mu fell to
+-0.65 at tt in ngspice (row mu_min), and the model, built from the faulted
+cell's extraction, read -0.649 against its 1.015 without the fault (design of
+section 1.18, ``python3 -m ladder model --corner tt`` on a patched copy).

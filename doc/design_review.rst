@@ -301,3 +301,57 @@ and the sparam and eye rows at both crossings did not fail.
      - The slow enable fall was shortened to reach 2% in 120 to 390 ns, and
        the enable bench runs 1 us past the falling edge.
      - Rows vce_max_enable and bias_vce_max over the whole run
+
+4. Review of the landed design
+==============================
+
+The design as it stood with its core drawn was measured at tt by a reader
+who had no part in the sizing flow. The four findings below were reported,
+and each is covered as given in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The cascade agreed with ngspice to 0.055 dB of S21 from 1 to 16 GHz,
+       but was 1.20 dB off at 0.1 GHz and 0.17 dB at 0.5 GHz, with S11
+       3.4 dB off at 0.1 GHz. rl_bias entered as CG alone, so the helper's
+       feed to vgb was missing.
+     - high
+     - rl_bias is characterised at the amplifier's bias as a three-port over
+       vgb, vcc and drn, which joins the gate end to the drain back end
+       (design notes, sections 6.2 and 6.4).
+     - Rows model_error and model_fullband at every corner;
+       tests/test_model.py
+   * - 30
+     - Seed 1 at 150,000 evaluations rebuilt the committed winner, but seed 1
+       at 100,000 and seeds 2 and 3 at 150,000 found designs of 17 to 20%
+       lower cost, and no run of 30,000 evaluations came within 5%.
+     - medium
+     - ``make anneal`` runs eight fixed seeds side by side, keeps the best,
+       polishes it, and records every seed's cost and its evaluations to
+       within 1% (design notes, section 1.19).
+     - The record runs/anneal/winner_tt.toml; tests/test_anneal.py
+   * - 31
+     - The cost saw tt alone, with no corner, mismatch or noise term, while
+       the worst margins sat at slow_cold, 105 C and 2.375 V.
+     - high
+     - The cost takes each term at its worst over tt and the slow and fast
+       corners at their supply and temperature ends, with the noise figure
+       at 8 GHz from the cascade's noise (design notes, section 1.20).
+     - The record's figures at each place; every row of the sign-off run
+   * - 32
+     - mu was scored on 1 GHz steps above 17 GHz and its minimum fell between
+       points, the Zin terms ignored phase, and two terms read the single
+       point at 1 GHz.
+     - medium
+     - A 0.2 GHz grid from 40 to 60 GHz, Zin measured in the complex plane,
+       a fitted slope and a 1 to 2 GHz delay window (design notes,
+       section 1.21).
+     - tests/test_anneal.py

@@ -95,12 +95,24 @@ WEIGHTS = {
     "zin_mean":           0.1,    # per ohm, mean distance of Zin from 50 ohm
     "zin_spread":         0.1,    # per ohm, spread of Zin about its mean
     "ripple":             3.0,    # per dB over the ripple target
-    "s11_edge":           3.0,    # per dB over the match target
-    "s22_edge":           3.0,    # per dB over the match target
+    "s11_edge":           1.5,    # per dB over the match target
+    "s22_edge":           1.5,    # per dB over the match target
     "delay_edge":         0.6,    # per ps of group-delay variation over target
     "delay_low":          0.2,    # per ps between 1 to 2 GHz and the band median
     "stability":          150.0,  # per unit of mu under its target
     "noise":              2.0,    # per dB of NF at 8 GHz over its target
+}
+
+# Guards kept inside the specification's limits, each steep past its level:
+# (term, level, weight per unit past it, sense), sense +1 where a larger value
+# is worse
+GUARDS = {
+    "gain_guard":    ("gain_mean_db", 7.8, 10.0, -1),
+    "ripple_guard":  ("ripple_db", 2.2, 10.0, 1),
+    "s11_guard":     ("s11_max_db", -9.5, 5.0, 1),
+    "s22_guard":     ("s22_max_db", -9.5, 5.0, 1),
+    "delay_guard":   ("delay_variation_ps", 22.0, 3.0, 1),
+    "noise_guard":   ("nf_8g_db", 6.3, 5.0, 1),
 }
 
 # Worst of several corners, term by term: least gain and mu, largest of
@@ -202,6 +214,9 @@ def weigh(terms):
     }
     if "nf_8g_db" in terms:
         parts["noise"] = WEIGHTS["noise"] * hinge(terms["nf_8g_db"] - TARGETS["nf_db"])
+    for name, (term, level, weight, sense) in GUARDS.items():
+        if term in terms:
+            parts[name] = weight * hinge(sense * (terms[term] - level))
     return sum(parts.values()), parts
 
 
@@ -218,16 +233,23 @@ class Scorer:
         self.noise = noise
 
     def design(self, point):
-        """Every value of rl_amp from one annealer point."""
+        """Every value of rl_amp from one annealer point, at the first corner."""
         return self.ends.fill(complete(point))
+
+    def at_each(self, design):
+        """The design's values at each corner, from the sizes it draws at the first."""
+        drawn = self.amplifiers[0].passives
+        return [design if amplifier.passives is drawn
+                else record.at_corner(design, drawn, amplifier.passives)
+                for amplifier in self.amplifiers]
 
     def terms(self, design):
         """Cost terms of a filled design at each corner."""
         found = []
-        for amplifier in self.amplifiers:
-            terms = cost_terms(amplifier.frequency, amplifier.s_parameters(design))
+        for amplifier, local in zip(self.amplifiers, self.at_each(design)):
+            terms = cost_terms(amplifier.frequency, amplifier.s_parameters(local))
             if self.noise:
-                factor = amplifier.noise_factor(design, NOISE_POINT)
+                factor = amplifier.noise_factor(local, NOISE_POINT)
                 terms["nf_8g_db"] = float(10 * np.log10(factor))
             found.append(terms)
         return found

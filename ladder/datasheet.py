@@ -14,12 +14,11 @@ import numpy as np
 
 from ladder import eye, kit, prbs
 
-ROOT               = kit.ROOT
-SPEC               = ROOT / "build" / "signoff" / "resonant_ladder" / "spec"
+SPEC               = kit.ROOT / "build" / "signoff" / "resonant_ladder" / "spec"
 DEFAULT_VALUES     = SPEC / "values.csv"
 DEFAULT_MODEL_RUNS = SPEC / "model"
 DEFAULT_EYE_RUNS   = SPEC / "eye"
-DEFAULT_CONFIG     = ROOT / "signoff" / "resonant_ladder.toml"
+DEFAULT_CONFIG     = kit.ROOT / "signoff" / "resonant_ladder.toml"
 
 GENERATOR  = "make datasheet"
 COMMAND    = "python3 -m ladder datasheet"
@@ -161,7 +160,7 @@ def read_config(path):
 def shown(path):
     path = pathlib.Path(path).resolve()
     try:
-        return str(path.relative_to(ROOT))
+        return str(path.relative_to(kit.ROOT))
     except ValueError:
         return str(path)
 
@@ -561,7 +560,7 @@ def eye_traces(time_axis, volts, unit_interval=prbs.UNIT_INTERVAL):
 #==============================================================================
 
 def pyplot():
-    os.environ.setdefault("MPLCONFIGDIR", str(ROOT / "build" / "matplotlib"))
+    os.environ.setdefault("MPLCONFIGDIR", str(kit.ROOT / "build" / "matplotlib"))
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

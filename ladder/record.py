@@ -84,6 +84,20 @@ def from_drawn(design, sizes, passives):
     return result
 
 
+def at_corner(design, drawn_passives, passives):
+    """The design's sized passives as another corner gives them: each value
+    is drawn with the passives it was chosen at, then read back with those
+    of the corner. Coils are corner-free."""
+    result = dict(design)
+    for _, _, kind, variable in SIZED_DEVICES + [(None, None, "mim", "cg")]:
+        if kind == "mim":
+            result[variable] = passives.mim(drawn_passives.mim_side(design[variable]))
+        else:
+            width = drawn_passives.rppd_width(design[variable], RPPD_LENGTH)
+            result[variable] = passives.rppd(width, RPPD_LENGTH)
+    return result
+
+
 def hold_ends(ends, design, sizes, passives, tries=8):
     """Drawn sizes with each arm coil moved by grid steps until its m is in range."""
     sizes = dict(sizes)

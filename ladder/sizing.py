@@ -342,11 +342,11 @@ def run(options):
         sizes, winner = record.hold_ends(ends, best, record.drawn(best, first.passives),
                                          first.passives)
         figures = []
-        for item, amplifier in zip(prepared, amplifiers):
+        for item, amplifier, local in zip(prepared, amplifiers, scorer.at_each(winner)):
             full = cascade.Amplifier(item.passives, item.table, item.table[0].frequency,
                                      parsed=parsed, path=item.drain, bias=item.bias)
-            found = cascade.figures(full.frequency, full.s_parameters(winner), cost.BAND)
-            found["nf_8g_db"] = float(10 * np.log10(amplifier.noise_factor(winner,
+            found = cascade.figures(full.frequency, full.s_parameters(local), cost.BAND)
+            found["nf_8g_db"] = float(10 * np.log10(amplifier.noise_factor(local,
                                                                            cost.NOISE_POINT)))
             figures.append(found)
         terms = cost.worst(scorer.terms(winner))

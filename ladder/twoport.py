@@ -47,19 +47,27 @@ class Nodal:
         self.y = np.zeros((len(self.nodes), len(self.nodes), count), complex)
 
     def add(self, a, b, y):
+        self.stamp(self.y, a, b, y)
+
+    def stamp(self, matrix, a, b, value):
+        """A two-terminal entry from a to b, either end possibly gnd."""
         i, j = self.index.get(a), self.index.get(b)
         if i is not None:
-            self.y[i, i] += y
+            matrix[i, i] += value
         if j is not None:
-            self.y[j, j] += y
+            matrix[j, j] += value
         if i is not None and j is not None:
-            self.y[i, j] -= y
-            self.y[j, i] -= y
+            matrix[i, j] -= value
+            matrix[j, i] -= value
+
+    def order(self, keep):
+        """Node numbers with the kept nodes first, in their order."""
+        first = [self.index[node] for node in keep]
+        return first + [number for number in range(len(self.nodes)) if number not in first]
 
     def reduce(self, keep):
         """Port admittance matrix onto the kept nodes, in their order."""
-        order = [self.index[node] for node in keep]
-        order += [number for number in range(len(self.nodes)) if number not in order]
+        order = self.order(keep)
         return eliminate(self.y[order][:, order], len(keep))
 
 
@@ -174,19 +182,11 @@ class NoisyNodal(Nodal):
         super().add(a, b, y)
 
     def add_noise(self, a, b, power):
-        i, j = self.index.get(a), self.index.get(b)
-        if i is not None:
-            self.c[i, i] += power
-        if j is not None:
-            self.c[j, j] += power
-        if i is not None and j is not None:
-            self.c[i, j] -= power
-            self.c[j, i] -= power
+        self.stamp(self.c, a, b, power)
 
     def reduce(self, keep):
         """Admittance and noise correlation onto the kept nodes, in their order."""
-        order = [self.index[node] for node in keep]
-        order += [number for number in range(len(self.nodes)) if number not in order]
+        order = self.order(keep)
         return reduce_noisy(self.y[order][:, order], self.c[order][:, order], len(keep))
 
 

@@ -271,3 +271,36 @@ def test_seed_lists():
     from ladder import cli
     assert cli.seed_list("1-3,5") == [1, 2, 3, 5]
     assert cli.seed_list("7") == [7]
+
+
+def test_corner_values_follow_the_drawn_sizes():
+    import dataclasses
+    from ladder import record
+    from ladder.passives import Passives
+    drawn = Passives(corner="tt", mim_area=1.5e-3, mim_perimeter=1e-10, mim_series=0.2,
+                     wire_scale=1.0, rppd_sheet=260.0, rppd_end=1e-5, rppd_offset=1e-8,
+                     rppd_area=1e-4, rppd_edge=1e-11, rppd_near=0.16)
+    other = dataclasses.replace(drawn, corner="fast_hot", mim_area=1.4e-3, rppd_sheet=240.0)
+    design = {"ctg": 40e-15, "ctd": 70e-15, "ca_port": 7e-15, "ca_gate": 19e-15,
+              "ca_back": 7e-15, "cd": 4e-12, "cg": 25e-12, "rg": 57.0, "rd": 48.8, "lg": 3e-10}
+    same = record.at_corner(design, drawn, drawn)
+    assert all(same[name] == pytest.approx(value) for name, value in design.items())
+    moved = record.at_corner(design, drawn, other)
+    assert moved["lg"] == design["lg"]
+    assert moved["rg"] < design["rg"] and moved["rd"] < design["rd"]
+    assert moved["cg"] < design["cg"] and moved["ctd"] < design["ctd"]
+    width = drawn.rppd_width(design["rg"], 0.5e-6)
+    assert moved["rg"] == pytest.approx(other.rppd(width, 0.5e-6))
+
+
+def test_guards_count_past_their_level_only():
+    terms = cost.cost_terms(FREQUENCY, s_set(2.0))
+    term, level, weight, sense = cost.GUARDS["delay_guard"]
+    inside = cost.weigh(dict(terms, **{term: level - 1}))[1]
+    past = cost.weigh(dict(terms, **{term: level + 1}))[1]
+    assert inside["delay_guard"] == 0
+    assert past["delay_guard"] == pytest.approx(weight)
+    term, level, weight, sense = cost.GUARDS["gain_guard"]
+    assert sense == -1
+    assert cost.weigh(dict(terms, **{term: level - 0.5}))[1]["gain_guard"] == \
+        pytest.approx(0.5 * weight)

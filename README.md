@@ -2,7 +2,7 @@
 
 resonant-ladder is a single-ended distributed amplifier hard block in IHP SG13G2 for the receive path of an optical-link chip, placed behind the transimpedance stage. Four npn13G2 cascode cells tap a gate line and feed a drain line, both lumped 50 ohm coil ladders, and give at least 7 dB of flat gain from 1 to 16 GHz between 50 ohm ports over 2.375 to 2.625 V and -40 to 105 C. A beta-helper mirror with an exact-density replica sets the cell currents from a 100 uA reference, and an enable pin switches the bias. Every npn13G2 of the block, bias included, stays under 1.5 V of Vce in every state, edge and supply ramp.
 
-The line values, terminations and tap trims come from parasitic-aware simulated annealing (the Python package `ladder`). It scores candidates on a four-row transfer-matrix cascade of cell two-ports taken from ngspice on the extracted rl_cell, lossy coils with their shunt capacitance, the extracted port blocks and terminations, the bias drain path and the bench supply feed. The annealer writes every value it chooses into the netlists and its record, and the gdstk layout script draws the five leaf blocks from the same record. The winner is confirmed in ngspice on the extracted core.
+The line values, terminations and tap trims come from parasitic-aware simulated annealing (the Python package `ladder`). It scores candidates on a transfer-matrix cascade of cell two-ports taken from ngspice on the extracted rl_cell at its bias in the whole amplifier, lossy coils with their shunt capacitance, the extracted port blocks and terminations, rl_bias as a three-port that joins the two line ends, and the bench supply feed. Each candidate is judged at the worst of tt and the slow and fast corners at their supply and temperature ends, noise figure included, and eight seeds run side by side. The annealer writes every value it chooses into the netlists and its record, and the gdstk layout script draws the five leaf blocks from the same record. The winner is confirmed in ngspice on the extracted core. A model of errors and noise, built from the same cascade with every block simulated at the corner being judged, carries the full-band spectra and noise of the datasheet and is held to the transistors by two rows.
 
 ## 1. Block diagram
 
@@ -35,69 +35,79 @@ The top level `rl_amp` (top/rl_amp.spice) has the following ports.
 | iref | input | Bias reference, 100 uA into the pin |
 | en | input | Enable, high at 1.2 V logic (1.08 to 1.32 V), tolerates vcc |
 
-## 3. Results
+## 3. Operation
 
-The figures below are the worst of each row over the tt, slow_cold and fast_hot corners, each at the four supply and temperature extremes, and over 8 mismatch samples at tt where the row asks for them. They come from the extracted layout of all five leaf blocks (capacitance only, with the coils and lines lumped outside the core), from the run `signoff run signoff/resonant_ladder.toml` of 2026-12-23, whose last line was SIGNOFF OPEN with only the model row open.
+The amplifier is on while en is high, from 1.2 V logic (1.08 to 1.32 V at the corners) or tied to vcc. After en rises, the summed cell current settles within 50 ns (row settle). With en low, a copy of the reference lifts the replica base and the loop lowers vgb by the same step, so the cells keep about 1% of their current and no cascode midpoint floats, and vcas steps down to centre both devices of each cell. The supply may ramp from 0 V in 10 ns or in 1 us, with iref present, ramped with vcc or arriving late. Every HBT stays under 1.5 V of Vce during the ramp and the current settles within 200 ns (rows powerup_vce_max and powerup_settle). iref is 100 uA into the pin, and the cell current follows it, 29 times, so a 10% step of iref moves the cells by 8 to 12% (row iref_step). A missing reference is taken as en low, and a keep-alive current holds the off state until iref arrives. doc/datasheet.rst gives the operation, conditions and characteristics as a datasheet.
+
+## 4. Results
+
+The figures below are the worst of each row over the tt, slow_cold and fast_hot corners, each at the four supply and temperature extremes, and over 8 mismatch samples at tt where the row asks for them. They come from the extracted layout of all five leaf blocks (capacitance only, with the coils and lines lumped outside the core), from the run `signoff run signoff/resonant_ladder.toml` of 2026-12-23 06:50, whose last line was SIGNOFF PASS. The model rows compare the model of errors and noise with the same extracted transistors at each corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Mean S21, 1 to 16 GHz, tt alone | at least 7 dB | 9.35 dB | tt |
-| Ripple, tt alone | at most 3 dB | 1.27 dB | tt |
-| Mean S21, 1 to 16 GHz | at least 7 dB | 7.80 dB | slow_cold, 105 C, 2.375 V |
-| Ripple, 1 to 16 GHz | at most 3 dB | 1.95 dB | slow_cold, -40 C, 2.375 V |
-| S11, 1 to 16 GHz | at most -8 dB | -9.47 dB | fast_hot, -40 C, 2.625 V |
-| S22, 1 to 16 GHz | at most -8 dB | -9.37 dB | fast_hot, 105 C, 2.625 V |
-| Group-delay variation | at most 25 ps | 21.1 ps | fast_hot, 105 C, 2.375 V |
-| Stability factor mu, 0.1 to 60 GHz | above 1 | 1.0145 | slow_cold, -40 C, 2.375 V |
-| Eye height, 10 Gb/s PRBS7 | at least 250 mV | 462 mV | slow_cold, 105 C, 2.375 V |
-| Eye width | at least 0.7 UI | 0.858 UI | fast_hot, 105 C, 2.375 V |
-| Bias settling after enable | at most 50 ns | 30.8 ns | slow_cold, 105 C, 2.625 V |
-| Noise figure at 8 GHz | at most 7 dB | 6.18 dB | slow_cold, 105 C, 2.375 V |
+| Mean S21, 1 to 16 GHz, tt alone | at least 7 dB | 9.73 dB | tt |
+| Ripple, tt alone | at most 3 dB | 1.19 dB | tt |
+| Mean S21, 1 to 16 GHz | at least 7 dB | 8.20 dB | slow_cold, 105 C, 2.375 V |
+| Ripple, 1 to 16 GHz | at most 3 dB | 1.84 dB | slow_cold, 105 C, 2.375 V |
+| S11, 1 to 16 GHz | at most -8 dB | -9.42 dB | fast_hot, -40 C, 2.625 V |
+| S22, 1 to 16 GHz | at most -8 dB | -9.49 dB | fast_hot, 105 C, 2.625 V |
+| Group-delay variation | at most 25 ps | 21.7 ps | slow_cold, 105 C, 2.375 V |
+| Stability factor mu, 0.1 to 60 GHz | above 1 | 1.0138 | slow_cold, 105 C, 2.375 V |
+| Eye height, 10 Gb/s PRBS7 | at least 250 mV | 473 mV | slow_cold, 105 C, 2.375 V |
+| Eye width | at least 0.7 UI | 0.875 UI | fast_hot, 105 C, 2.375 V |
+| Bias settling after enable | at most 50 ns | 33.4 ns | slow_cold, 105 C, 2.625 V |
+| Noise figure at 8 GHz | at most 7 dB | 5.89 dB | slow_cold, 105 C, 2.375 V |
 | Supply power, quiescent, tt | at most 40 mW | 33.5 mW | tt |
-| Supply power, PRBS7, tt | at most 40 mW | 38.9 mW | tt |
-| Largest cell Vce, PRBS7 | at most 1.5 V | 1.32 V | slow_cold, 105 C, 2.625 V |
-| Largest cell Vce, off, enabling, on, disabling | at most 1.5 V | 1.44 V | slow_cold, -40 C, 2.625 V |
-| Bias-loop kick overshoot, on and off | at most 20% | 12.9% | fast_hot, -40 C, 2.625 V |
-| Mean S21, mismatch | at least 7 dB | 9.05 dB | tt, 8 samples |
-| Ripple, mismatch | at most 3 dB | 1.42 dB | tt, 8 samples |
-| Model against transistors | at most 0.7 dB | not measured | the model is not built yet |
-| Mean S21, 1 to 20 GHz (stretch) | at least 7 dB | 7.28 dB | slow_cold, 105 C, 2.375 V |
-| Noise figure at 8 GHz (stretch) | at most 5 dB | 6.18 dB, missed | slow_cold, 105 C, 2.375 V |
+| Supply power, PRBS7, tt | at most 40 mW | 39.7 mW | tt |
+| Largest cell Vce, PRBS7 | at most 1.5 V | 1.34 V | slow_cold, 105 C, 2.625 V |
+| Largest cell Vce, off, enabling, on, disabling | at most 1.5 V | 1.43 V | slow_cold, -40 C, 2.625 V |
+| Bias-loop kick overshoot, on and off | at most 20% | 16.7% | fast_hot, -40 C, 2.625 V |
+| Mean S21, mismatch | at least 7 dB | 9.44 dB | tt, 8 samples |
+| Ripple, mismatch | at most 3 dB | 1.31 dB | tt, 8 samples |
+| Model against transistors, mean S21, 1 to 16 GHz | at most 0.7 dB | 0.0023 dB | fast_hot |
+| Mean S21, 1 to 20 GHz (stretch) | at least 7 dB | 7.63 dB | slow_cold, 105 C, 2.375 V |
+| Noise figure at 8 GHz (stretch) | at most 5 dB | 5.89 dB, missed | slow_cold, 105 C, 2.375 V |
 
-The project adds its own rows for breakdown, power-up and the reference ratio, judged in the same run on the extracted core.
+The project adds its own rows for breakdown, power-up, the reference ratio and the model over the whole band, judged in the same run on the extracted core.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Largest bias HBT Vce, whole enable run | at most 1.5 V | 1.39 V | slow_cold, 105 C, 2.625 V |
-| Largest Vce of every HBT, vcc ramped in 10 ns and 1 us, iref held, ramped or late | at most 1.5 V | 1.42 V | tt, -40 C, 2.625 V |
-| Settling after the supply ramp | at most 200 ns | 33.5 ns | slow_cold, -40 C, 2.375 V |
-| Least cell Vce, PRBS7, last two periods | at least 0.4 V | 0.433 V | slow_cold, 105 C, 2.375 V |
-| Cell current change for a 10% iref step | 8 to 12% | 9.37% | fast_hot, -40 C, 2.625 V |
+| Largest bias HBT Vce, whole enable run | at most 1.5 V | 1.40 V | slow_cold, 105 C, 2.625 V |
+| Largest Vce of every HBT, vcc ramped in 10 ns and 1 us, iref held, ramped or late | at most 1.5 V | 1.42 V | slow_cold, -40 C, 2.625 V |
+| Settling after the supply ramp | at most 200 ns | 37.1 ns | slow_cold, -40 C, 2.375 V |
+| Least cell Vce, PRBS7, last two periods | at least 0.4 V | 0.450 V | slow_cold, 105 C, 2.375 V |
+| Cell current change for a 10% iref step | 8 to 12% | 9.37 to 9.68% | fast_hot, -40 C, 2.625 V and slow_cold, 105 C, 2.375 V |
+| Model S21 against transistors, 0.1 to 60 GHz where above -20 dB | at most 0.5 dB | 0.088 dB | slow_cold |
 
-Each drawn block also has a configuration of kind analog with one row of its own. In the CI run below each ended SIGNOFF PASS with zero DRC errors and an LVS match, and the worst value over its corners is given.
+Each drawn block also has a configuration of kind analog with one row of its own. In the runs of 2026-12-23 06:55 each ended SIGNOFF PASS with zero DRC errors and an LVS match, and the worst value over its corners is given.
 
 | Block | Row | Worst | Area | Wiring |
 |---|---|---|---|---|
-| rl_cell | gm at 1 GHz, at least 24.6 mS | 30.8 mS | 2,197 um2 | 51 fF |
-| rl_gterm | RG between 26 and 96 ohm | 46.9 ohm | 98 um2 | 3 fF |
-| rl_dterm | back-end S11, 1 to 16 GHz, at most -10 dB | -11.35 dB | 64,706 um2 | 255 fF |
+| rl_cell | gm at 1 GHz, at least 24.6 mS | 30.8 mS | 2,198 um2 | 50 fF |
+| rl_gterm | RG between 26 and 96 ohm | 54.7 to 64.4 ohm | 76 um2 | 3 fF |
+| rl_dterm | back-end S11, 1 to 16 GHz, at most -10 dB | -12.24 dB | 65,176 um2 | 256 fF |
 | rl_dcblock | series C at 1 GHz, at least 42.2 pF | 45.2 pF | 35,970 um2 | 371 fF |
-| rl_bias | input-device Vce it sets, 0.45 to 1.35 V | 0.609 V | 58,207 um2 | 874 fF |
+| rl_bias | input-device Vce it sets, 0.45 to 1.35 V | 0.609 V | 63,705 um2 | 878 fF |
 
-The sizing flow itself was measured as follows.
+The sizing flow itself was measured as follows, in the `make anneal` run whose record is runs/anneal/winner_tt.toml.
 
-| Figure | Value | Run |
-|---|---|---|
-| Annealer evaluations | 150,000 | `make anneal` (seed 1), record in runs/anneal/winner_tt.toml |
-| Annealer wall time | 139 s on one core | same record |
-| One cascade score | 0.93 ms mean (0.59 ms with the end networks reused, 0.97 ms without) | same record |
-| Passes against the drawn layout | 5 without settling, winner from the pass with most margin | design notes, section 1 |
-| Whole sign-off run | 3.4 minutes on 8 cores | the run above |
-| Whole CI, `bash .ci/run` | 5.7 minutes wall, 28 CPU minutes on 8 cores, rc 0 | a clean clone with an empty HOME, 2026-12-23 |
+| Figure | Value |
+|---|---|
+| Seeds | 8 side by side, one process a core, 100,000 evaluations each |
+| Annealer wall time | 25.5 minutes on 8 cores, plus 55 s of ngspice characterisation at the five places and 18 s of polish |
+| Cost of the seeds | five within 0.26% of each other (18.57 to 18.61), three in a second basin (26.85 to 26.87) |
+| Evaluations to within 1% of each seed's own final cost | 62,921 to 73,681 |
+| Polish of the best seed | 18.567 to 18.544 in 1,192 evaluations |
+| One score, five cascades with noise | 14.3 ms (12.3 ms with the end networks reused) |
+| One ngspice .sp run of the whole amplifier, measured in the same run | 1.51 s, so one score costs about 1/105 of it, one place about 1/500 |
 
-Planted faults: a choke given the back-arm coil's value (caught by s21_ripple_typ), the emitter resistor of rl_cell entered at a tenth of its drawn width (caught by LVS of rl_cell) and a Via1 row left out of the rl_cell emitter in the layout script (caught by LVS of rl_cell).
+The whole sign-off run above took 6.9 minutes on 8 cores.
 
-## 4. Set-up and use
+Planted faults: a choke given the back-arm coil's value (caught by s21_ripple_typ), the cascode-base MIM of rl_cell entered at the size of a line trim in both schematic and drawing (caught by mu_min; it also moves the model's mu from 1.015 to -0.65), the emitter resistor of rl_cell entered at a tenth of its drawn width (caught by LVS of rl_cell) and a Via1 row left out of the rl_cell emitter in the layout script (caught by LVS of rl_cell).
+
+Open items stand in signoff/pending, which CI prints. The worst-corner margin of mu (0.014) is below the 0.022 of an earlier schematic design, for the reason in doc/design_notes.rst, section 1.23.
+
+## 5. Set-up and use
 
 The project needs the following tools on the machine. `.ci/run` installs the rest.
 
@@ -123,13 +133,16 @@ The other targets are listed below.
 | `make layout` | Draws the five leaf blocks into build/gds/ |
 | `make layout-png` | Redraws doc/core_layout.png from the GDS |
 | `make tables` | npn13G2 tables into runs/tables/ |
-| `make anneal` | Draws and extracts the blocks, anneals, and rewrites top/rl_lines.spice, the sized netlist lines and the record |
-| `make sim-BENCH CORNER=NAME` | One bench at one corner (sparam, noise, eye, enable, powerup) |
+| `make anneal` | Draws and extracts the blocks, anneals eight seeds side by side on the worst of five corner places, polishes the best, and rewrites top/rl_lines.spice, the sized netlist lines and the record |
+| `make sim-BENCH CORNER=NAME` | One bench at one corner (sparam, noise, eye, enable, powerup, model) |
 | `make signoff` | The whole sign-off of the amplifier |
+| `make datasheet` | Redraws the datasheet plots in doc/plots/ and its table doc/datasheet_values.rst from the last `make signoff` |
+| `make touchstone` | Writes the model of each corner, with its noise parameters, as build/touchstone/rl_amp_CORNER.s2p |
+| `make pending` | Prints the open items |
 
 The crossings run (passives against transistors) is `signoff sim runs/crossings/crossings.toml BENCH --corner NAME`; its figures are in doc/design_notes.rst, section 4. CI runs `bash .ci/run`, which installs the packages, runs the tests and `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
-## 5. Files
+## 6. Files
 
 | Folder | Contents |
 |---|---|
@@ -143,21 +156,23 @@ The crossings run (passives against transistors) is `signoff sim runs/crossings/
 | tests/ | Unit tests, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | Design notes, the design review and a picture of the drawn core |
 
-The package `ladder` is split along the data flow of the sizing run, from the netlists and kit values to the written netlists and record. It has one command line, `python3 -m ladder COMMAND`, whose commands are anneal, cells, tables, prbs and eye-post. Its modules are listed below.
+The package `ladder` is split along the data flow of the sizing run, from the netlists and kit values to the written netlists and record. It has one command line, `python3 -m ladder COMMAND`, whose commands are anneal, cells, tables, prbs, eye-post, model, model-bench and datasheet. Its modules are listed below.
 
 | Module | Holds |
 |---|---|
 | netlist | The reader of schematic and extracted netlists of kit devices, as subcircuits of devices. |
 | kit | The corner headers of the SG13G2 models from the limits file, and a plain ngspice runner. |
 | passives | The MIM, rppd and wire-load values of the kit, fitted from one ngspice run at a corner. |
-| characterise | The Y parameters of each rl_cell variant at its operating point and of the rl_bias devices on the drain line. |
-| twoport | Two-port and nodal matrix algebra over frequency, with no knowledge of the amplifier. |
+| characterise | The whole amplifier's operating point and S parameters, each cell's Y parameters and chain noise at its bias there, the ports of rl_bias, and the older fixed-current cell fixture. |
+| twoport | Two-port, nodal and noise-correlation algebra over frequency, with no knowledge of the amplifier. |
 | topology | The rl_amp instances that the cascade mirrors, the coil model and the m-derived line ends. |
-| cascade | The two-line transfer-matrix cascade that gives the S parameters and band figures of a design. |
-| annealer | A simulated annealer over named variables, with a geometric schedule and a fixed seed. |
-| cost | The annealer variables, the starting design and the weighted cost of one S-parameter set. |
+| cascade | The two-line transfer with its noise columns and the coupled line ends, and the sized amplifier that the cost scores. |
+| model | The model of errors and noise at one corner, its comparison with the transistors, and its Touchstone and curve files. |
+| annealer | A simulated annealer over named variables, with a geometric schedule and a fixed seed, and a local pattern search. |
+| cost | The annealer variables, the starting design and the weighted cost, worst over several corners. |
 | record | The drawn sizes, the writer and reader of the sized netlist values, and the winner record. |
-| sizing | The sizing run, from the extracted blocks to the written netlists and record. |
+| sizing | The sizing run, from the extracted blocks at five corner places to the written netlists and record, seeds side by side. |
+| datasheet | The datasheet plots and its table of electrical characteristics, from a sign-off run. |
 | cli | The command line, with one command for each tool of the package. |
 | eye | The eye height and width of a PRBS7 waveform, measured against the sent pattern. |
 | eye_post | The eye figures of an eye testbench run, printed for the sign-off post step. |
