@@ -92,14 +92,6 @@ def through_shunt(state, line, y):
     state[line + 1] += y * state[line]
 
 
-def through_coil(state, line, coil):
-    """rl_coil as a pi section, coil = (series impedance, end admittance)."""
-    z, y = coil
-    state[line + 1] += y * state[line]
-    state[line] += z * state[line + 1]
-    state[line + 1] += y * state[line]
-
-
 def through_tap(state, y):
     """A cell across the lines, y = [[y11, y12], [y21, y22]] over frequency."""
     gate, drain = state[GATE], state[DRAIN]

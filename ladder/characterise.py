@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# characterise.py   Cell and bias drain-path two-ports from ngspice
+# characterise.py   Cells, bias ports and the amplifier from ngspice
 #------------------------------------------------------------------------------
 
 import dataclasses

@@ -101,7 +101,7 @@ The sizing flow itself was measured as follows, in the `make anneal` run whose r
 | One score, five cascades with noise | 14.3 ms (12.3 ms with the end networks reused) |
 | One ngspice .sp run of the whole amplifier, measured in the same run | 1.51 s, so one score costs about 1/105 of it, one place about 1/500 |
 
-The whole sign-off run above took 6.9 minutes on 8 cores.
+The whole sign-off run above took 6.9 minutes on 8 cores. The whole CI, `bash .ci/run` on a clean clone with an empty HOME, took 7.1 minutes wall and 33 CPU minutes on 8 cores and ended with rc 0 (2026-12-23), with 304 unit tests passed.
 
 Planted faults: a choke given the back-arm coil's value (caught by s21_ripple_typ), the cascode-base MIM of rl_cell entered at the size of a line trim in both schematic and drawing (caught by mu_min; it also moves the model's mu from 1.015 to -0.65), the emitter resistor of rl_cell entered at a tenth of its drawn width (caught by LVS of rl_cell) and a Via1 row left out of the rl_cell emitter in the layout script (caught by LVS of rl_cell).
 
@@ -140,7 +140,7 @@ The other targets are listed below.
 | `make touchstone` | Writes the model of each corner, with its noise parameters, as build/touchstone/rl_amp_CORNER.s2p |
 | `make pending` | Prints the open items |
 
-The crossings run (passives against transistors) is `signoff sim runs/crossings/crossings.toml BENCH --corner NAME`; its figures are in doc/design_notes.rst, section 4. CI runs `bash .ci/run`, which installs the packages, runs the tests and `signoff run` on each configuration in signoff/, and prints signoff/pending.
+The crossings run (passives against transistors) is `signoff sim runs/crossings/crossings.toml BENCH --corner NAME`; its figures, in doc/design_notes.rst, section 4, are for the design of section 1.18 there, and it was not repeated for the present sizing. CI runs `bash .ci/run`, which installs the packages, runs the tests and `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## 6. Files
 
