@@ -13,9 +13,25 @@ Z0 = 50.0
 FEED_L = 1e-9
 FEED_R = 0.5
 
+# Band of the specification and its noise point
+BAND = (1e9, 16e9)
+NOISE_POINT = 8e9
+
 
 class CascadeError(RuntimeError):
     """A netlist that the cascade does not mirror."""
+
+
+def in_band(frequency, band=BAND):
+    return (frequency >= band[0] - 1) & (frequency <= band[1] + 1)
+
+
+def grid_points(grid, frequency, what):
+    """Indices of the frequencies on a characterisation grid."""
+    index = np.array([int(np.argmin(np.abs(grid - f))) for f in frequency])
+    if np.max(np.abs(grid[index] - frequency)) > 1e3:
+        raise CascadeError(f"frequencies are not on the {what} grid")
+    return index
 
 
 #==============================================================================
@@ -265,19 +281,14 @@ class Amplifier:
         self.temperature = temperature
         self.frequency = np.asarray(frequency, float)
         self.omega = 2 * np.pi * self.frequency
-        grid = table[0].frequency
-        self.points = np.array([int(np.argmin(np.abs(grid - f))) for f in self.frequency])
-        if np.max(np.abs(grid[self.points] - self.frequency)) > 1e3:
-            raise CascadeError("frequencies are not on the cell grid")
+        self.points = grid_points(table[0].frequency, self.frequency, "cell")
         self.cell_y = [np.moveaxis(entry.y[self.points], 0, -1) for entry in table]
         self.cell_chain = [None if entry.chain is None
                            else np.moveaxis(entry.chain[self.points], 0, -1) for entry in table]
         self.top, self.blocks = parsed if parsed else topology.read_top(root, drawn)
         self.bias = None
         if bias is not None:
-            index = np.array([int(np.argmin(np.abs(bias.frequency - f))) for f in self.frequency])
-            if np.max(np.abs(bias.frequency[index] - self.frequency)) > 1e3:
-                raise CascadeError("frequencies are not on the bias-port grid")
+            index = grid_points(bias.frequency, self.frequency, "bias-port")
             bias_y = np.moveaxis(bias.y[index], 0, -1).copy()
             bias_y[0, 0] -= self.drawn_cg()
             self.bias = (bias_y, np.moveaxis(bias.noise[index], 0, -1))
@@ -394,10 +405,7 @@ class Amplifier:
         if ports.get("drn") not in keep or ports.get("vcas") != "vcas":
             raise CascadeError(f"rl_amp {device.name} joins drn to {ports.get('drn')} and vcas "
                                f"to {ports.get('vcas')}, not {' or '.join(keep)} and vcas")
-        index = np.array([int(np.argmin(np.abs(self.path.frequency - f)))
-                          for f in self.frequency])
-        if np.max(np.abs(self.path.frequency[index] - self.frequency)) > 1e3:
-            raise CascadeError("frequencies are not on the drain-path grid")
+        index = grid_points(self.path.frequency, self.frequency, "drain-path")
         return [(ports["drn"], "gnd", self.path.y[index, 0, 0])]
 
     def _value(self, kind, variable, design, cache):
@@ -436,14 +444,13 @@ class Amplifier:
         memory[key] = twoport.eliminate(y, end["count"])
         return memory[key]
 
-    def cells_at(self, design, point=slice(None)):
-        """Cell Y with the sized trims, and with noise its correlation."""
+    def cells_at(self, design, point=slice(None), noisy=False):
+        """Cell Y with the sized trims, and if noisy its noise correlation."""
         omega = self.omega[point]
         y = self.cell_y[design["variant"]][:, :, point].copy()
-        chain = self.cell_chain[design["variant"]]
         c = None
-        if self.temperature is not None and chain is not None:
-            c = twoport.chain_to_admittance(y, chain[:, :, point])
+        if noisy:
+            c = twoport.chain_to_admittance(y, self.cell_chain[design["variant"]][:, :, point])
         for port, trim in ((0, "ctg"), (1, "ctd")):
             trim_y = mim_admittance(design[trim], omega, self.passives)
             y[port, port] += trim_y
@@ -464,7 +471,7 @@ class Amplifier:
             bias = (self.bias[0][:, :, point], self.bias[1][:, point])
         lines = line_ends((ends["gate_end"], noise["gate_end"]),
                           (ends["drain_back"], noise["drain_back"]), bias)
-        y, c = self.cells_at(design, point)
+        y, c = self.cells_at(design, point, noisy)
         coils = {name: design[name] for pair in LINE_ORDER for name in pair}
         core = line_transfer(self.omega[point], coils, [(y, c)] * 4, lines,
                              self.temperature if noisy else None)
@@ -499,9 +506,9 @@ class Amplifier:
 # Figures
 #==============================================================================
 
-def figures(frequency, s, band=(1e9, 16e9)):
+def figures(frequency, s, band=BAND):
     """Band figures of one S-parameter set, named as the sparam bench names them."""
-    inside = (frequency >= band[0] - 1) & (frequency <= band[1] + 1)
+    inside = in_band(frequency, band)
     gain = twoport.db(s[1, 0, inside])
     delay = twoport.group_delay(frequency[inside], s[1, 0, inside])
     return {

@@ -205,18 +205,9 @@ def characterise(cell_path, corner_name, variant, workdir):
                         f"not {mid_target:.3f} V")
 
     touchstone = workdir / f"{name}.s2p"
-    if not touchstone.is_file():
-        raise CellError(f"{cell_path} {name}: ngspice wrote no {touchstone.name}")
-    network = skrf.Network(str(touchstone))
+    network = read_touchstone(touchstone, f"{cell_path} {name}")
     frequency = network.f
-    expected = np.linspace(F_START, F_STOP, F_POINTS)
-    if len(frequency) != F_POINTS or np.max(np.abs(frequency - expected)) > 1e3:
-        raise CellError(f"{touchstone}: unexpected frequency grid")
-    omega = 2 * np.pi * frequency
-    z = network.z - (1 / (1j * omega * TEE_C))[:, None, None] * np.eye(2)
-    y = np.linalg.inv(z) - (1 / (1j * omega * TEE_L))[:, None, None] * np.eye(2)
-    if not np.all(np.isfinite(y)):
-        raise CellError(f"{touchstone}: Y parameters are not finite")
+    y = without_tees(network, touchstone)
     two_port = CellTwoPort(variant, frequency, y, bias)
     if not 5e-3 < two_port.gm() < 0.2:
         raise CellError(f"{cell_path} {name}: transconductance {two_port.gm() * 1e3:.1f} mS "
@@ -303,7 +294,7 @@ def characterise_path(bias_path, corner_name, workdir, header=None):
     with the models of the corner or of a given header file."""
     bias = netlist.read_cell(bias_path, "rl_bias")
     devices = drain_path(bias)
-    frequency = np.linspace(F_START, F_STOP, F_POINTS)
+    frequency = grid()
     if not devices:
         return PathTwoPort([], frequency, np.zeros((F_POINTS, 2, 2), complex))
     models = kit.header(kit.corners()[corner_name]) if header is None else f".include {header}"
@@ -313,11 +304,7 @@ def characterise_path(bias_path, corner_name, workdir, header=None):
     workdir = pathlib.Path(workdir)
     kit.run(deck, workdir, "drain_path")
     touchstone = workdir / "drain_path.s2p"
-    if not touchstone.is_file():
-        raise CellError(f"{bias_path}: ngspice wrote no {touchstone.name}")
-    network = skrf.Network(str(touchstone))
-    if len(network.f) != F_POINTS or np.max(np.abs(network.f - frequency)) > 1e3:
-        raise CellError(f"{touchstone}: unexpected frequency grid")
+    network = read_touchstone(touchstone, str(bias_path))
     if not np.all(np.isfinite(network.y)):
         raise CellError(f"{touchstone}: Y parameters are not finite")
     return PathTwoPort([device.name for device in devices], frequency, network.y)
@@ -448,10 +435,11 @@ def simulate_noise(header, netlist, workdir, frequency, root=kit.ROOT):
     return 1 + data[:, 1] ** 2 / source
 
 
-def read_touchstone(path):
+def read_touchstone(path, owner=None):
+    """A Touchstone file that ngspice wrote on the characterisation grid."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise CellError(f"ngspice wrote no {path.name}")
+        raise CellError(f"{owner or path.parent}: ngspice wrote no {path.name}")
     network = skrf.Network(str(path))
     expected = grid()
     if len(network.f) != F_POINTS or np.max(np.abs(network.f - expected)) > 1e3:
@@ -459,6 +447,16 @@ def read_touchstone(path):
     if not np.all(np.isfinite(network.s)):
         raise CellError(f"{path}: S-parameters are not finite")
     return network
+
+
+def without_tees(network, path):
+    """Y parameters of a fixture's two-port with its bias tees taken out."""
+    omega = 2 * np.pi * network.f
+    z = network.z - (1 / (1j * omega * TEE_C))[:, None, None] * np.eye(2)
+    y = np.linalg.inv(z) - (1 / (1j * omega * TEE_L))[:, None, None] * np.eye(2)
+    if not np.all(np.isfinite(y)):
+        raise CellError(f"{path}: Y parameters are not finite")
+    return y
 
 
 def read_columns(path, count, rows):
@@ -609,9 +607,8 @@ def characterise_at(header, netlist, bias, workdir, name):
                             f"{emitter:.4f} V, not the {bias.state['e']:.4f} V of the "
                             f"amplifier (log {workdir / name}.log)")
 
-    network = read_touchstone(workdir / f"{name}.s2p")
-    z = network.z - (1 / (1j * omega * TEE_C))[:, None, None] * np.eye(2)
-    y = np.linalg.inv(z) - (1 / (1j * omega * TEE_L))[:, None, None] * np.eye(2)
+    touchstone = workdir / f"{name}.s2p"
+    y = without_tees(read_touchstone(touchstone, name), touchstone)
 
     # Least squares per point, each row scaled by its own reading
     rows, readings = [], []

@@ -9,7 +9,6 @@ import numpy as np
 from ladder import cascade, record, twoport
 from ladder.annealer import Variable
 
-BAND = (1e9, 16e9)
 
 
 #==============================================================================
@@ -120,9 +119,8 @@ GUARDS = {
 LEAST = ("gain_mean_db", "mu_min")
 SIGNED = ("slope_mean_db_ghz",)
 
-# Low-band window of the delay term, and the point of the noise term
+# Low-band window of the delay term
 DELAY_LOW = (1e9, 2e9)
-NOISE_POINT = 8e9
 
 
 def complete(design):
@@ -144,7 +142,7 @@ def anneal_frequencies():
 
 def cost_terms(frequency, s):
     """Cost terms of one S-parameter set over the band."""
-    inside = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
+    inside = cascade.in_band(frequency)
     band = frequency[inside] / 1e9
     s21 = s[1, 0, inside]
     s11 = s[0, 0, inside]
@@ -249,7 +247,7 @@ class Scorer:
         for amplifier, local in zip(self.amplifiers, self.at_each(design)):
             terms = cost_terms(amplifier.frequency, amplifier.s_parameters(local))
             if self.noise:
-                factor = amplifier.noise_factor(local, NOISE_POINT)
+                factor = amplifier.noise_factor(local, cascade.NOISE_POINT)
                 terms["nf_8g_db"] = float(10 * np.log10(factor))
             found.append(terms)
         return found

@@ -10,9 +10,8 @@ import skrf
 
 from ladder import cascade, characterise, kit, record, topology, twoport
 from ladder.passives import measure_passives
-from ladder.twoport import (BOLTZMANN, KELVIN, NoisyNodal, admittance_to_chain, chain_cascade,
+from ladder.twoport import (KELVIN, NoisyNodal, admittance_to_chain, chain_cascade,
                              chain_to_admittance, noise_factor)
-
 
 
 class ModelError(RuntimeError):
@@ -121,13 +120,12 @@ class Model:
                               admittance_to_chain(y_out, c_out))
         return Result(self.frequency, twoport.abcd_to_s(total[0]), total[0], total[1])
 
+
 #==============================================================================
 # Model against the transistors at one corner
 #==============================================================================
 
-BAND = (1e9, 16e9)
 NOTCH_DB = -20.0
-NOISE_POINT = 8e9
 
 
 @dataclasses.dataclass
@@ -140,8 +138,7 @@ class Study:
     bias: characterise.BiasPorts
 
     def band(self):
-        f = self.model.frequency
-        return (f >= BAND[0] - 1) & (f <= BAND[1] + 1)
+        return cascade.in_band(self.model.frequency)
 
     def figures(self):
         """Model figures, the transistors' beside them, and their differences."""
@@ -151,9 +148,9 @@ class Study:
         shown = transistor_db > NOTCH_DB
         model_nf = 10 * np.log10(self.model.noise_factor()[band])
         transistor_nf = 10 * np.log10(self.noise_factor)
-        point = int(np.argmin(np.abs(f[band] - NOISE_POINT)))
+        point = int(np.argmin(np.abs(f[band] - cascade.NOISE_POINT)))
         figures = {f"model_{name}": value
-                   for name, value in cascade.figures(f, model_s, BAND).items()}
+                   for name, value in cascade.figures(f, model_s).items()}
         figures.update({
             "s21_mean_db": float(np.mean(transistor_db[band])),
             "s21_error_db": float(abs(np.mean(model_db[band]) - np.mean(transistor_db[band]))),
@@ -181,7 +178,7 @@ def study(corner, header, netlist_file, workdir, temperature, root=kit.ROOT):
     coils = record.read_lines(pathlib.Path(root) / "top" / "rl_lines.spice")
     model = Model(top, blocks, coils, passives, taps, bias, temperature + KELVIN)
     result = model.run()
-    band = result.frequency[(result.frequency >= BAND[0] - 1) & (result.frequency <= BAND[1] + 1)]
+    band = result.frequency[cascade.in_band(result.frequency)]
     noise = characterise.simulate_noise(header, netlist_file, workdir, band, root)
     return Study(corner, result, transistors, noise, taps, bias)
 

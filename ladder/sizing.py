@@ -345,9 +345,9 @@ def run(options):
         for item, amplifier, local in zip(prepared, amplifiers, scorer.at_each(winner)):
             full = cascade.Amplifier(item.passives, item.table, item.table[0].frequency,
                                      parsed=parsed, path=item.drain, bias=item.bias)
-            found = cascade.figures(full.frequency, full.s_parameters(local), cost.BAND)
+            found = cascade.figures(full.frequency, full.s_parameters(local))
             found["nf_8g_db"] = float(10 * np.log10(amplifier.noise_factor(local,
-                                                                           cost.NOISE_POINT)))
+                                                                           cascade.NOISE_POINT)))
             figures.append(found)
         terms = cost.worst(scorer.terms(winner))
         _, parts = cost.weigh(terms)
