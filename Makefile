@@ -6,7 +6,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG   := signoff/resonant_ladder.toml
-BENCHES  := sparam noise eye enable powerup
+BENCHES  := sparam noise eye enable powerup model
 SEEDS    ?= 1-8
 JOBS     ?= 8
 POLISH   ?= 3000
@@ -17,7 +17,7 @@ DRAWN    := rl_cell rl_gterm rl_dterm rl_dcblock rl_bias
 CORNERS  := tt slow_cold fast_hot
 
 .PHONY: all typical stimuli tables anneal layout layout-png test signoff datasheet \
-        touchstone pending clean \
+        touchstone linearity offstate supply pending clean \
         $(addprefix sim-,$(BENCHES))
 
 all: stimuli
@@ -28,11 +28,10 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	touch $@
 
-# Main job at the typical corner
-typical: stimuli layout
-	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+# Main job at the typical corner. Each bench runs at tt and, where a row
+# asks for them, at the four supply and temperature ends and the mismatch
+# samples. Results land in build/signoff/resonant_ladder.sim.BENCH/spec.
+typical: $(addprefix sim-,$(BENCHES))
 
 # Stimuli
 stimuli: build/stimuli/prbs7.spice
@@ -65,9 +64,36 @@ layout-png: layout
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# One bench at one corner while designing
+# One bench at one corner while designing. ngspice prints nothing while it
+# runs, so each bench first says how long it takes on one core a place.
+LASTS_sparam  := about 10 s
+LASTS_noise   := about 10 s
+LASTS_eye     := about 2 minutes
+LASTS_enable  := about 1 minute
+LASTS_powerup := about 2 minutes
+LASTS_model   := about 20 s
 $(addprefix sim-,$(BENCHES)): sim-%: stimuli layout
+	@echo "sim-$*: $(LASTS_$*) at $(or $(CORNER),tt)"
 	signoff sim $(CONFIG) $* --corner $(or $(CORNER),tt)
+
+# Datasheet characteristics outside CI, on the extracted blocks: linearity at
+# tt and at the place of least compression, supply rejection at tt and at
+# the supply and temperature ends of the slow and fast corners
+EXTRA    := runs/characteristics/characteristics.toml
+linearity: stimuli layout
+	./benches/record $(EXTRA) linearity runs/characteristics/linearity.txt \
+	    "tt" "slow_cold --at vdd=2.375 --at temp=105"
+
+offstate: stimuli layout
+	./benches/record $(EXTRA) sparam runs/characteristics/offstate_sparam.txt \
+	    "tt_off --at vdd=2.5 --at temp=27" "fast_hot_off --at vdd=2.625 --at temp=105"
+	./benches/record $(EXTRA) enable runs/characteristics/offstate_enable.txt \
+	    "tt --at vdd=2.5 --at temp=27" "fast_hot --at vdd=2.625 --at temp=105"
+
+supply: stimuli layout
+	./benches/record $(EXTRA) supply runs/characteristics/supply.txt \
+	    "tt" "slow_cold --at vdd=2.375,2.625 --at temp=-40,105" \
+	    "fast_hot --at vdd=2.375,2.625 --at temp=-40,105"
 
 # Sign-off
 signoff: stimuli layout
@@ -78,14 +104,19 @@ signoff: stimuli layout
 datasheet: $(VENV)/installed
 	$(PYTHON) -m ladder datasheet
 
-# Model of each corner as Touchstone with noise parameters, on the blocks
-# extracted from the present layout
+# Model as Touchstone with noise parameters, on the blocks extracted from
+# the present layout, at tt and at every supply and temperature extreme of
+# each corner that sign-off judges. Each file's name and comment line give
+# its corner, supply and temperature.
+SUPPLIES := 2.375 2.625
+TEMPS    := -40 105
 touchstone: layout
 	signoff extract $(CONFIG) $(DRAWN)
-	@for corner in $(CORNERS); do \
-	    $(PYTHON) -m ladder model --corner $$corner \
-	        --touchstone build/touchstone/rl_amp_$$corner.s2p || exit 1; \
-	done
+	$(PYTHON) -m ladder model --corner tt --touchstone 'build/touchstone/rl_amp_{place}.s2p'
+	@for corner in $(CORNERS); do for vdd in $(SUPPLIES); do for temp in $(TEMPS); do \
+	    $(PYTHON) -m ladder model --corner $$corner --vdd $$vdd --temp $$temp \
+	        --touchstone 'build/touchstone/rl_amp_{place}.s2p' || exit 1; \
+	done; done; done
 
 pending:
 	@cat signoff/pending

@@ -369,8 +369,17 @@ def source(row, kinds, config):
 # Table
 #==============================================================================
 
-def decimal(value):
-    return "" if value is None else f"{value:.5g}"
+# Decimals a figure supports, by unit. The model rows compare two
+# simulations of one netlist, so their dB differences carry a digit more.
+DECIMALS = {"dB": 2, "mV": 0, "UI": 3, "ns": 1, "ps": 1, "mW": 1, "V": 3, "%": 1, "": 3}
+MODEL_DECIMALS = 3
+
+
+def decimal(value, unit, row=""):
+    if value is None:
+        return ""
+    places = MODEL_DECIMALS if row.startswith("model") else DECIMALS.get(unit, 3)
+    return f"{value:.{places}f}"
 
 
 def simple_table(header, rows):
@@ -393,8 +402,9 @@ def write_table(path, entries, runs, model_run, eye_run):
         text = entry.source
         if several and entry.runs:
             text += ", run " + " and ".join(str(run + 1) for run in entry.runs)
-        return [f"``{entry.row.name}``", entry.row.about, decimal(entry.minimum),
-                decimal(entry.typical), decimal(entry.maximum), entry.row.unit,
+        figures = [decimal(value, entry.row.unit, entry.row.name)
+                   for value in (entry.minimum, entry.typical, entry.maximum)]
+        return [f"``{entry.row.name}``", entry.row.about, *figures, entry.row.unit,
                 entry.row.limit(), text, entry.status]
 
     if several:

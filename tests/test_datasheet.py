@@ -95,11 +95,12 @@ def test_plots_and_table(tmp_path):
     mean = rows["s21_mean"]
     assert [mean[name] for name in ("Min", "Typ", "Max", "Unit", "Limit", "Source",
                                     "Status")] == \
-        ["7.8", "9.3", "10.9", "dB", "at least 7", "extracted", "met"]
-    assert [rows["s21_mean_mc"][name] for name in ("Min", "Typ", "Max")] == ["9.1", "", "9.6"]
+        ["7.80", "9.30", "10.90", "dB", "at least 7", "extracted", "met"]
+    assert [rows["s21_mean_mc"][name] for name in ("Min", "Typ", "Max")] == \
+        ["9.10", "", "9.60"]
     assert rows["model_error"]["Source"] == "model"
     assert [rows["iref_step"][name] for name in ("Min", "Max", "Limit")] == \
-        ["9.37", "9.7", "8 to 12"]
+        ["9.4", "9.7", "8 to 12"]
     assert rows["nf_8g_stretch"]["Status"] == "missed (stretch)"
     assert rows["nf_8g_stretch"]["Limit"] == "at most 5 (stretch)"
     assert rows["s11_max"]["Status"] == "not measured" and rows["s11_max"]["Max"] == ""
@@ -195,3 +196,11 @@ def test_touchstone_round_trip(tmp_path):
         np.moveaxis(network.noise, 0, -1))
     np.testing.assert_allclose(read_fmin, fmin, rtol=1e-9)
     np.testing.assert_allclose(read_y_opt, y_opt, rtol=1e-9)
+
+
+def test_values_rounded_to_their_unit():
+    assert datasheet.decimal(9.73251, "dB", "s21_mean") == "9.73"
+    assert datasheet.decimal(0.0021807, "dB", "model_error") == "0.002"
+    assert datasheet.decimal(472.99, "mV", "eye_height") == "473"
+    assert datasheet.decimal(1.43402, "V", "vce_max_enable") == "1.434"
+    assert datasheet.decimal(None, "dB", "s11_max") == ""
