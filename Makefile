@@ -9,14 +9,14 @@ CONFIG   := signoff/resonant_ladder.toml
 BENCHES  := sparam noise eye enable powerup
 SEEDS    ?= 1-8
 JOBS     ?= 8
-POLISH   ?= 3000
 # rl_bias is sized for this cell; an Nx 8 cell would draw 40.8 mW
 VARIANT  ?= nx4_re16p0
-EVALS    ?= 100000
+# Each seed's annealing and CMA-ES polish together
+EVALS    ?= 20000
 DRAWN    := rl_cell rl_gterm rl_dterm rl_dcblock rl_bias
 CORNERS  := tt slow_cold fast_hot
 
-.PHONY: all typical stimuli tables anneal layout layout-png test signoff datasheet \
+.PHONY: all typical stimuli tables anneal effort layout layout-png test signoff datasheet \
         touchstone pending clean \
         $(addprefix sim-,$(BENCHES))
 
@@ -50,8 +50,18 @@ tables: $(VENV)/installed
 anneal: layout
 	signoff extract $(CONFIG) $(DRAWN)
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m ladder anneal --corner tt --extremes \
-	    --seeds $(SEEDS) --jobs $(JOBS) --evaluations $(EVALS) --polish $(POLISH) \
+	    --seeds $(SEEDS) --jobs $(JOBS) --evaluations $(EVALS) \
 	    --variant $(VARIANT) --out runs/anneal
+
+# Sizing effort of the present annealer and the adaptive search, side by
+# side on one cost frozen at the start, with a longer reference run. The
+# places are characterised afresh, so the pickle of an earlier run goes first.
+effort: layout
+	signoff extract $(CONFIG) $(DRAWN)
+	rm -f build/effort/frozen.pickle
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m ladder effort --corner tt --extremes \
+	    --variant $(VARIANT) --jobs $(JOBS) --run present:20000:1-5 --run adaptive:20000:1-5 \
+	    --run adaptive:100000:1 --out runs/effort
 
 # Drawn core, one GDS a block in build/gds
 layout: $(VENV)/installed

@@ -38,10 +38,16 @@ def grid_points(grid, frequency, what):
 # Elements
 #==============================================================================
 
-def coil_parts(inductance, omega):
-    """Series impedance and end admittance of rl_coil."""
+# Every coil as drawn: its own inductance and the Q of rl_coil
+NOMINAL_COIL = (1.0, topology.COIL_Q)
+
+
+def coil_parts(inductance, omega, scale=1.0, q=topology.COIL_Q):
+    """Series impedance and end admittance of rl_coil, its inductance taken
+    scale times the drawn value, as rl_coil with l scaled and Q set."""
+    inductance = scale * inductance
     jw = 1j * omega
-    return (jw * inductance + topology.coil_resistance(inductance),
+    return (jw * inductance + topology.coil_resistance(inductance, q),
             jw * (0.5 * topology.coil_shunt(inductance)))
 
 
@@ -199,15 +205,18 @@ def close_ends(state, y_ends):
     return middle, columns[4:], back
 
 
-def line_transfer(omega, coils, taps, ends, temperature=None):
+def line_transfer(omega, coils, taps, ends, temperature=None, coil=NOMINAL_COIL):
     """ABCD, and with a temperature the chain noise correlation, of the lines
     from gi0 to do0.
 
     taps holds (Y, short-circuit noise correlation) of each cell from g1/d1
-    to g4/d4, ends (Y, C) of the line ends over (ge, db) from line_ends.
+    to g4/d4, ends (Y, C) of the line ends over (ge, db) from line_ends, coil
+    the inductance scale and Q of every coil.
     """
     y_ends, c_ends = ends
-    parts = {name: coil_parts(coils[name], omega) for pair in LINE_ORDER for name in pair}
+    scale, q = coil
+    parts = {name: coil_parts(coils[name], omega, scale, q)
+             for pair in LINE_ORDER for name in pair}
     noisy = temperature is not None
 
     # Noise columns after the four far-end ones: ge, coils, cell ports
@@ -217,8 +226,8 @@ def line_transfer(omega, coils, taps, ends, temperature=None):
         powers.append(None)
         for gate, drain in LINE_ORDER:
             coil_columns.append((4 + len(powers), 5 + len(powers)))
-            powers += [thermal * topology.coil_resistance(coils[gate]),
-                       thermal * topology.coil_resistance(coils[drain])]
+            powers += [thermal * topology.coil_resistance(scale * coils[gate], q),
+                       thermal * topology.coil_resistance(scale * coils[drain], q)]
         for _ in taps:
             tap_columns.append(4 + len(powers))
             powers += [None, None]
@@ -408,13 +417,13 @@ class Amplifier:
         index = grid_points(self.path.frequency, self.frequency, "drain-path")
         return [(ports["drn"], "gnd", self.path.y[index, 0, 0])]
 
-    def _value(self, kind, variable, design, cache):
+    def _value(self, kind, variable, design, cache, coil):
         key = (kind, variable)
         if key in cache:
             return cache[key]
         omega, passives = self.omega, self.passives
         if kind in ("coil_series", "coil_end"):
-            z, y = coil_parts(design[variable], omega)
+            z, y = coil_parts(design[variable], omega, *coil)
             cache[("coil_series", variable)] = 1 / z
             cache[("coil_end", variable)] = y
         elif kind == "mim":
@@ -427,19 +436,20 @@ class Amplifier:
             cache[("rppd_end", variable)] = shunt
         return cache[key]
 
-    def _end(self, name, design, cache):
+    def _end(self, name, design, cache, coil=NOMINAL_COIL):
         """Reduced end network, reused while its own values stay the same."""
         end = self.ends[name]
-        key = tuple(design[variable if isinstance(variable, str) else variable[0]]
-                    for _, variable in end["terms"])
+        key = tuple(coil) + tuple(design[variable if isinstance(variable, str) else variable[0]]
+                                  for _, variable in end["terms"])
         memory = end.setdefault("memory", {})
         if key in memory:
             return memory[key]
-        values = np.array([self._value(kind, variable, design, cache)
+        values = np.array([self._value(kind, variable, design, cache, coil)
                            for kind, variable in end["terms"]])
         size = end["size"]
         y = end["fixed"] + (end["patterns"] @ values).reshape(size, size, -1)
-        if len(memory) >= 4:
+        # Room for the nominal coils and the tolerance cases of a few designs
+        if len(memory) >= 12:
             memory.pop(next(iter(memory)))
         memory[key] = twoport.eliminate(y, end["count"])
         return memory[key]
@@ -458,12 +468,14 @@ class Amplifier:
                 c[port, port] += 4 * twoport.BOLTZMANN * self.temperature * trim_y.real
         return y, c
 
-    def transfer(self, design, point=slice(None), noisy=False):
-        """ABCD and chain noise between the 50 ohm ports at the points."""
+    def transfer(self, design, point=slice(None), noisy=False, coil=NOMINAL_COIL):
+        """ABCD and chain noise between the 50 ohm ports at the points, every
+        coil at coil = (inductance scale, Q)."""
         if noisy and (self.temperature is None or self.cell_chain[design["variant"]] is None):
             raise CascadeError("the cell table or the amplifier carries no noise")
         cache = {}
-        ends = {name: self._end(name, design, cache)[:, :, point] for name in topology.ENDS}
+        ends = {name: self._end(name, design, cache, coil)[:, :, point]
+                for name in topology.ENDS}
         noise = {name: twoport.thermal(y, self.temperature) if noisy else None
                  for name, y in ends.items()}
         bias = None
@@ -474,7 +486,7 @@ class Amplifier:
         y, c = self.cells_at(design, point, noisy)
         coils = {name: design[name] for pair in LINE_ORDER for name in pair}
         core = line_transfer(self.omega[point], coils, [(y, c)] * 4, lines,
-                             self.temperature if noisy else None)
+                             self.temperature if noisy else None, coil)
         first = (twoport.y_to_abcd(ends["input"]), None)
         last = (twoport.y_to_abcd(ends["output"]), None)
         if noisy:
@@ -483,9 +495,9 @@ class Amplifier:
             return twoport.chain_cascade(twoport.chain_cascade(first, core), last)
         return twoport.product(twoport.product(first[0], core[0]), last[0]), None
 
-    def s_parameters(self, design):
+    def s_parameters(self, design, coil=NOMINAL_COIL):
         """S parameters between the 50 ohm ports, indexed [row, column, frequency]."""
-        return twoport.abcd_to_s(self.transfer(design)[0], Z0)
+        return twoport.abcd_to_s(self.transfer(design, coil=coil)[0], Z0)
 
     def noise_factor(self, design, frequency):
         """Noise factor at one grid point, the end networks' noise thermal

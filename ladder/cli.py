@@ -132,24 +132,29 @@ def seed_list(text):
     return seeds
 
 
-def add_anneal(commands):
-    description = ("Anneal rl_amp on the cascade and write its sized values into "
-                   "rl_lines.spice and the block netlists.")
-    parser = commands.add_parser("anneal", help=description, description=description)
+def run_list(text):
+    """One run of the effort command as method:evaluations:seeds."""
+    parts = text.split(":")
+    if len(parts) != 3 or parts[0] not in sizing.METHODS:
+        raise argparse.ArgumentTypeError(
+            f"not a run (method:evaluations:seeds, method one of "
+            f"{', '.join(sizing.METHODS)}): {text}")
+    try:
+        evaluations = int(parts[1])
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not an evaluation count: {parts[1]}") from None
+    if evaluations < 40:
+        raise argparse.ArgumentTypeError(f"{text}: a run needs at least 40 evaluations")
+    return parts[0], evaluations, seed_list(parts[2])
+
+
+def add_scoring(parser):
+    """Options that choose what a sizing run scores."""
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--extremes", action="store_true",
                         help="score the worst of the corner and the slow and fast extremes")
-    parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--seeds", type=seed_list,
-                        help="seeds to run side by side, such as 1-8 (default: --seed)")
-    parser.add_argument("--jobs", type=int, default=1, help="processes for the seeds")
-    parser.add_argument("--evaluations", type=int, default=150000)
-    parser.add_argument("--polish", type=int, default=0,
-                        help="evaluations of the local polish after annealing")
-    parser.add_argument("--out", default="runs/anneal")
     parser.add_argument("--root", default=str(kit.ROOT),
                         help="folder whose top/ and cells/ netlists are read and sized")
-    parser.add_argument("--lines", help="line file (default: top/rl_lines.spice)")
     parser.add_argument("--cell", help="cell netlist (default: as --netlists says)")
     parser.add_argument("--netlists", choices=("drawn", "schematic"), default="drawn",
                         help="score each block that the configuration draws from its "
@@ -158,9 +163,41 @@ def add_anneal(commands):
                                          "(default: signoff/resonant_ladder.toml)")
     parser.add_argument("--extracted", help="folder of extracted blocks "
                                             "(default: build/extracted)")
-    parser.add_argument("--work", default=str(kit.ROOT / "build" / "anneal"))
     parser.add_argument("--variant", action="append",
                         help="cell variant to choose from (default: every variant)")
+    parser.add_argument("--jobs", type=int, default=1, help="processes for the seeds")
+
+
+def add_effort(commands):
+    description = ("Run sizing methods side by side on one frozen cost and record the "
+                   "evaluations each seed needs to come within 1% of the best known cost.")
+    parser = commands.add_parser("effort", help=description, description=description)
+    add_scoring(parser)
+    parser.add_argument("--run", dest="runs", action="append", type=run_list, default=[],
+                        help="method:evaluations:seeds, such as adaptive:20000:1-5, "
+                             "once or more")
+    parser.add_argument("--frozen", default=str(kit.ROOT / "build" / "effort" / "frozen.pickle"),
+                        help="characterised places, made once and reused")
+    parser.add_argument("--work", default=str(kit.ROOT / "build" / "effort"))
+    parser.add_argument("--out", default="runs/effort")
+    parser.set_defaults(handler=sizing.effort)
+
+
+def add_anneal(commands):
+    description = ("Anneal rl_amp on the cascade and write its sized values into "
+                   "rl_lines.spice and the block netlists.")
+    parser = commands.add_parser("anneal", help=description, description=description)
+    add_scoring(parser)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--seeds", type=seed_list,
+                        help="seeds to run side by side, such as 1-8 (default: --seed)")
+    parser.add_argument("--evaluations", type=int, default=20000,
+                        help="evaluations of each seed, annealing and polish together")
+    parser.add_argument("--polish-share", type=float, default=0.3,
+                        help="share of each seed's evaluations for its CMA-ES polish")
+    parser.add_argument("--out", default="runs/anneal")
+    parser.add_argument("--lines", help="line file (default: top/rl_lines.spice)")
+    parser.add_argument("--work", default=str(kit.ROOT / "build" / "anneal"))
     parser.set_defaults(handler=sizing.run)
 
 
@@ -235,8 +272,8 @@ def main(argv=None):
         prog="python3 -m ladder",
         description="Sizing flow, device tables and bench helpers of resonant-ladder.")
     commands = parser.add_subparsers(title="commands", metavar="COMMAND", required=True)
-    for add in (add_anneal, add_cells, add_tables, add_prbs, add_eye_post, add_model,
-                add_datasheet):
+    for add in (add_anneal, add_effort, add_cells, add_tables, add_prbs, add_eye_post,
+                add_model, add_datasheet):
         add(commands)
     options = parser.parse_args(argv)
 

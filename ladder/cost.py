@@ -112,7 +112,16 @@ GUARDS = {
     "s22_guard":     ("s22_max_db", -9.5, 5.0, 1),
     "delay_guard":   ("delay_variation_ps", 22.0, 3.0, 1),
     "noise_guard":   ("nf_8g_db", 6.3, 5.0, 1),
+    # Every coil 5% off its value at Q 8 or 12, at the worst place, nearer the limits
+    "tolerance_gain_guard":   ("tolerance_gain_mean_db", 7.2, 10.0, -1),
+    "tolerance_ripple_guard": ("tolerance_ripple_db", 2.7, 10.0, 1),
+    "tolerance_delay_guard":  ("tolerance_delay_variation_ps", 24.0, 3.0, 1),
+    # The PRBS7 adds about 6 mW to the quiescent power at tt, against 40 mW
+    "power_guard":   ("quiescent_mw", 37.5, 20.0, 1),
 }
+
+# Coil cases of the tolerance guards, as (inductance scale, Q)
+COIL_CASES = [(1.05, 8.0), (1.05, 12.0), (0.95, 8.0), (0.95, 12.0)]
 
 # Worst of several corners, term by term: least gain and mu, largest of
 # every other term, the slope by its size
@@ -218,17 +227,29 @@ def weigh(terms):
     return sum(parts.values()), parts
 
 
+def tolerance_terms(terms):
+    """The tolerance guards' terms, the worst of the coil cases."""
+    return {"tolerance_gain_mean_db": min(entry["gain_mean_db"] for entry in terms),
+            "tolerance_ripple_db": max(entry["ripple_db"] for entry in terms),
+            "tolerance_delay_variation_ps": max(entry["delay_variation_ps"] for entry in terms)}
+
+
 class Scorer:
     """Cost of a design, the worst of the cascades of several corners.
 
     The ends are filled from the first corner's cell, so every corner
-    judges the same drawn design.
+    judges the same drawn design. With coil cases, the place whose own
+    cost is the largest is scored again at each; with power, a list of
+    the quiescent supply power at the first corner by cell variant, in
+    watts, is held to its guard.
     """
 
-    def __init__(self, amplifiers, ends, noise=True):
+    def __init__(self, amplifiers, ends, noise=True, coil_cases=(), power=None):
         self.amplifiers = list(amplifiers)
         self.ends = ends
         self.noise = noise
+        self.coil_cases = list(coil_cases)
+        self.power = None if power is None else list(power)
 
     def design(self, point):
         """Every value of rl_amp from one annealer point, at the first corner."""
@@ -252,10 +273,31 @@ class Scorer:
             found.append(terms)
         return found
 
+    def worst_place(self, terms):
+        """Index of the place whose own terms weigh the most."""
+        return int(np.argmax([weigh(entry)[0] for entry in terms]))
+
+    def coil_terms(self, design, place):
+        """Cost terms at one place with every coil at each coil case."""
+        amplifier = self.amplifiers[place]
+        local = self.at_each(design)[place]
+        return [cost_terms(amplifier.frequency, amplifier.s_parameters(local, case))
+                for case in self.coil_cases]
+
+    def judged(self, design):
+        """Worst terms of a filled design with the extra guards' terms."""
+        found = self.terms(design)
+        terms = worst(found)
+        if self.coil_cases:
+            terms.update(tolerance_terms(self.coil_terms(design, self.worst_place(found))))
+        if self.power is not None:
+            terms["quiescent_mw"] = self.power[design["variant"]] * 1e3
+        return terms
+
     def forget(self):
         for amplifier in self.amplifiers:
             amplifier.forget()
 
     def __call__(self, point):
-        total, _ = weigh(worst(self.terms(self.design(point))))
+        total, _ = weigh(self.judged(self.design(point)))
         return total if np.isfinite(total) else math.inf

@@ -4,8 +4,10 @@
 
 import dataclasses
 import hashlib
+import math
 import multiprocessing
 import pathlib
+import pickle
 import sys
 import time
 import tomllib
@@ -117,6 +119,29 @@ class Prepared:
     drain: object
     bias: object
     amplifier_seconds: float
+    supply_current: float = float("nan")
+
+
+def feed_resistance():
+    """Series resistance of the bench supply feed around the amplifier run."""
+    for line in characterise.BENCH_SUPPLY.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "rfeed":
+            return float(words[3])
+    raise NetlistError("the bench supply of the amplifier run has no rfeed")
+
+
+def supply_power(item, held):
+    """Quiescent supply power by cell variant, from the amplifier's operating
+    point with the held variant and each variant's own cell current."""
+    cells = len(characterise.TAP_NODES[0])
+    names = [entry.variant["name"] for entry in item.table]
+    if held not in names:
+        raise ValueError(f"the held variant {held} was not characterised")
+    reference = item.table[names.index(held)].bias["current"]
+    return [item.scenario.vdd * (item.supply_current
+                                 + cells * (entry.bias["current"] - reference))
+            for entry in item.table]
 
 
 def prepare(scenario, root, drawn, cell_file, bias_file, variants, work):
@@ -133,7 +158,8 @@ def prepare(scenario, root, drawn, cell_file, bias_file, variants, work):
     passives = measure_passives(scenario.corner, work, header)
     drain = characterise.characterise_path(bias_file, scenario.corner, work, header)
     ports = characterise.characterise_bias(header, netlist_file, amplifier.bias, work)
-    return Prepared(scenario, passives, table, drain, ports, seconds)
+    current = (scenario.vdd - amplifier.bias.vcc) / feed_resistance()
+    return Prepared(scenario, passives, table, drain, ports, seconds, current)
 
 
 #==============================================================================
@@ -145,17 +171,16 @@ SCORER = {}
 
 
 def anneal_seed(job):
-    seed, evaluations, variables, start = job
+    seed, plan, variables, start = job
     begin = time.perf_counter()
-    result = annealer.anneal(SCORER["scorer"], variables, start,
-                             annealer.Schedule(evaluations), seed)
+    result = annealer.search(SCORER["scorer"], variables, start, plan, seed)
     return seed, result, time.perf_counter() - begin
 
 
-def anneal_seeds(scorer, variables, start, seeds, evaluations, jobs):
-    """Every seed's annealing, one process a core, in seed order."""
+def anneal_seeds(scorer, variables, start, seeds, plan, jobs):
+    """Every seed's search, one process a core, in seed order."""
     SCORER["scorer"] = scorer
-    work = [(seed, evaluations, variables, start) for seed in seeds]
+    work = [(seed, plan, variables, start) for seed in seeds]
     if jobs <= 1 or len(seeds) == 1:
         return [anneal_seed(job) for job in work]
     context = multiprocessing.get_context("fork")
@@ -197,7 +222,7 @@ def relative(path, root):
 
 
 def record_of(options, prepared, winner, sizes, ends, terms, parts, figures, runs, chosen,
-              polished, seconds, timing, extracted, cell_file, bias_file):
+              seconds, timing, extracted, cell_file, bias_file, power, tolerance):
     first = prepared[0]
     table = first.table
     entry = table[winner["variant"]]
@@ -211,14 +236,14 @@ def record_of(options, prepared, winner, sizes, ends, terms, parts, figures, run
         "seeds": ", ".join(str(item[0]) for item in runs),
         "seed": seed,
         "evaluations": result.evaluations,
+        "anneal_evaluations": result.evaluations - result.polish_evaluations,
+        "polish_evaluations": result.polish_evaluations,
         "accepted": result.accepted,
         "start_temperature": float(result.start_temperature),
-        "polish_evaluations": polished.evaluations,
-        "anneal_cost": float(result.cost),
-        "polished_cost": float(polished.cost),
+        "anneal_cost": float(result.annealed),
+        "polished_cost": float(result.cost),
         "jobs": options.jobs,
         "wall_s": seconds["anneal"],
-        "polish_s": seconds["polish"],
         "characterise_s": seconds["characterise"],
         "score_fresh_us": timing[0] * 1e6,
         "score_reused_us": timing[1] * 1e6,
@@ -233,7 +258,8 @@ def record_of(options, prepared, winner, sizes, ends, terms, parts, figures, run
     seeds = {}
     for number, found, wall in runs:
         seeds[f"seed{number}_cost"] = float(found.cost)
-        seeds[f"seed{number}_within_1pct"] = found.evaluations_within(0.01)
+        seeds[f"seed{number}_within_1pct"] = found.evaluations_within(0.01, result.cost) or -1
+        seeds[f"seed{number}_evaluations"] = found.evaluations
         seeds[f"seed{number}_wall_s"] = float(wall)
     values = {name: float(winner[name]) for name in
               ("rg", "rd", "cg", "cd", "ctg", "ctd", "ca_port", "ca_gate", "ca_back")}
@@ -271,10 +297,81 @@ def record_of(options, prepared, winner, sizes, ends, terms, parts, figures, run
         "drain_path": drain_table,
         "cost": {"total": float(sum(parts.values())), **{k: float(v) for k, v in parts.items()}},
         "terms": terms,
+        "power": {"place": first.scenario.name,
+                  "supply_current_ma": first.supply_current * 1e3,
+                  "quiescent_mw": power[winner["variant"]] * 1e3},
+        "coil_tolerance": tolerance,
         "figures": corner_figures,
         "passives": {key: (value if isinstance(value, str) else float(value))
                      for key, value in dataclasses.asdict(first.passives).items()},
     }
+
+
+@dataclasses.dataclass
+class Setup:
+    """Everything a search scores, built once from the netlists of a run."""
+    prepared: list
+    amplifiers: list
+    parsed: tuple
+    ends: object
+    drawn: dict
+    inputs: dict
+    cell_file: pathlib.Path
+    bias_file: pathlib.Path
+    seconds: float
+
+
+def variants_of(options, root):
+    known = {variant["name"]: variant for variant in characterise.VARIANTS}
+    unknown = [name for name in options.variant or [] if name not in known]
+    if unknown:
+        raise ValueError(f"unknown cell variant {', '.join(unknown)}")
+    # The cell is taken in its state in the amplifier, so only the
+    # variant that rl_cell holds can be scored
+    variants = ([known[name] for name in options.variant] if options.variant
+                else [characterise.VARIANTS[record.read_variant(root)]])
+    held = characterise.VARIANTS[record.read_variant(root)]
+    if any(variant["name"] != held["name"] for variant in variants):
+        raise ValueError(f"rl_cell holds {held['name']}; the sizing takes each cell at "
+                         "its bias in the amplifier, so it scores that variant alone")
+    return variants
+
+
+def set_up(options):
+    """Characterise every scored place and build the cascades of the run."""
+    root = pathlib.Path(options.root)
+    config = pathlib.Path(options.config or root / "signoff" / "resonant_ladder.toml")
+    folder = pathlib.Path(options.extracted or root / "build" / "extracted")
+    drawn = extracted_netlists(root, config, folder) if options.netlists == "drawn" else {}
+    cell_file = pathlib.Path(options.cell) if options.cell else drawn.get(
+        "rl_cell", root / "cells" / "rl_cell.spice")
+    bias_file = drawn.get(topology.BIAS, root / "cells" / "rl_bias.spice")
+    variants = variants_of(options, root)
+    inputs = record.fingerprint(root, drawn.values())
+
+    begin = time.perf_counter()
+    work = pathlib.Path(options.work)
+    prepared = [prepare(scenario, root, drawn, cell_file, bias_file, variants, work)
+                for scenario in scenarios(options.corner, options.extremes)]
+    seconds = time.perf_counter() - begin
+    amplifiers, parsed = build_amplifiers(prepared, root, drawn)
+    ends = topology.Ends(prepared[0].table, prepared[0].passives, amplifiers[0].blocks)
+    return Setup(prepared, amplifiers, parsed, ends, drawn, inputs, cell_file, bias_file,
+                 seconds)
+
+
+def build_amplifiers(prepared, root, drawn):
+    grid = cost.anneal_frequencies()
+    amplifiers = []
+    parsed = None
+    for item in prepared:
+        amplifier = cascade.Amplifier(item.passives, item.table, grid, root, drawn,
+                                      parsed=parsed, path=item.drain,
+                                      temperature=item.scenario.temp + KELVIN,
+                                      bias=item.bias)
+        parsed = (amplifier.top, amplifier.blocks)
+        amplifiers.append(amplifier)
+    return amplifiers, parsed
 
 
 def run(options):
@@ -283,62 +380,30 @@ def run(options):
     root = pathlib.Path(options.root)
     line_file = (pathlib.Path(options.lines) if options.lines
                  else root / "top" / "rl_lines.spice")
-    config = pathlib.Path(options.config or root / "signoff" / "resonant_ladder.toml")
-    folder = pathlib.Path(options.extracted or root / "build" / "extracted")
     seconds = {}
     try:
-        drawn = extracted_netlists(root, config, folder) if options.netlists == "drawn" else {}
-        cell_file = pathlib.Path(options.cell) if options.cell else drawn.get(
-            "rl_cell", root / "cells" / "rl_cell.spice")
-        bias_file = drawn.get(topology.BIAS, root / "cells" / "rl_bias.spice")
-        known = {variant["name"]: variant for variant in characterise.VARIANTS}
-        unknown = [name for name in options.variant or [] if name not in known]
-        if unknown:
-            raise ValueError(f"unknown cell variant {', '.join(unknown)}")
-        # The cell is taken in its state in the amplifier, so only the
-        # variant that rl_cell holds can be scored
-        variants = ([known[name] for name in options.variant] if options.variant
-                    else [characterise.VARIANTS[record.read_variant(root)]])
-        held = characterise.VARIANTS[record.read_variant(root)]
-        if any(variant["name"] != held["name"] for variant in variants):
-            raise ValueError(f"rl_cell holds {held['name']}; the sizing takes each cell at "
-                             "its bias in the amplifier, so it scores that variant alone")
         seeds = options.seeds or [options.seed]
-        inputs = record.fingerprint(root, drawn.values())
-
-        begin = time.perf_counter()
-        work = pathlib.Path(options.work)
-        prepared = [prepare(scenario, root, drawn, cell_file, bias_file, variants, work)
-                    for scenario in scenarios(options.corner, options.extremes)]
-        seconds["characterise"] = time.perf_counter() - begin
-
-        grid = cost.anneal_frequencies()
-        amplifiers = []
-        parsed = None
-        for item in prepared:
-            amplifier = cascade.Amplifier(item.passives, item.table, grid, root, drawn,
-                                          parsed=parsed, path=item.drain,
-                                          temperature=item.scenario.temp + KELVIN,
-                                          bias=item.bias)
-            parsed = (amplifier.top, amplifier.blocks)
-            amplifiers.append(amplifier)
+        setup = set_up(options)
+        prepared, amplifiers, parsed, ends = (setup.prepared, setup.amplifiers, setup.parsed,
+                                              setup.ends)
+        drawn, inputs, cell_file, bias_file = (setup.drawn, setup.inputs, setup.cell_file,
+                                               setup.bias_file)
+        seconds["characterise"] = setup.seconds
         first = prepared[0]
-        ends = topology.Ends(first.table, first.passives, amplifiers[0].blocks)
-        scorer = cost.Scorer(amplifiers, ends)
+        power = supply_power(first, characterise.VARIANTS[record.read_variant(root)]["name"])
+        scorer = cost.Scorer(amplifiers, ends, coil_cases=cost.COIL_CASES, power=power)
         variables = cost.variables_for(first.table)
         start = cost.start_for(first.table)
 
         begin = time.perf_counter()
-        runs = anneal_seeds(scorer, variables, start, seeds, options.evaluations, options.jobs)
+        plan = annealer.Search(options.evaluations, options.polish_share)
+        runs = anneal_seeds(scorer, variables, start, seeds, plan, options.jobs)
         seconds["anneal"] = time.perf_counter() - begin
         chosen = min(runs, key=lambda item: item[1].cost)
-        begin = time.perf_counter()
-        polished = annealer.polish(scorer, variables, chosen[1].best, options.polish)
-        seconds["polish"] = time.perf_counter() - begin
-        timing = time_score(scorer, polished.best)
+        timing = time_score(scorer, chosen[1].best)
 
         # Winner on drawn sizes, judged on the full grid at every corner
-        best = scorer.design(polished.best)
+        best = scorer.design(chosen[1].best)
         sizes, winner = record.hold_ends(ends, best, record.drawn(best, first.passives),
                                          first.passives)
         figures = []
@@ -349,8 +414,15 @@ def run(options):
             found["nf_8g_db"] = float(10 * np.log10(amplifier.noise_factor(local,
                                                                            cascade.NOISE_POINT)))
             figures.append(found)
-        terms = cost.worst(scorer.terms(winner))
+        terms = scorer.judged(winner)
         _, parts = cost.weigh(terms)
+        place = scorer.worst_place(scorer.terms(winner))
+        tolerance = {"place": prepared[place].scenario.name}
+        for (scale, q), found in zip(scorer.coil_cases, scorer.coil_terms(winner, place)):
+            case = f"l{scale * 100:.0f}_q{q:.0f}"
+            tolerance.update({f"{case}_gain_mean_db": found["gain_mean_db"],
+                              f"{case}_ripple_db": found["ripple_db"],
+                              f"{case}_delay_variation_ps": found["delay_variation_ps"]})
 
         # An edit made during the run would leave a winner for other netlists
         changed = [name for name, text in record.fingerprint(root, drawn.values()).items()
@@ -365,8 +437,8 @@ def run(options):
         record.write_netlists(sizes, first.table[winner["variant"]].variant, root)
         path = out / f"winner_{options.corner}.toml"
         record.write_record(path, record_of(options, prepared, winner, sizes, ends, terms,
-                                            parts, figures, runs, chosen, polished, seconds,
-                                            timing, drawn, cell_file, bias_file))
+                                            parts, figures, runs, chosen, seconds, timing,
+                                            drawn, cell_file, bias_file, power, tolerance))
     except (NetlistError, characterise.CellError, PassiveError, kit.SimulationError,
             topology.TopologyError, cascade.CascadeError, record.RecordError,
             ValueError) as error:
@@ -374,10 +446,13 @@ def run(options):
         return 1
 
     for number, found, wall in runs:
-        print(f"seed {number:>3}: cost {found.cost:9.4f} after {found.evaluations} evaluations "
-              f"({found.evaluations_within(0.01)} to within 1%), {wall:.0f} s")
-    print(f"seed {chosen[0]} kept, polished from {chosen[1].cost:.4f} to {polished.cost:.4f} "
-          f"in {polished.evaluations} evaluations")
+        print(f"seed {number:>3}: cost {found.cost:9.4f} ({found.annealed:.4f} annealed) after "
+              f"{found.evaluations} evaluations "
+              f"({found.evaluations_within(0.01, chosen[1].cost)} to within 1% of the best), "
+              f"{wall:.0f} s")
+    print(f"seed {chosen[0]} kept; all seeds in {seconds['anneal']:.0f} s on {options.jobs} "
+          f"processes; quiescent power {power[winner['variant']] * 1e3:.2f} mW at "
+          f"{first.scenario.name}")
     print(f"score {timing[0] * 1e6:.0f} us fresh, {timing[1] * 1e6:.0f} us reused; "
           f"one ngspice run of the amplifier {first.amplifier_seconds:.2f} s")
     for item, found in zip(prepared, figures):
@@ -387,4 +462,151 @@ def run(options):
         print(f"{end + ' m':<18} {values['m']:8.2f}   arm {values['arm_hz'] / 1e9:6.1f} GHz, "
               f"section {values['cutoff_hz'] / 1e9:5.1f} GHz")
     print(f"wrote {line_file}, the sized devices under {root / 'cells'} and {path}")
+    return 0
+
+
+#==============================================================================
+# Effort run
+#==============================================================================
+# Every method scores one frozen cost: the places are characterised once,
+# kept in a pickle, and each run is forked from the same scorer.
+
+METHODS = ("present", "adaptive")
+NOT_REACHED = "not reached"
+
+
+def effort_job(job):
+    method, evaluations, seed = job
+    scorer, variables, start = SCORER["scorer"], SCORER["variables"], SCORER["start"]
+    begin = time.perf_counter()
+    if method == "present":
+        result = annealer.anneal(scorer, variables, start, annealer.Schedule(evaluations), seed)
+    else:
+        result = annealer.search(scorer, variables, start, annealer.Search(evaluations), seed)
+    return method, evaluations, seed, result, time.perf_counter() - begin
+
+
+def median_count(counts):
+    """Median of evaluation counts, a count never reached (None) the largest."""
+    if not counts:
+        raise ValueError("no counts")
+    ordered = sorted(math.inf if count is None else count for count in counts)
+    middle = len(ordered) // 2
+    value = (ordered[middle] if len(ordered) % 2
+             else 0.5 * (ordered[middle - 1] + ordered[middle]))
+    return None if math.isinf(value) else value
+
+
+def frozen_setup(options):
+    """The setup of the effort run, from its pickle if that was made from the
+    same extracted netlists, else characterised afresh and kept."""
+    path = pathlib.Path(options.frozen)
+    root = pathlib.Path(options.root)
+    config = pathlib.Path(options.config or root / "signoff" / "resonant_ladder.toml")
+    folder = pathlib.Path(options.extracted or root / "build" / "extracted")
+    drawn = extracted_netlists(root, config, folder) if options.netlists == "drawn" else {}
+    key = digest(drawn[name] for name in sorted(drawn))
+    if path.is_file():
+        with open(path, "rb") as handle:
+            kept = pickle.load(handle)
+        if kept["extracted_sha256"] != key or kept["places"] != places_of(options):
+            raise ValueError(f"{path} was made from other netlists or places; remove it "
+                             "to characterise again")
+        return kept["setup"], key
+    setup = set_up(options)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "wb") as handle:
+        pickle.dump({"extracted_sha256": key, "places": places_of(options), "setup": setup},
+                    handle)
+    return setup, key
+
+
+def places_of(options):
+    return ", ".join(item.name for item in scenarios(options.corner, options.extremes))
+
+
+def effort_record(options, setup, key, runs, timing):
+    best = min(result.cost for _, _, _, result, _ in runs)
+    found = min(runs, key=lambda item: item[3].cost)
+    target = best + 0.01 * abs(best)
+    record_data = {"run": {
+        "command": options.command,
+        "cost": "present cost, worst of the places term by term, noise included",
+        "corners": ", ".join(item.scenario.name for item in setup.prepared),
+        "extracted": ", ".join(sorted(setup.drawn)) if setup.drawn else "none",
+        "extracted_sha256": key,
+        "frozen": relative(options.frozen, options.root),
+        "best_known_cost": float(best),
+        "best_known_by": f"{found[0]} {found[1]} seed {found[2]}",
+        "within_1pct_below": float(target),
+        "jobs": options.jobs,
+        "characterise_s": setup.seconds,
+        "score_us": timing * 1e6,
+    }}
+    for method, evaluations in dict.fromkeys((item[0], item[1]) for item in runs):
+        table = {"evaluations": evaluations}
+        counts = []
+        for _, _, seed, result, wall in (item for item in runs
+                                          if (item[0], item[1]) == (method, evaluations)):
+            count = result.evaluations_within(0.01, best)
+            counts.append(count)
+            table[f"seed{seed}_cost"] = float(result.cost)
+            table[f"seed{seed}_within_1pct"] = NOT_REACHED if count is None else count
+            table[f"seed{seed}_evaluations"] = result.evaluations
+            if method == "adaptive":
+                table[f"seed{seed}_annealed_cost"] = float(result.annealed)
+                table[f"seed{seed}_polish_evaluations"] = result.polish_evaluations
+            table[f"seed{seed}_wall_s"] = float(wall)
+        median = median_count(counts)
+        table["median_within_1pct"] = NOT_REACHED if median is None else median
+        table["median_cost"] = float(np.median([item[3].cost for item in runs
+                                                if (item[0], item[1]) == (method, evaluations)]))
+        record_data[f"{method}_{evaluations}"] = table
+    return record_data
+
+
+def effort(options):
+    """The effort command: each method and seed on one frozen cost, side by side."""
+    try:
+        jobs = [(method, evaluations, seed) for method, evaluations, seeds in options.runs
+                for seed in seeds]
+        if not jobs:
+            raise ValueError("no runs given")
+        setup, key = frozen_setup(options)
+        first = setup.prepared[0]
+        scorer = cost.Scorer(setup.amplifiers, setup.ends)
+        SCORER.update(scorer=scorer, variables=cost.variables_for(first.table),
+                      start=cost.start_for(first.table))
+        timing, _ = time_score(scorer, SCORER["start"], repeats=20)
+
+        # Longest runs first, so the pool ends together
+        order = sorted(jobs, key=lambda job: -job[1])
+        if options.jobs <= 1:
+            runs = [effort_job(job) for job in order]
+        else:
+            with multiprocessing.get_context("fork").Pool(options.jobs) as pool:
+                runs = pool.map(effort_job, order, chunksize=1)
+        runs.sort(key=lambda item: jobs.index(item[:3]))
+        out = pathlib.Path(options.out)
+        out.mkdir(parents=True, exist_ok=True)
+        path = out / "effort.toml"
+        data = effort_record(options, setup, key, runs, timing)
+        record.write_record(path, data)
+    except (NetlistError, characterise.CellError, PassiveError, kit.SimulationError,
+            topology.TopologyError, cascade.CascadeError, record.RecordError,
+            ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"best known cost {data['run']['best_known_cost']:.4f} "
+          f"({data['run']['best_known_by']}), 1% above it {data['run']['within_1pct_below']:.4f}")
+    for method, evaluations, seed, result, wall in runs:
+        count = result.evaluations_within(0.01, data["run"]["best_known_cost"])
+        print(f"{method:<9} {evaluations:>7} seed {seed:>2}: cost {result.cost:9.4f}, "
+              f"within 1% after {count if count is not None else NOT_REACHED}, {wall:.0f} s")
+    for name, table in data.items():
+        if name != "run":
+            print(f"{name:<16} median within 1% {table['median_within_1pct']}, "
+                  f"median cost {table['median_cost']:.4f}")
+    print(f"wrote {path}")
     return 0

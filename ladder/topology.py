@@ -25,8 +25,8 @@ COIL_C0 = 10e-15
 COIL_C_PER_H = 15e-6
 
 
-def coil_resistance(inductance):
-    return 2 * np.pi * COIL_Q_FREQUENCY * inductance / COIL_Q
+def coil_resistance(inductance, q=COIL_Q):
+    return 2 * np.pi * COIL_Q_FREQUENCY * inductance / q
 
 
 def coil_shunt(inductance):

@@ -81,16 +81,19 @@ def test_polish_reaches_the_known_ladder_within_its_count():
     capacitance = 200e-15
     counter = []
     start = {"l": 0.4e-9, "r": 60.0}
-    result = annealer.polish(ladder_cost(capacitance, counter), LADDER_VARIABLES, start, 600)
-    assert len(counter) <= 600
+    result = annealer.cma_polish(ladder_cost(capacitance, counter), LADDER_VARIABLES, start,
+                                 600, seed=2)
+    assert len(counter) == result.evaluations == 600
     assert result.best["l"] == pytest.approx(Z0 ** 2 * capacitance, rel=0.02)
+    assert result.best["r"] == pytest.approx(Z0, rel=0.02)
     assert result.cost <= ladder_cost(capacitance)(start)
 
 
 def test_seeds_side_by_side_match_one_at_a_time():
     scorer = ladder_cost(200e-15)
-    alone = sizing.anneal_seeds(scorer, LADDER_VARIABLES, LADDER_START, [4, 5], 800, jobs=1)
-    together = sizing.anneal_seeds(scorer, LADDER_VARIABLES, LADDER_START, [4, 5], 800, jobs=2)
+    plan = annealer.Search(800)
+    alone = sizing.anneal_seeds(scorer, LADDER_VARIABLES, LADDER_START, [4, 5], plan, jobs=1)
+    together = sizing.anneal_seeds(scorer, LADDER_VARIABLES, LADDER_START, [4, 5], plan, jobs=2)
     assert [(seed, result.best, result.cost) for seed, result, _ in alone] == \
         [(seed, result.best, result.cost) for seed, result, _ in together]
 
@@ -108,6 +111,103 @@ def test_choice_variable_moves_between_choices():
     result = annealer.anneal(lambda design: abs(design["pick"] - 2), variables, {"pick": 0},
                              annealer.Schedule(200), seed=1)
     assert result.best["pick"] == 2
+
+
+#==============================================================================
+# Adaptive steps, CMA-ES polish and the search
+#==============================================================================
+
+UNIT_PAIR = [annealer.Variable("wide", 0.0, 1.0, log=False),
+             annealer.Variable("narrow", 0.0, 1.0, log=False)]
+
+
+def scaled_bowl(design):
+    # Lengths differ by 100, so the narrow variable wants steps 100 times smaller
+    return ((design["wide"] - 0.3) / 1.0) ** 2 + ((design["narrow"] - 0.6) / 0.01) ** 2
+
+
+@pytest.mark.parametrize("seed", [0, 1, 2, 3])
+def test_adaptive_steps_follow_each_variable_scale(seed):
+    result = annealer.anneal_adaptive(scaled_bowl, UNIT_PAIR, {"wide": 0.9, "narrow": 0.1},
+                                      annealer.Adaptive(6000, final_ratio=1e-6), seed)
+    assert 30 < result.steps["wide"] / result.steps["narrow"] < 300
+    assert result.best["narrow"] == pytest.approx(0.6, abs=0.005)
+
+
+@pytest.mark.parametrize("ratio, widened", [(0.9, True), (0.1, False)])
+def test_corana_step_update(ratio, widened):
+    step = annealer.adjusted_step(0.1, ratio)
+    assert (step > 0.1) == widened
+    assert annealer.adjusted_step(0.1, 0.5) == 0.1
+    # Every move accepted triples the step, none taken thirds it
+    assert annealer.adjusted_step(0.1, 1.0) == pytest.approx(0.3)
+    assert annealer.adjusted_step(0.1, 0.0) == pytest.approx(0.1 / 3)
+
+
+def test_polish_finds_a_shifted_ellipsoid_and_sits_on_a_bound():
+    variables = [annealer.Variable(f"x{index}", 0.0, 1.0, log=False) for index in range(6)]
+    centre = np.array([0.2, 0.7, 0.45, 0.9, 0.1, 1.3])      # the last one outside
+
+    def ellipsoid(design):
+        unit = np.array([design[f"x{index}"] for index in range(6)])
+        return float(np.sum(10.0 ** np.arange(6) / 1e3 * (unit - centre) ** 2))
+
+    start = {f"x{index}": 0.5 for index in range(6)}
+    result = annealer.cma_polish(ellipsoid, variables, start, 4000, seed=5, sigma=0.2)
+    found = np.array([result.best[f"x{index}"] for index in range(6)])
+    assert found[:5] == pytest.approx(centre[:5], abs=0.02)
+    assert found[5] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_search_repeats_with_its_seed_and_counts_every_evaluation():
+    counter = []
+    plan = annealer.Search(1500)
+    first = annealer.search(ladder_cost(200e-15, counter), LADDER_VARIABLES, LADDER_START,
+                            plan, seed=9)
+    assert len(counter) == first.evaluations == 1500
+    assert first.polish_evaluations == 450
+    again = annealer.search(ladder_cost(200e-15), LADDER_VARIABLES, LADDER_START, plan, seed=9)
+    other = annealer.search(ladder_cost(200e-15), LADDER_VARIABLES, LADDER_START, plan, seed=10)
+    assert again.best == first.best and again.trace == first.trace
+    assert other.best != first.best
+    assert first.cost <= first.annealed
+    assert first.best["l"] == pytest.approx(Z0 ** 2 * 200e-15, rel=0.02)
+
+
+def test_search_holds_a_choice_while_polishing():
+    variables = LADDER_VARIABLES + [annealer.Variable("pick", 0, 0, choices=3)]
+    base = ladder_cost(200e-15)
+    result = annealer.search(lambda design: base(design) + abs(design["pick"] - 1),
+                             variables, dict(LADDER_START, pick=0), annealer.Search(2000), seed=4)
+    assert result.best["pick"] == 1
+
+
+@pytest.mark.parametrize("call", [
+    lambda: annealer.anneal_adaptive(scaled_bowl, UNIT_PAIR, {"wide": 0.5, "narrow": 0.5,
+                                                              "other": 1.0},
+                                     annealer.Adaptive(200), 1),
+    lambda: annealer.anneal_adaptive(scaled_bowl, UNIT_PAIR, {"wide": 0.5},
+                                     annealer.Adaptive(200), 1),
+    lambda: annealer.anneal_adaptive(scaled_bowl, UNIT_PAIR, {"wide": 0.5, "narrow": 0.5},
+                                     annealer.Adaptive(0), 1),
+    lambda: annealer.cma_polish(scaled_bowl, UNIT_PAIR, {"wide": 0.5, "narrow": 0.5}, 0, 1),
+    lambda: annealer.cma_polish(scaled_bowl, UNIT_PAIR, {"wide": 0.5, "nurrow": 0.5}, 100, 1),
+    lambda: annealer.search(scaled_bowl, UNIT_PAIR, {"wide": 0.5, "narrow": 0.5},
+                            annealer.Search(0), 1),
+    lambda: annealer.search(scaled_bowl, UNIT_PAIR, {"wide": 0.5, "narrow": 0.5},
+                            annealer.Search(1000, polish_share=1.5), 1),
+])
+def test_garbled_search_input_fails(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_evaluations_within_a_target():
+    result = annealer.Result({}, 10.0, 500, 0, 1.0, [(1, 30.0), (40, 12.0), (300, 10.05),
+                                                      (450, 10.0)])
+    assert result.evaluations_within(0.01) == 300
+    assert result.evaluations_within(0.01, target=9.0) is None
+    assert result.evaluations_within(0.01, target=11.9) == 40
 
 
 #==============================================================================
