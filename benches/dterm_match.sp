@@ -17,9 +17,9 @@ lfeed vf    vcc   1n
 *==============================================================================
 * Back end as the drain line sees it
 *==============================================================================
-xlch  vcc   db    0     rl_coil  l={lch}
+xlch  dch   vcc   0     rl_coil  l={lch}
 xldab db    dba   0     rl_coil  l={ldab}
-xdut  db dba vcc 0 rl_dterm
+xdut  db    dba   dch   vcc   0  rl_dterm
 
 * 50 ohm source through a bias tee, since db sits at vcc
 vsrc  src   0     dc 0 ac 1

@@ -2,12 +2,19 @@
 * rl_dterm.spice   Drain-line back termination and vcc decoupling
 *------------------------------------------------------------------------------
 
-.subckt rl_dterm line arm vcc gnd
+.subckt rl_dterm line arm ch vcc gnd
 
 * Constant-resistance back end, from `make anneal`
-* RD equals the choke resistance and CD = Lch / RD^2, so RD carries no DC
+* The choke branch (xrch units, then the choke from ch to vcc) sums to RD
+* and CD = Lch / RD^2, so RD carries no DC
 xrd   line rdc  gnd  rppd     w=4.16u  l=0.5u  b=0
-xcd   rdc  vcc       cap_cmim w=52.53u l=52.53u
+xcd   rdc  vcc       cap_cmim w=26.23u l=26.23u
+
+* Choke branch rppd, from `make anneal`
+* Three equal units carry three quarters of RD and all the drain DC
+xrch1 line rc1  gnd  rppd     w=16.66u l=0.5u  b=0
+xrch2 rc1  rc2  gnd  rppd     w=16.66u l=0.5u  b=0
+xrch3 rc2  ch   gnd  rppd     w=16.66u l=0.5u  b=0
 
 * Back m-derived arm MIM, from `make anneal`
 * Coil outside the core
@@ -15,18 +22,15 @@ xca   arm  gnd       cap_cmim w=2.03u  l=2.03u
 
 * Damped vcc decoupling
 * 50 pF through 4.4 ohm damps the 1 nH feed; 20 pF holds vcc above 2 GHz.
-* Both are split in units under the largest MIM of 5625 um2 (MIM.g)
+* HV nmos in strong inversion, gate on the supply side. Each row is entered
+* as single fingers with m, so each finger's modelled gate resistance is in
+* parallel as the extraction gives it.
 xrdmp vcc  vdmp gnd  rppd     w=45u    l=0.5u  b=0
-xcdm1 vdmp gnd       cap_cmim w=64.56u l=64.56u
-xcdm2 vdmp gnd       cap_cmim w=64.56u l=64.56u
-xcdm3 vdmp gnd       cap_cmim w=64.56u l=64.56u
-xcdm4 vdmp gnd       cap_cmim w=64.56u l=64.56u
-xcdm5 vdmp gnd       cap_cmim w=64.56u l=64.56u
-xcdm6 vdmp gnd       cap_cmim w=64.56u l=64.56u
-xcdm7 vdmp gnd       cap_cmim w=64.56u l=64.56u
-xcdm8 vdmp gnd       cap_cmim w=64.56u l=64.56u
-xcdh1 vcc  gnd       cap_cmim w=57.7u  l=57.7u
-xcdh2 vcc  gnd       cap_cmim w=57.7u  l=57.7u
-xcdh3 vcc  gnd       cap_cmim w=57.7u  l=57.7u
-xcdh4 vcc  gnd       cap_cmim w=57.7u  l=57.7u
+xcdm1 gnd  vdmp gnd  gnd  sg13_hv_nmos w=20u l=4u m=28 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xcdm2 gnd  vdmp gnd  gnd  sg13_hv_nmos w=20u l=4u m=28 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xcdm3 gnd  vdmp gnd  gnd  sg13_hv_nmos w=20u l=4u m=28 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xcdm4 gnd  vdmp gnd  gnd  sg13_hv_nmos w=20u l=4u m=28 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xcdm5 gnd  vdmp gnd  gnd  sg13_hv_nmos w=20u l=4u m=28 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xcdh1 gnd  vcc  gnd  gnd  sg13_hv_nmos w=20u l=4u m=28 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xcdh2 gnd  vcc  gnd  gnd  sg13_hv_nmos w=20u l=4u m=28 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 .ends rl_dterm

@@ -57,6 +57,10 @@ def device_stamps(device, nodes, omega, passives):
         return [(nodes[0], nodes[1], 1j * omega * params["c"] * np.ones_like(omega))]
     if device.model == "resistor":
         return [(nodes[0], nodes[1], np.full(len(omega), 1 / params["r"], complex))]
+    if device.model in characterise.MOS_CAPACITORS:
+        # Taken at the corner's own supply and temperature
+        admittance = characterise.mos_admittance(device, omega, passives.corner)
+        return [(nodes[1], nodes[0], admittance)]
     if device.model == "rppd":
         if params.get("b", 0):
             raise CascadeError(f"{device.name}: bent rppd is not modelled")

@@ -5,6 +5,7 @@
 import dataclasses
 import pathlib
 import re
+import tempfile
 
 import numpy as np
 import skrf
@@ -752,3 +753,85 @@ def characterise_variant_at(cell_path, variant, header, bias, workdir):
     state = {"current": noise.current, "base": bias.gate, "vcas": bias.vcas,
              "mid": bias.state["mid"], "drain": bias.drain}
     return CellTwoPort(variant, noise.frequency, noise.y, state, noise.chain)
+
+
+#==============================================================================
+# HV MOS capacitors of rl_dterm
+#==============================================================================
+# A MOS capacitor is a gate on one net with drain, source and bulk on gnd.
+# Its admittance comes from ngspice at the corner's supply and temperature,
+# as a series resistance and capacitance on a log grid, interpolated in log
+# frequency; both barely move over the band, so the interpolation adds no
+# error that the cascade would see.
+
+MOS_CAPACITORS = ("sg13_hv_nmos", "sg13_hv_pmos")
+MOS_GRID = (1e7, 1e11, 100)    # start, stop, points a decade
+
+MOS_DECK = """\
+* HV MOS capacitor at its bias
+{header}
+vg    g     0  dc {bias} ac 1
+xm    0 g 0 0 {model} {params}
+.control
+ac dec {points} {start} {stop}
+wrdata mos_capacitor.txt -1/i(vg)
+.endc
+.end
+"""
+
+
+def mos_gate(device):
+    """Gate net of a MOS capacitor, with drain, source and bulk on gnd."""
+    drain, gate, source, bulk = device.nodes[:4]
+    if device.model not in MOS_CAPACITORS or {drain, source, bulk} != {"gnd"} \
+            or gate == "gnd":
+        raise CellError(f"{device.name} ({device.model} {' '.join(device.nodes)}) is not a "
+                        "MOS capacitor with drain, source and bulk on gnd")
+    return gate
+
+
+def mos_key(device):
+    """Model and parameters that set a MOS capacitor's admittance."""
+    mos_gate(device)
+    return (device.model,) + tuple(sorted(
+        (key, value if isinstance(value, str) else float(value))
+        for key, value in device.params.items()))
+
+
+_mos_cache = {}
+
+
+def mos_capacitor(key, corner_name, header=None):
+    """Series resistance and capacitance of one MOS capacitor over MOS_GRID,
+    as (frequency, resistance, capacitance), at the corner's vdd."""
+    cached = _mos_cache.get((key, corner_name, header))
+    if cached is not None:
+        return cached
+    models = kit.header(kit.corners()[corner_name]) if header is None else f".include {header}"
+    model, *params = key
+    text = " ".join(f"{name}={value if isinstance(value, str) else format(value, 'g')}"
+                    for name, value in params)
+    start, stop, points = MOS_GRID
+    deck = MOS_DECK.format(header=models, bias="{vdd}", model=model, params=text, points=points, start=start, stop=stop)
+    with tempfile.TemporaryDirectory(prefix="mos_capacitor") as workdir:
+        kit.run(deck, workdir, "mos_capacitor")
+        count = int(round(np.log10(stop / start) * points)) + 1
+        data = read_columns(pathlib.Path(workdir) / "mos_capacitor.txt", 3, count)
+    frequency = data[:, 0]
+    impedance = data[:, 1] + 1j * data[:, 2]
+    capacitance = -1 / (2 * np.pi * frequency * impedance.imag)
+    if not (np.all(np.isfinite(impedance)) and np.all(capacitance > 0)):
+        raise CellError(f"{model} {text}: not a capacitor at {corner_name}")
+    _mos_cache[(key, corner_name, header)] = (frequency, impedance.real, capacitance)
+    return _mos_cache[(key, corner_name, header)]
+
+
+def mos_admittance(device, omega, corner_name, header=None):
+    """Admittance of a MOS capacitor at the angular frequencies omega."""
+    frequency, resistance, capacitance = mos_capacitor(mos_key(device), corner_name, header)
+    wanted = np.log(omega / (2 * np.pi))
+    if np.min(wanted) < np.log(frequency[0]) or np.max(wanted) > np.log(frequency[-1]):
+        raise CellError(f"{device.name}: frequencies beyond the MOS grid")
+    r = np.interp(wanted, np.log(frequency), resistance)
+    c = np.interp(wanted, np.log(frequency), capacitance)
+    return 1 / (r + 1 / (1j * omega * c))

@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from ladder import cascade, record, twoport
+from ladder import cascade, drawn, twoport
 from ladder.annealer import Variable
 
 
@@ -37,7 +37,8 @@ VARIABLES = [
     Variable("ca_gate_level", 0.0, 1.0, log=False),
     Variable("ca_back_level", 0.0, 1.0, log=False),
     Variable("rg", 25.0, 75.0, log=False),
-    # RD sets the choke drop, so it stays near the 0.58 V of the bias budget
+    # RD sets the drop of the choke and its rppd, so it stays near the 0.58 V
+    # of the bias budget
     Variable("rd", 45.0, 55.0, log=False),
     # vgb stiff from 30 MHz (design review, finding 5)
     Variable("cg", 15e-12, 25e-12),
@@ -126,7 +127,7 @@ DELAY_LOW = (1e9, 2e9)
 def complete(design):
     """Design with the constant-resistance back end filled in from RD."""
     design = dict(design)
-    design["lch"], design["cd"] = record.constant_resistance(design["rd"])
+    design["lch"], design["cd"], design["rch"] = drawn.constant_resistance(design["rd"])
     return design
 
 
@@ -236,9 +237,9 @@ class Scorer:
 
     def at_each(self, design):
         """The design's values at each corner, from the sizes it draws at the first."""
-        drawn = self.amplifiers[0].passives
-        return [design if amplifier.passives is drawn
-                else record.at_corner(design, drawn, amplifier.passives)
+        chosen = self.amplifiers[0].passives
+        return [design if amplifier.passives is chosen
+                else drawn.at_corner(design, chosen, amplifier.passives)
                 for amplifier in self.amplifiers]
 
     def terms(self, design):

@@ -12,7 +12,7 @@ PINS = {
     "rppd": 3, "rsil": 3, "rhigh": 3,
     "cap_cmim": 2, "cparasitic": 2, "cap_rfcmim": 3,
     "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
-    "rl_coil": 3, "rl_cell": 4, "rl_gterm": 4, "rl_dterm": 4, "rl_dcblock": 4,
+    "rl_coil": 3, "rl_cell": 4, "rl_gterm": 4, "rl_dterm": 5, "rl_dcblock": 4,
     "rl_bias": 7,
 }
 

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# record.py   Drawn sizes, netlist values and the winner record
+# record.py   Sized netlists and the winner record
 #------------------------------------------------------------------------------
 
 import math
@@ -8,13 +8,11 @@ import re
 import tomllib
 
 from ladder import characterise, kit, netlist, topology
+# The sizing flow still reaches drawn and hold_ends through this module
+from ladder.drawn import COIL_STEP, SIZE_STEP, drawn, from_drawn, hold_ends
 from ladder.passives import RPPD_LENGTH
 
 LINES = kit.ROOT / "top" / "rl_lines.spice"
-
-# Drawn grids
-SIZE_STEP = 0.01e-6
-COIL_STEP = 1e-12
 
 # Devices that carry the sized values, as (file, instance, kind, variable)
 SIZED_DEVICES = [
@@ -26,94 +24,14 @@ SIZED_DEVICES = [
     ("rl_dterm", "xca", "mim", "ca_back"),
     ("rl_dterm", "xrd", "rppd", "rd"),
     ("rl_dterm", "xcd", "mim", "cd"),
+    ("rl_dterm", "xrch1", "rppd", "rch"),
+    ("rl_dterm", "xrch2", "rppd", "rch"),
+    ("rl_dterm", "xrch3", "rppd", "rch"),
 ]
-
-# Largest MIM device, 5625 um2 (MIM.g), so CG is drawn as equal units
-MIM_LARGEST_SIDE = 75e-6
 
 
 class RecordError(RuntimeError):
     """A record or netlist that does not hold the expected values."""
-
-
-#==============================================================================
-# Drawn sizes
-#==============================================================================
-
-def snap(value, step):
-    return float(f"{round(value / step) * step:.6g}")
-
-
-def constant_resistance(rd):
-    """Choke and CD of the constant-resistance back end for a given RD."""
-    lch = rd / topology.coil_resistance(1.0)
-    return lch, lch / rd ** 2
-
-
-def drawn(design, passives):
-    """Drawn sizes of a design: coils in H, MIM sides and rppd widths in m."""
-    sizes = {name: snap(design[name], COIL_STEP) for name in topology.LINE_COILS}
-    for _, _, kind, variable in SIZED_DEVICES:
-        if kind == "mim":
-            sizes[f"{variable}_side"] = snap(passives.mim_side(design[variable]), SIZE_STEP)
-        else:
-            sizes[f"{variable}_width"] = snap(
-                passives.rppd_width(design[variable], RPPD_LENGTH), SIZE_STEP)
-    units = max(1, math.ceil(design["cg"] / passives.mim(MIM_LARGEST_SIDE)))
-    sizes["cg_units"] = units
-    sizes["cg_side"] = snap(passives.mim_side(design["cg"] / units), SIZE_STEP)
-    large = [key for key, value in sizes.items()
-             if key.endswith("_side") and value > MIM_LARGEST_SIDE]
-    if large:
-        raise RecordError(f"{', '.join(large)} over the largest MIM of "
-                          f"{MIM_LARGEST_SIDE * 1e6:g} um a side")
-    return sizes
-
-
-def from_drawn(design, sizes, passives):
-    """The design with every value taken back from its drawn size."""
-    result = dict(design)
-    for name in topology.LINE_COILS:
-        result[name] = sizes[name]
-    for _, _, kind, variable in SIZED_DEVICES:
-        if kind == "mim":
-            result[variable] = passives.mim(sizes[f"{variable}_side"])
-        else:
-            result[variable] = passives.rppd(sizes[f"{variable}_width"], RPPD_LENGTH)
-    result["cg"] = sizes["cg_units"] * passives.mim(sizes["cg_side"])
-    return result
-
-
-def at_corner(design, drawn_passives, passives):
-    """The design's sized passives as another corner gives them: each value
-    is drawn with the passives it was chosen at, then read back with those
-    of the corner. Coils are corner-free."""
-    result = dict(design)
-    for _, _, kind, variable in SIZED_DEVICES + [(None, None, "mim", "cg")]:
-        if kind == "mim":
-            result[variable] = passives.mim(drawn_passives.mim_side(design[variable]))
-        else:
-            width = drawn_passives.rppd_width(design[variable], RPPD_LENGTH)
-            result[variable] = passives.rppd(width, RPPD_LENGTH)
-    return result
-
-
-def hold_ends(ends, design, sizes, passives, tries=8):
-    """Drawn sizes with each arm coil moved by grid steps until its m is in range."""
-    sizes = dict(sizes)
-    for _ in range(tries):
-        winner = from_drawn(design, sizes, passives)
-        outside = {end: values["m"] for end, values in ends.report(winner).items()
-                   if not topology.M_RANGE[0] <= values["m"] <= topology.M_RANGE[1]}
-        if not outside:
-            return sizes, winner
-        for end, m in outside.items():
-            coil = topology.END_ARMS[end][0]
-            # A larger coil lowers the resonance and with it m
-            step = COIL_STEP if m > topology.M_RANGE[1] else -COIL_STEP
-            sizes[coil] = snap(sizes[coil] + step, COIL_STEP)
-    raise ValueError(f"drawn ends stay outside m {topology.M_RANGE[0]} to {topology.M_RANGE[1]}: "
-                     + ", ".join(f"{end} {m:.3f}" for end, m in outside.items()))
 
 
 #==============================================================================
@@ -184,11 +102,14 @@ def read_sizes(root=kit.ROOT):
         if kind == "mim":
             if abs(width - length) > 1e-9:
                 raise RecordError(f"{block} {instance} is not square")
-            sizes[f"{variable}_side"] = width
+            key = f"{variable}_side"
         else:
             if abs(length - RPPD_LENGTH) > 1e-9:
                 raise RecordError(f"{block} {instance} is not {RPPD_LENGTH * 1e6:g} um long")
-            sizes[f"{variable}_width"] = width
+            key = f"{variable}_width"
+        if key in sizes and abs(sizes[key] - width) > 1e-9:
+            raise RecordError(f"{block} {instance} differs from the other units of {variable}")
+        sizes[key] = width
     sizes.update(read_lines(root / "top" / "rl_lines.spice"))
     return sizes
 

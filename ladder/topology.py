@@ -73,6 +73,12 @@ SIZED = {
                    ("cap_cmim", ("arm", "gnd")): "ca_back"},
 }
 
+# Equal rppd units in series between two ports, by block. Extraction names
+# the nets between them freely, so the chain is followed from its ends.
+CHAINS = {
+    "rl_dterm": {("line", "ch"): ("rch", 3)},
+}
+
 BLOCKS = ("rl_gterm", "rl_dterm", "rl_dcblock")
 BIAS = "rl_bias"
 
@@ -87,7 +93,32 @@ def sized_devices(block):
             raise TopologyError(f"{block.source}: {len(matches)} {model} between "
                                 f"{' and '.join(nodes)} for {variable}, not one")
         found[matches[0].name] = variable
+    for (start, end), (variable, count) in CHAINS.get(block.name, {}).items():
+        for device in chain(block, start, end, count, set(found)):
+            found[device.name] = variable
     return found
+
+
+def chain(block, start, end, count, taken):
+    """The rppd units from start to end, one after the other."""
+    units = []
+    node = start
+    for _ in range(count):
+        steps = [device for device in block.devices.values()
+                 if device.model == "rppd" and device.name not in taken
+                 and node in device.nodes[:2] and device not in units]
+        if len(steps) != 1:
+            raise TopologyError(f"{block.source}: {len(steps)} rppd leave {node} on the "
+                                f"chain from {start} to {end}, not one")
+        units.append(steps[0])
+        a, b = steps[0].nodes[:2]
+        node = b if a == node else a
+        if node in block.ports and node != end:
+            raise TopologyError(f"{block.source}: the chain from {start} reaches {node}")
+    if node != end:
+        raise TopologyError(f"{block.source}: {count} rppd from {start} end at {node}, "
+                            f"not {end}")
+    return units
 
 
 LINE_COILS = ("lpi", "lgai", "lgi", "lg", "lgo", "lgae", "lch", "ldab", "ldi",

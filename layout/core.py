@@ -20,7 +20,7 @@ KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
 BLOCKS = ["rl_cell", "rl_bias", "rl_gterm", "rl_dterm", "rl_dcblock"]
 SIZE_KEYS = ["ctg_side", "ctd_side", "ca_port_side", "ca_gate_side", "rg_width",
-             "ca_back_side", "rd_width", "cd_side", "cg_side"]
+             "ca_back_side", "rd_width", "rch_width", "cd_side", "cg_side"]
 
 #==============================================================================
 # Kit layers and rules, um
@@ -61,6 +61,21 @@ RPPD_LENGTH = 0.5
 DECOUPLING_SIDE = 64.56
 DIRECT_SIDE = 57.7
 DAMPING_WIDTH = 45.0
+
+# HV nmos decoupling of rl_dterm, rows of fingers. One finger is 0.36 pF at
+# tt; the kit models each finger's gate with 44 ohm, so the rows are
+# entered as single fingers with m and simulate as drawn.
+DECAP_WIDTH = 20.0
+DECAP_LENGTH = 4.0
+DECAP_FINGERS = 28
+DECAP_DAMPED = 5
+DECAP_DIRECT = 2
+DECAP_PITCH = 25.0
+DECAP_RAIL = 3.0     # rail beyond the last strip, onto the gnd bar
+
+# Choke-branch rppd units of rl_dterm, stacked head to head
+CHOKE_UNITS = 3
+CHOKE_UNIT_PITCH = 3.0
 
 # npn13G2 from the kit, one emitter a copy
 NPN_PITCH = 6.7
@@ -439,37 +454,70 @@ def mim_grid(cell, x, y, side, columns, rows, gap=2.0):
     return grid, plate
 
 
+def decoupling_row(cell, x, y, gate_to):
+    """One row of HV nmos capacitor fingers: gate bus below reaching left to
+    gate_to, gnd rail above. Returns the gate bus and the rail."""
+    strips, gates = hv_mos(cell, x, y, DECAP_WIDTH, DECAP_LENGTH, DECAP_FINGERS)
+    pads = [gate_pad(cell, gate) for gate in gates]
+    bus = rect(cell, "metal1", gate_to, pads[0][1], pads[-1][2], pads[0][3])
+    rail = rect(cell, "metal1", x - 0.2, y + DECAP_WIDTH + 1.4, strips[-1][2] + DECAP_RAIL,
+                y + DECAP_WIDTH + 2.8)
+    ptap(cell, x + 0.3, rail[1] + 0.2, strips[-1][2] - 0.3, rail[3] - 0.2)
+    for strip in strips:
+        rect(cell, "metal1", strip[0], strip[3], strip[2], rail[1] + 0.1)
+    return bus, rail
+
+
+def bar_tap(cell, bar, y0, y1):
+    """Metal1 to a vertical Metal2 bar through Via1, over the bar's width."""
+    box = rect(cell, "metal1", bar[0], y0, bar[-1], y1)
+    cuts(cell, "via1", box)
+
+
 def draw_dterm(sizes, npn):
     cell = gdstk.Cell("rl_dterm")
 
-    # Damped decoupling to vdmp, direct decoupling to vcc above it
-    damped, damped_plate = mim_grid(cell, 0, 0, DECOUPLING_SIDE, 4, 2)
-    row = damped_plate[3] + 0.8 + MIM_M5
-    direct, direct_plate = mim_grid(cell, 0, row, DIRECT_SIDE, 4, 1)
-    rect(cell, "metal5", damped_plate[0], damped_plate[3] - 1, direct_plate[2], direct_plate[1] + 1)
+    # HV nmos decoupling: damped rows on vdmp, direct rows on vcc above them
+    rows = DECAP_DAMPED + DECAP_DIRECT
+    vcc_bar = (-8.0, -6.0)
+    vdmp_bar = (-4.0, -2.0)
+    buses, rails = [], []
+    for row in range(rows):
+        y = row * DECAP_PITCH
+        bar = vdmp_bar if row < DECAP_DAMPED else vcc_bar
+        bus, rail = decoupling_row(cell, 0.0, y, bar[0])
+        buses.append(bus)
+        rails.append(rail)
+    right = rails[0][2]
+    rect(cell, "thickox", -0.7, -1.6, right - DECAP_RAIL + 0.7, rails[-1][3] + 0.4)
 
-    # CD, bottom plate on vcc
+    # Gate buses onto their bars, rails onto the gnd bar
+    ground_bar = rect(cell, "metal2", right - 2.0, -12.0, right, rails[-1][3])
+    for rail in rails:
+        cuts(cell, "via1", (ground_bar[0], rail[1], ground_bar[2], rail[3]))
+    for row, bus in enumerate(buses):
+        bar = vdmp_bar if row < DECAP_DAMPED else vcc_bar
+        bar_tap(cell, bar, bus[1] - 0.6, bus[3])
+
+    # Damping resistor below the rows, vdmp below and vcc above
+    low, high = rppd(cell, 10.0, -6.5, DAMPING_WIDTH)
+    vdmp = rect(cell, "metal2", vdmp_bar[0], low[1] - 0.6, vdmp_bar[1], buses[DECAP_DAMPED - 1][3])
+    vcc = rect(cell, "metal2", vcc_bar[0], high[1] - 0.4, vcc_bar[1], buses[-1][3])
+    rect(cell, "metal1", vcc_bar[0], high[1], high[0] + 1.0, high[3])
+    bar_tap(cell, vcc_bar, vcc[1], high[3])
+    rect(cell, "metal1", vdmp_bar[0], low[1], low[0] + 1.0, low[3])
+    bar_tap(cell, vdmp_bar, vdmp[1], low[3])
+
+    # CD, bottom plate on vcc, left of the choke branch and RD
     side = sizes["cd_side"]
-    cd_top, cd_plate = mim(cell, direct_plate[2] + 3.4 + MIM_M5, row + 1.7, side)
-
-    # vcc from the direct decoupling plates onto the CD plate
-    strap_y = cd_top[3] + 2.0
-    tab = rect(cell, "metal5", cd_plate[0], cd_plate[3] - 1, cd_plate[0] + 12.0, strap_y + 4.0)
-    rect(cell, "topmetal1", direct[3, 0][0][2] - 1, strap_y, tab[2], strap_y + 4.0)
-    cuts(cell, "topvia1", (tab[0] + 1.2, strap_y, tab[2], strap_y + 4.0))
-
-    # Damping resistor, vdmp below and vcc above
-    x_r, y_r = damped_plate[2] + 4.0, damped[3, 1][0][1] + 20.0
-    low, high = rppd(cell, x_r, y_r, DAMPING_WIDTH)
-    damp_pad = stack(cell, (low[0], y_r - 8.0, low[2], y_r - 4.0))
-    rect(cell, "metal1", low[0], damp_pad[3] - 0.5, low[2], low[3])
-    rect(cell, "topmetal1", damped[3, 1][0][2] - 2, damp_pad[1], damp_pad[2], damp_pad[3])
-    vcc_pad = stack(cell, (high[0], y_r + 1.5, high[2], y_r + 5.5), "metal1", "metal5")
-    rect(cell, "metal1", high[0], high[1], high[2], vcc_pad[1] + 0.5)
-    vcc = rect(cell, "metal5", vcc_pad[0], vcc_pad[1], vcc_pad[0] + 10, cd_plate[1] + 1)
+    width = sizes["rd_width"]
+    branch = sizes["rch_width"]
+    cd_x = vcc_bar[0] - 4.0 - branch - 3.0 - width - 6.0 - MIM_M5 - side
+    cd_top, cd_plate = mim(cell, cd_x, 60.0, side)
+    strap = stack(cell, (vcc_bar[0], cd_plate[1], vcc_bar[1], cd_plate[1] + PAD), "metal2", "metal5")
+    rect(cell, "metal5", cd_plate[2] - 1.0, strap[1], strap[2], strap[3])
 
     # RD, line below and CD top plate above
-    width = sizes["rd_width"]
     x_rd, y_rd = cd_plate[2] + 6.0, (cd_top[1] + cd_top[3]) / 2
     low, high = rppd(cell, x_rd, y_rd, width)
     line = rect(cell, "metal1", low[0], y_rd - 4.0, low[2], low[3])
@@ -478,23 +526,33 @@ def draw_dterm(sizes, npn):
     rect(cell, "metal1", high[0], high[1], high[2], rd_pad[1] + 0.5)
     rect(cell, "topmetal1", cd_top[2] - 1, rd_pad[1], rd_pad[2], rd_pad[3])
 
-    # Back arm MIM under the damped decoupling, bottom plate joined to it
-    side = sizes["ca_back_side"]
-    a_top, a_plate = mim(cell, 20.0, damped_plate[1] - 8.0 - side, side)
-    rect(cell, "metal5", a_plate[0], a_plate[3] - 1, a_plate[2], damped_plate[1] + 1)
-    centre = (a_top[0] + a_top[2]) / 2
-    arm = rect(cell, "topmetal1", centre - TM1_WIDTH / 2, a_plate[1] - 3.0, centre + TM1_WIDTH / 2,
-               a_top[3])
+    # Choke branch, three rppd units in series from the line up to ch
+    x_ch = high[2] + 3.0
+    heads = [rppd(cell, x_ch, y_rd + unit * CHOKE_UNIT_PITCH, branch)
+             for unit in range(CHOKE_UNITS)]
+    for (_, upper), (lower, _) in zip(heads, heads[1:]):
+        rect(cell, "metal1", upper[0], upper[1], upper[2], lower[3])
+    first, last = heads[0][0], heads[-1][1]
+    line = rect(cell, "metal1", line[0], line[1], first[2], first[3])
+    choke = rect(cell, "metal1", last[0], last[1], last[2], last[3] + 2.0)
 
-    # Ground pad and substrate tap under the damped decoupling
-    ground = stack(cell, (60.0, damped_plate[1] - 4.0, damped_plate[2], damped_plate[1] + 0.5),
+    # Back arm MIM right of the rows, its ground pad on the gnd bar
+    side = sizes["ca_back_side"]
+    a_top, a_plate = mim(cell, right + 4.0 + MIM_M5, 8.0, side)
+    ground = stack(cell, (a_plate[0], a_plate[1] - 3.0, a_plate[2], a_plate[1]),
                    "metal1", "metal5")
-    ptap(cell, ground[0] + 0.3, ground[1] + 0.3, ground[2] - 0.3, ground[3] - 1.0)
+    ptap(cell, ground[0] + 0.3, ground[1] + 0.3, ground[2] - 0.3, ground[3] - 0.6)
+    bar_tap(cell, (ground_bar[0], ground_bar[2]), ground[1], ground[1] + 1.2)
+    rect(cell, "metal1", ground_bar[2], ground[1], ground[0], ground[1] + 1.2)
+    centre = (a_top[0] + a_top[2]) / 2
+    arm = rect(cell, "topmetal1", centre - TM1_WIDTH / 2, a_top[1], centre + TM1_WIDTH / 2,
+               a_plate[3] + 2.4)
 
     label(cell, "line", "metal1", line)
-    label(cell, "arm", "topmetal1", (arm[0], arm[1], arm[2], a_plate[1] - 0.4))
-    label(cell, "vcc", "metal5", vcc)
-    label(cell, "gnd", "metal1", ground)
+    label(cell, "arm", "topmetal1", (arm[0], a_plate[3] + 0.4, arm[2], arm[3]))
+    label(cell, "ch", "metal1", (choke[0], last[3], choke[2], choke[3]))
+    label(cell, "vcc", "metal2", vcc)
+    label(cell, "gnd", "metal1", rails[0])
     return cell
 
 
@@ -968,6 +1026,29 @@ def draw(sizes, names=BLOCKS):
     return {name: DRAW[name](sizes, npn) for name in names}
 
 
+# Copies of each block in rl_amp
+COPIES = {"rl_cell": 4, "rl_bias": 1, "rl_gterm": 1, "rl_dterm": 1, "rl_dcblock": 2}
+
+
+def mim_areas(cells):
+    """MIM area of each drawn block, um2, from its cap_cmim shapes."""
+    return {name: cell.area(True).get(LAYER["mim"], 0.0) for name, cell in cells.items()}
+
+
+def mim_report(areas):
+    """Lines of the MIM area table, with the amplifier's total once every block is drawn."""
+    unknown = sorted(set(areas) - set(COPIES))
+    if unknown:
+        raise LayoutError(f"no copy count for {', '.join(unknown)}")
+    lines = [f"{'block':<12}{'copies':>7}{'MIM um2':>12}"]
+    for name, area in areas.items():
+        lines.append(f"{name:<12}{COPIES[name]:>7}{area:>12,.0f}")
+    if set(areas) == set(COPIES):
+        total = sum(COPIES[name] * area for name, area in areas.items())
+        lines.append(f"{'rl_amp':<12}{'':>7}{total:>12,.0f}")
+    return lines
+
+
 def write(cells, out=OUT):
     out = pathlib.Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -994,12 +1075,14 @@ def main(argv=None):
         return 2
     try:
         sizes = sizes_from_record(args.record)
-        paths = write(draw(sizes, args.blocks), args.out)
+        cells = draw(sizes, args.blocks)
+        paths = write(cells, args.out)
     except (RecordError, LayoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for path in paths:
         print(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
+    print("\n".join(mim_report(mim_areas(cells))))
     return 0
 
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ladder import annealer, cascade, cost, record, sizing, topology
+from ladder import annealer, cascade, cost, drawn, record, sizing, topology
 from ladder.netlist import NetlistError
 
 Z0 = 50.0
@@ -224,11 +224,35 @@ def test_weights_reward_gain_and_punish_each_miss():
 def test_back_end_stays_constant_resistance():
     for rd in (45.0, 55.0):
         design = cost.complete({"rd": rd})
-        assert topology.coil_resistance(design["lch"]) == pytest.approx(rd)
+        branch = topology.coil_resistance(design["lch"]) + drawn.CHOKE_UNITS * design["rch"]
+        assert branch == pytest.approx(rd)
         assert design["lch"] == pytest.approx(rd ** 2 * design["cd"])
-    lch, cd = record.constant_resistance(50.0)
-    assert lch == pytest.approx(9.947e-9, rel=1e-3)
-    assert cd == pytest.approx(3.979e-12, rel=1e-3)
+    lch, cd, rch = drawn.constant_resistance(50.0)
+    assert lch == pytest.approx(2.487e-9, rel=1e-3)
+    assert cd == pytest.approx(0.9947e-12, rel=1e-3)
+    assert rch == pytest.approx(12.5)
+
+
+def test_choke_branch_keeps_its_current_width():
+    from ladder.passives import Passives
+    passives = Passives(corner="tt", mim_area=1.5e-3, mim_perimeter=1e-10, mim_series=0.2,
+                        wire_scale=1.0, rppd_sheet=260.0, rppd_end=7e-5, rppd_offset=1e-8,
+                        rppd_area=1e-4, rppd_edge=1e-11, rppd_near=0.16)
+    design = {name: 300e-12 for name in topology.LINE_COILS}
+    design.update(ctg=40e-15, ctd=70e-15, ca_port=7e-15, ca_gate=19e-15, ca_back=7e-15,
+                  cg=20e-12, rg=57.0, rd=48.0)
+    for rd in (45.0, 55.0):
+        sizes = drawn.drawn(cost.complete(dict(design, rd=rd)), passives)
+        assert sizes["rch_width"] >= drawn.CHOKE_UNIT_LEAST_WIDTH
+    narrow = cost.complete(design)
+    narrow["rch"] = 30.0
+    with pytest.raises(drawn.DrawnError, match="drain current"):
+        drawn.drawn(narrow, passives)
+
+
+def test_record_writes_what_drawn_sizes():
+    kinds = {variable: kind for _, _, kind, variable in record.SIZED_DEVICES}
+    assert kinds == drawn.KINDS
 
 
 #==============================================================================
@@ -275,21 +299,22 @@ def test_seed_lists():
 
 def test_corner_values_follow_the_drawn_sizes():
     import dataclasses
-    from ladder import record
     from ladder.passives import Passives
-    drawn = Passives(corner="tt", mim_area=1.5e-3, mim_perimeter=1e-10, mim_series=0.2,
+    chosen = Passives(corner="tt", mim_area=1.5e-3, mim_perimeter=1e-10, mim_series=0.2,
                      wire_scale=1.0, rppd_sheet=260.0, rppd_end=1e-5, rppd_offset=1e-8,
                      rppd_area=1e-4, rppd_edge=1e-11, rppd_near=0.16)
-    other = dataclasses.replace(drawn, corner="fast_hot", mim_area=1.4e-3, rppd_sheet=240.0)
+    other = dataclasses.replace(chosen, corner="fast_hot", mim_area=1.4e-3, rppd_sheet=240.0)
     design = {"ctg": 40e-15, "ctd": 70e-15, "ca_port": 7e-15, "ca_gate": 19e-15,
-              "ca_back": 7e-15, "cd": 4e-12, "cg": 25e-12, "rg": 57.0, "rd": 48.8, "lg": 3e-10}
-    same = record.at_corner(design, drawn, drawn)
+              "ca_back": 7e-15, "cd": 1e-12, "cg": 25e-12, "rg": 57.0, "rd": 48.8,
+              "rch": 12.2, "lg": 3e-10}
+    same = drawn.at_corner(design, chosen, chosen)
     assert all(same[name] == pytest.approx(value) for name, value in design.items())
-    moved = record.at_corner(design, drawn, other)
+    moved = drawn.at_corner(design, chosen, other)
     assert moved["lg"] == design["lg"]
     assert moved["rg"] < design["rg"] and moved["rd"] < design["rd"]
+    assert moved["rch"] < design["rch"]
     assert moved["cg"] < design["cg"] and moved["ctd"] < design["ctd"]
-    width = drawn.rppd_width(design["rg"], 0.5e-6)
+    width = chosen.rppd_width(design["rg"], 0.5e-6)
     assert moved["rg"] == pytest.approx(other.rppd(width, 0.5e-6))
 
 

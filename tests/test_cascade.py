@@ -309,6 +309,32 @@ def test_cascade_refuses_a_changed_top_level(tmp_path):
         topology.read_top(tmp_path)
 
 
+CHAIN_BLOCK = """\
+.subckt rl_dterm line arm ch vcc gnd
+xrd  line rdc  gnd rppd w=4u l=0.5u b=0
+xcd  rdc  vcc  cap_cmim w=20u l=20u
+xca  arm  gnd  cap_cmim w=2u l=2u
+x8   n2   n1   gnd rppd w=16u l=0.5u b=0
+x10  ch   n2   gnd rppd w=16u l=0.5u b=0
+x14  n1   line gnd rppd w=16u l=0.5u b=0
+.ends rl_dterm
+"""
+
+
+def test_choke_branch_is_followed_whatever_its_inner_nets():
+    block = netlist.read_subckts(CHAIN_BLOCK)["rl_dterm"]
+    found = topology.sized_devices(block)
+    assert found == {"xrd": "rd", "xcd": "cd", "xca": "ca_back",
+                     "x14": "rch", "x8": "rch", "x10": "rch"}
+
+    short = netlist.read_subckts(CHAIN_BLOCK.replace("x10  ch   n2", "x10  vcc  n2"))
+    with pytest.raises(topology.TopologyError, match="vcc"):
+        topology.sized_devices(short["rl_dterm"])
+    forked = netlist.read_subckts(CHAIN_BLOCK.replace("x8   n2   n1", "x8   n2   line"))
+    with pytest.raises(topology.TopologyError, match="2 rppd leave line"):
+        topology.sized_devices(forked["rl_dterm"])
+
+
 #==============================================================================
 # rl_bias drain path in the whole amplifier
 #==============================================================================

@@ -87,9 +87,9 @@ def expected(record):
         "rl_cell": ([um(drawn["ctg_side"]), um(drawn["ctd_side"]), 25.0],
                     [um(cell["re_width"]), 1.0]),
         "rl_gterm": ([um(drawn["ca_gate_side"])], [um(drawn["rg_width"])]),
-        "rl_dterm": ([um(drawn["cd_side"]), um(drawn["ca_back_side"])]
-                     + [core.DECOUPLING_SIDE] * 8 + [core.DIRECT_SIDE] * 4,
-                     [um(drawn["rd_width"]), core.DAMPING_WIDTH]),
+        "rl_dterm": ([um(drawn["cd_side"]), um(drawn["ca_back_side"])],
+                     [um(drawn["rd_width"]), core.DAMPING_WIDTH]
+                     + [um(drawn["rch_width"])] * core.CHOKE_UNITS),
         "rl_dcblock": ([um(drawn["ca_port_side"])] + [core.DECOUPLING_SIDE] * 8, []),
     }
 
@@ -160,6 +160,42 @@ def test_bias_fingers_equal_the_netlist(drawn, bias):
     # A dummy at each end of the xmp1 and xmp2 array
     expected += [(10.0, 0.5)] * 2
     assert rounded(found) == rounded(expected)
+
+
+def test_dterm_fingers_equal_the_netlist(drawn):
+    dterm = netlist.read_cell(ROOT / "cells" / "rl_dterm.spice", "rl_dterm")
+    layers = [drawn["rl_dterm"].get_polygons(layer=layer, datatype=datatype)
+              for layer, datatype in (ACTIV, GATPOLY)]
+    found = []
+    for polygon in gdstk.boolean(*layers, "and"):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((y1 - y0, x1 - x0))
+    expected = []
+    for device in dterm.devices.values():
+        if device.model.startswith("sg13_hv_"):
+            expected += [(um(device.params["w"]), um(device.params["l"]))] * int(
+                device.params.get("m", 1))
+    assert expected
+    assert rounded(found) == rounded(expected)
+
+
+def test_mim_area_counts_every_copy():
+    small, large = gdstk.Cell("rl_gterm"), gdstk.Cell("rl_dcblock")
+    core.mim(small, 0, 0, 10.0)
+    core.mim(large, 0, 0, 20.0)
+    core.mim(large, 30.0, 0, 5.0)
+    areas = core.mim_areas({"rl_gterm": small, "rl_dcblock": large})
+    assert areas == pytest.approx({"rl_gterm": 100.0, "rl_dcblock": 425.0})
+    # No total until every block is drawn
+    assert not any(line.startswith("rl_amp") for line in core.mim_report(areas))
+    every = {name: 0.0 for name in core.COPIES}
+    every.update(rl_gterm=100.0, rl_dcblock=425.0)
+    total = core.mim_report(every)[-1].split()
+    assert total[0] == "rl_amp" and total[-1] == "950"
+    every.update(rl_gterm=425.0, rl_dcblock=100.0)
+    assert core.mim_report(every)[-1].split()[-1] == "625"
+    with pytest.raises(core.LayoutError, match="rl_other"):
+        core.mim_report({"rl_other": 1.0})
 
 
 def test_a_changed_record_moves_the_drawing(record, tmp_path):

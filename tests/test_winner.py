@@ -4,15 +4,15 @@
 
 import pytest
 
-from ladder import characterise, kit, netlist, record as records, topology
+from ladder import characterise, drawn, kit, netlist, record as records, topology
 from ladder.passives import Passives
 
 ROOT = kit.ROOT
 RECORD = ROOT / "runs" / "anneal" / "winner_tt.toml"
 
 # Half the drawn grid of a MIM side or an rppd width
-SIZE_TOLERANCE = 0.5 * records.SIZE_STEP
-COIL_TOLERANCE = 0.5 * records.COIL_STEP
+SIZE_TOLERANCE = 0.5 * drawn.SIZE_STEP
+COIL_TOLERANCE = 0.5 * drawn.COIL_STEP
 
 
 @pytest.fixture(scope="module")
@@ -71,13 +71,14 @@ def test_cg_holds_the_winner(record):
 
 def test_recorded_values_are_the_drawn_sizes(record):
     passives = Passives(**record["passives"])
-    design = records.from_drawn({}, {**record["drawn"], **record["values"]}, passives)
+    design = drawn.from_drawn({}, {**record["drawn"], **record["values"]}, passives)
     for name, value in record["values"].items():
         assert design[name] == pytest.approx(value, rel=1e-9), name
-    # Lch and CD follow RD before RD's width is put on the drawn grid
-    lch, cd = records.constant_resistance(record["values"]["rd"])
+    # Lch, CD and the choke-branch rppd follow RD before going on the drawn grid
+    lch, cd, rch = drawn.constant_resistance(record["values"]["rd"])
     assert record["values"]["lch"] == pytest.approx(lch, rel=0.005)
     assert record["values"]["cd"] == pytest.approx(cd, rel=0.005)
+    assert record["values"]["rch"] == pytest.approx(rch, rel=0.005)
 
 
 def test_netlists_hold_every_recorded_size(record):

@@ -37,8 +37,8 @@ xc4   g4   d4   vcas gnd   rl_cell
 *==============================================================================
 * Drain line
 *==============================================================================
-xlch  vcc  db   gnd        rl_coil   l={lch}
-xdt   db   dba  vcc  gnd   rl_dterm
+xlch  dch  vcc  gnd        rl_coil   l={lch}  rscale={choke_rscale}
+xdt   db   dba  dch  vcc  gnd  rl_dterm
 xldab db   dba  gnd        rl_coil   l={ldab}
 xld0  db   d1   gnd        rl_coil   l={ldi}
 xld1  d1   d2   gnd        rl_coil   l={ld}
