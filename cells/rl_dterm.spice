@@ -8,13 +8,12 @@
 * The choke branch (xrch units, then the choke from ch to vcc) sums to RD
 * and CD = Lch / RD^2, so RD carries no DC
 xrd   line rdc  gnd  rppd     w=4.16u  l=0.5u  b=0
-xcd   rdc  vcc       cap_cmim w=26.23u l=26.23u
+xcd   rdc  vcc       cap_cmim w=38.94u l=38.94u
 
 * Choke branch rppd, from `make anneal`
-* Three equal units carry three quarters of RD and all the drain DC
-xrch1 line rc1  gnd  rppd     w=16.66u l=0.5u  b=0
-xrch2 rc1  rc2  gnd  rppd     w=16.66u l=0.5u  b=0
-xrch3 rc2  ch   gnd  rppd     w=16.66u l=0.5u  b=0
+* Two equal units carry 45% of RD and all the drain DC
+xrch1 line rc1  gnd  rppd     w=18.52u l=0.5u  b=0
+xrch2 rc1  ch   gnd  rppd     w=18.52u l=0.5u  b=0
 
 * Back m-derived arm MIM, from `make anneal`
 * Coil outside the core

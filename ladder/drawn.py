@@ -22,8 +22,8 @@ KINDS = {
 
 # Share of RD that the choke's own resistance carries, and the equal rppd
 # units in series with it that carry the rest
-CHOKE_SHARE = 0.25
-CHOKE_UNITS = 3
+CHOKE_SHARE = 0.55
+CHOKE_UNITS = topology.CHOKE_UNITS
 
 # rppd carries at most 1.2 mA per um of width for 11 years at 105 C
 # (process specification, section 2.8). The drain line takes about 12 mA,

@@ -26,7 +26,6 @@ SIZED_DEVICES = [
     ("rl_dterm", "xcd", "mim", "cd"),
     ("rl_dterm", "xrch1", "rppd", "rch"),
     ("rl_dterm", "xrch2", "rppd", "rch"),
-    ("rl_dterm", "xrch3", "rppd", "rch"),
 ]
 
 

@@ -75,8 +75,9 @@ SIZED = {
 
 # Equal rppd units in series between two ports, by block. Extraction names
 # the nets between them freely, so the chain is followed from its ends.
+CHOKE_UNITS = 2
 CHAINS = {
-    "rl_dterm": {("line", "ch"): ("rch", 3)},
+    "rl_dterm": {("line", "ch"): ("rch", CHOKE_UNITS)},
 }
 
 BLOCKS = ("rl_gterm", "rl_dterm", "rl_dcblock")

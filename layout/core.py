@@ -11,6 +11,7 @@ import tomllib
 
 import gdstk
 
+from ladder.drawn import CHOKE_UNITS
 from ladder.record import RecordError, read_record
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -74,7 +75,6 @@ DECAP_PITCH = 25.0
 DECAP_RAIL = 3.0     # rail beyond the last strip, onto the gnd bar
 
 # Choke-branch rppd units of rl_dterm, stacked head to head
-CHOKE_UNITS = 3
 CHOKE_UNIT_PITCH = 3.0
 
 # npn13G2 from the kit, one emitter a copy
@@ -526,7 +526,7 @@ def draw_dterm(sizes, npn):
     rect(cell, "metal1", high[0], high[1], high[2], rd_pad[1] + 0.5)
     rect(cell, "topmetal1", cd_top[2] - 1, rd_pad[1], rd_pad[2], rd_pad[3])
 
-    # Choke branch, three rppd units in series from the line up to ch
+    # Choke branch, rppd units in series from the line up to ch
     x_ch = high[2] + 3.0
     heads = [rppd(cell, x_ch, y_rd + unit * CHOKE_UNIT_PITCH, branch)
              for unit in range(CHOKE_UNITS)]

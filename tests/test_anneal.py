@@ -228,9 +228,9 @@ def test_back_end_stays_constant_resistance():
         assert branch == pytest.approx(rd)
         assert design["lch"] == pytest.approx(rd ** 2 * design["cd"])
     lch, cd, rch = drawn.constant_resistance(50.0)
-    assert lch == pytest.approx(2.487e-9, rel=1e-3)
-    assert cd == pytest.approx(0.9947e-12, rel=1e-3)
-    assert rch == pytest.approx(12.5)
+    assert lch == pytest.approx(5.471e-9, rel=1e-3)
+    assert cd == pytest.approx(2.188e-12, rel=1e-3)
+    assert rch == pytest.approx(11.25)
 
 
 def test_choke_branch_keeps_its_current_width():
@@ -245,7 +245,7 @@ def test_choke_branch_keeps_its_current_width():
         sizes = drawn.drawn(cost.complete(dict(design, rd=rd)), passives)
         assert sizes["rch_width"] >= drawn.CHOKE_UNIT_LEAST_WIDTH
     narrow = cost.complete(design)
-    narrow["rch"] = 30.0
+    narrow["rch"] = 20.0
     with pytest.raises(drawn.DrawnError, match="drain current"):
         drawn.drawn(narrow, passives)
 

@@ -314,8 +314,7 @@ CHAIN_BLOCK = """\
 xrd  line rdc  gnd rppd w=4u l=0.5u b=0
 xcd  rdc  vcc  cap_cmim w=20u l=20u
 xca  arm  gnd  cap_cmim w=2u l=2u
-x8   n2   n1   gnd rppd w=16u l=0.5u b=0
-x10  ch   n2   gnd rppd w=16u l=0.5u b=0
+x10  ch   n1   gnd rppd w=16u l=0.5u b=0
 x14  n1   line gnd rppd w=16u l=0.5u b=0
 .ends rl_dterm
 """
@@ -324,13 +323,12 @@ x14  n1   line gnd rppd w=16u l=0.5u b=0
 def test_choke_branch_is_followed_whatever_its_inner_nets():
     block = netlist.read_subckts(CHAIN_BLOCK)["rl_dterm"]
     found = topology.sized_devices(block)
-    assert found == {"xrd": "rd", "xcd": "cd", "xca": "ca_back",
-                     "x14": "rch", "x8": "rch", "x10": "rch"}
+    assert found == {"xrd": "rd", "xcd": "cd", "xca": "ca_back", "x14": "rch", "x10": "rch"}
 
-    short = netlist.read_subckts(CHAIN_BLOCK.replace("x10  ch   n2", "x10  vcc  n2"))
+    short = netlist.read_subckts(CHAIN_BLOCK.replace("x10  ch   n1", "x10  vcc  n1"))
     with pytest.raises(topology.TopologyError, match="vcc"):
         topology.sized_devices(short["rl_dterm"])
-    forked = netlist.read_subckts(CHAIN_BLOCK.replace("x8   n2   n1", "x8   n2   line"))
+    forked = netlist.read_subckts(CHAIN_BLOCK.replace("x10  ch   n1", "x10  ch   line"))
     with pytest.raises(topology.TopologyError, match="2 rppd leave line"):
         topology.sized_devices(forked["rl_dterm"])
 
