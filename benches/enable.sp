@@ -81,6 +81,9 @@ save v(xdut.xbias.rcb) v(xdut.xbias.da) v(xdut.xbias.ex)
 save v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
 save v(xdut.xc1.mid) v(xdut.xc2.mid) v(xdut.xc3.mid) v(xdut.xc4.mid)
 save v(xdut.xc1.e) v(xdut.xc2.e) v(xdut.xc3.e) v(xdut.xc4.e)
+save v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
+save v(xdut.xc1.cb) v(xdut.xc2.cb) v(xdut.xc3.cb) v(xdut.xc4.cb)
+save v(xdut.xbias.rb) v(xdut.xbias.rct) v(xdut.xbias.qxb)
 tran 0.1n 2.7u 0 0.5n
 
 let vdd = v(lvdd)[0]
@@ -106,6 +109,10 @@ let settle_ns = (t_last - t_en) * 1e9
 * Quiescent supply, on state
 meas tran isup avg i(vsup) from=0.9u to=1u
 let supply_mw = -vdd * isup * 1e3
+
+* Quiescent supply, off state after the turn-off
+meas tran isup_off avg i(vsup) from=2.35u to=2.45u
+let supply_off_ua = -isup_off * 1e6
 
 * Settled on state
 meas tran on_i1 find i1 at=1u
@@ -136,65 +143,43 @@ let cells_off_ua = off_isum * 1e6
 let mid_off_v = off_mid
 let drain_off_v = off_drain
 
-* Kick into vgb. The node jumps and recovers to a new level, and the
-* overshoot is the swing past that level in percent of the jump.
-meas tran g0_vgb avg v(xdut.vgb) from=1.05u to=1.1u
-meas tran g1_vgb avg v(xdut.vgb) from=1.21u to=1.245u
-meas tran g0_hx avg v(xdut.xbias.hx) from=1.05u to=1.1u
-meas tran g1_hx avg v(xdut.xbias.hx) from=1.21u to=1.245u
-let win = (time ge 1.1u) * (time le 1.245u)
-let node = v(xdut.vgb)
-let peak = vecmax(node * win - 1e3 * (1 - win))
-let hit = win * (node ge peak)
-let after = win * (time ge vecmin(time * hit + (1 - hit)))
-let dip = vecmin(node * after + 1e3 * (1 - after))
-let kick_vgb_vgb_pct = 100 * (g1_vgb - dip) / (peak - g0_vgb)
-let node = v(xdut.xbias.hx)
-let peak = vecmax(node * win - 1e3 * (1 - win))
-let hit = win * (node ge peak)
-let after = win * (time ge vecmin(time * hit + (1 - hit)))
-let dip = vecmin(node * after + 1e3 * (1 - after))
-let kick_vgb_hx_pct = 100 * (g1_hx - dip) / (peak - g0_hx)
-
-* Kick into iref, a step of the reference. The overshoot is the peak past
-* the new level in percent of the step.
-meas tran r0_vgb avg v(xdut.vgb) from=1.25u to=1.3u
-meas tran r1_vgb avg v(xdut.vgb) from=1.41u to=1.445u
-meas tran rpk_vgb max v(xdut.vgb) from=1.3u to=1.445u
-meas tran r0_hx avg v(xdut.xbias.hx) from=1.25u to=1.3u
-meas tran r1_hx avg v(xdut.xbias.hx) from=1.41u to=1.445u
-meas tran rpk_hx max v(xdut.xbias.hx) from=1.3u to=1.445u
-let kick_ref_vgb_pct = 100 * (rpk_vgb - r1_vgb) / (r1_vgb - r0_vgb)
-let kick_ref_hx_pct = 100 * (rpk_hx - r1_hx) / (r1_hx - r0_hx)
-
-* Kick into vgb with en low, read as the first kick. The iref step is not
-* repeated here, because the lift follows iref and moves vgb by design.
-meas tran o0_vgb avg v(xdut.vgb) from=2.45u to=2.5u
-meas tran o1_vgb avg v(xdut.vgb) from=2.61u to=2.645u
-meas tran o0_hx avg v(xdut.xbias.hx) from=2.45u to=2.5u
-meas tran o1_hx avg v(xdut.xbias.hx) from=2.61u to=2.645u
-let win = (time ge 2.5u) * (time le 2.645u)
-let node = v(xdut.vgb)
-let peak = vecmax(node * win - 1e3 * (1 - win))
-let hit = win * (node ge peak)
-let after = win * (time ge vecmin(time * hit + (1 - hit)))
-let dip = vecmin(node * after + 1e3 * (1 - after))
-let kick_off_vgb_pct = 100 * (o1_vgb - dip) / (peak - o0_vgb)
-let node = v(xdut.xbias.hx)
-let peak = vecmax(node * win - 1e3 * (1 - win))
-let hit = win * (node ge peak)
-let after = win * (time ge vecmin(time * hit + (1 - hit)))
-let dip = vecmin(node * after + 1e3 * (1 - after))
-let kick_off_hx_pct = 100 * (o1_hx - dip) / (peak - o0_hx)
-
-let over = vector(6)
-let over[0] = kick_vgb_vgb_pct
-let over[1] = kick_vgb_hx_pct
-let over[2] = kick_ref_vgb_pct
-let over[3] = kick_ref_hx_pct
-let over[4] = kick_off_vgb_pct
-let over[5] = kick_off_hx_pct
-let kick_overshoot_pct = vecmax(over)
+* Kicks: into vgb at 1.1 us (vgb), a step of iref at 1.3 us (ref) and into
+* vgb with en low at 2.5 us (off), each read on vgb and hx against the
+* means over 50 ns before it and 110 to 145 ns after it. A vgb kick jumps
+* and recovers to a new level, so its overshoot is the swing past that
+* level after the first peak, in percent of the jump. The iref step is read
+* as the peak past the new level in percent of the step. It is not repeated
+* with en low, because the lift follows iref and moves vgb by design.
+let overshoots = vector(6)
+let number = 0
+foreach kick vgb ref off
+  let number = number + 1
+  let start = 1.1u + (number eq 2) * 0.2u + (number eq 3) * 1.4u
+  let before = start - 50n
+  let later = start + 110n
+  let stop = start + 145n
+  let window = (time ge start) * (time le stop)
+  let side = 0
+  foreach node vgb hx
+    let side = side + 1
+    let wave = v(xdut.vgb) * (side eq 1) + v(xdut.xbias.hx) * (side eq 2)
+    unlet level_before level_after
+    meas tran level_before avg wave from=$&before to=$&start
+    meas tran level_after avg wave from=$&later to=$&stop
+    let peak = vecmax(wave * window - 1e3 * (1 - window))
+    let hit = window * (wave ge peak)
+    let recovery = window * (time ge vecmin(time * hit + (1 - hit)))
+    let dip = vecmin(wave * recovery + 1e3 * (1 - recovery))
+    if number eq 2
+      let overshoot = 100 * (peak - level_after) / (level_after - level_before)
+    else
+      let overshoot = 100 * (level_after - dip) / (peak - level_before)
+    end
+    let kick_{$kick}_{$node}_pct = overshoot
+    let overshoots[2 * number + side - 3] = overshoot
+  end
+end
+let kick_overshoot_pct = vecmax(overshoots)
 
 * Every cell Vce over the whole run
 let vce = vector(8)
@@ -235,13 +220,36 @@ let vceb[8] = vecmax(v(xdut.xbias.da))
 let vceb[9] = vecmax(v(xdut.vcas) - v(xdut.xbias.ex))
 let bias_vce_max_v = vecmax(vceb)
 
+* Largest reverse Vbe of every HBT over the whole run, cells then bias
+let vbe = vector(18)
+let vbe[0]  = vecmin(v(xdut.xc1.cb) - v(xdut.xc1.mid))
+let vbe[1]  = vecmin(v(xdut.xc2.cb) - v(xdut.xc2.mid))
+let vbe[2]  = vecmin(v(xdut.xc3.cb) - v(xdut.xc3.mid))
+let vbe[3]  = vecmin(v(xdut.xc4.cb) - v(xdut.xc4.mid))
+let vbe[4]  = vecmin(v(xdut.g1) - v(xdut.xc1.e))
+let vbe[5]  = vecmin(v(xdut.g2) - v(xdut.xc2.e))
+let vbe[6]  = vecmin(v(xdut.g3) - v(xdut.xc3.e))
+let vbe[7]  = vecmin(v(xdut.g4) - v(xdut.xc4.e))
+let vbe[8]  = vecmin(v(xdut.xbias.rct) - v(xdut.xbias.mr))
+let vbe[9]  = vecmin(v(xdut.xbias.rb) - v(xdut.xbias.er))
+let vbe[10] = vecmin(v(xdut.xbias.x) - v(xdut.xbias.hx))
+let vbe[11] = vecmin(v(xdut.xbias.hb) - v(xdut.xbias.hc))
+let vbe[12] = vecmin(v(xdut.xbias.hb) - v(xdut.xbias.d1))
+let vbe[13] = vecmin(v(xdut.xbias.d1) - v(xdut.xbias.d2))
+let vbe[14] = vecmin(v(xdut.xbias.d2))
+let vbe[15] = vecmin(v(xdut.xbias.rcb) - v(xdut.xbias.da))
+let vbe[16] = vecmin(v(xdut.xbias.da))
+let vbe[17] = vecmin(v(xdut.xbias.qxb) - v(xdut.xbias.ex))
+let reverse = -vecmin(vbe)
+let vbe_reverse_v = (reverse + abs(reverse)) / 2
+
 * Cell current against the 10% step of iref
 meas tran r0_isum avg isum from=1.25u to=1.3u
 meas tran r1_isum avg isum from=1.41u to=1.445u
 let iref_step_pct = 100 * (r1_isum - r0_isum) / r0_isum
 
 print settle_ns supply_mw kick_overshoot_pct vce_max_v vce_min_on_v bias_vce_max_v
-print iref_step_pct
+print iref_step_pct vbe_reverse_v supply_off_ua
 print cell1_ma cell2_ma cell3_ma cell4_ma drain_dc_v vcas_v mid1_v mid4_v
 print mid_below_drain_v vgb_v cells_off_ua mid_off_v drain_off_v
 print kick_vgb_vgb_pct kick_vgb_hx_pct kick_ref_vgb_pct kick_ref_hx_pct

@@ -29,8 +29,11 @@ ren   enx   en    1k
 *==============================================================================
 * Ports and device
 *==============================================================================
-* 400 mVpp open circuit behind 50 ohm, 200 mVpp into the matched input
-xsrc  src   0     prbs7
+* swing is the peak-to-peak voltage into the matched input. The stimulus
+* gives 400 mVpp open circuit, 200 mVpp into 50 ohm, and esrc scales it.
+.param swing = 0.2
+xsrc  raw   0     prbs7
+esrc  src   0     raw   0     {swing / 0.2}
 rsrc  src   in    50
 rout  out   0     50
 

@@ -12,8 +12,9 @@ xmn1  iref iref gnd  gnd  sg13_hv_nmos w=10u   l=2u    as=3.4p  ad=3.4p  ps=20.6
 xmn2  pd   iref gnd  gnd  sg13_hv_nmos w=10u   l=2u    as=3.4p  ad=3.4p  ps=20.68u  pd=20.68u
 xmp1  pd   pd   vcc  vcc  sg13_hv_pmos w=80u   l=0.5u  ng=8  as=27.2p ad=27.2p ps=160.7u pd=160.7u
 
-* 58 to 8 fingers give 7.25 iref, a quarter of one cell
-xmp2  x    pd   vcc  vcc  sg13_hv_pmos w=580u  l=0.5u  ng=58 as=197p  ad=197p  ps=1160.7u pd=1160.7u
+* 54 to 8 fingers give 6.75 iref, a quarter of one cell, so the cells carry
+* 27 iref and the PRBS7 supply power stays clear of 40 mW
+xmp2  x    pd   vcc  vcc  sg13_hv_pmos w=540u  l=0.5u  ng=54 as=183.4p ad=183.4p ps=1080.7u pd=1080.7u
 
 *==============================================================================
 * Enable
@@ -51,14 +52,20 @@ xqdb  da   da   gnd  gnd  npn13G2  Nx=1
 * Keep-alive, a few uA that hold the cells in their off state without iref
 xmka  x    gnd  vcc  vcc  sg13_hv_pmos w=1u    l=5u    as=0.34p ad=0.34p ps=2.68u   pd=2.68u
 
-* Dominant pole, tied to vcc so x rises with a fast supply ramp
-xcc   x    vcc            cap_cmim     w=64u   l=64u
+* Dominant pole, two thirds on vcc so x rises with a fast supply ramp, and
+* one third on gnd so a fast fall drags x down by two thirds of vcc only
+xcc   x    vcc            cap_cmim     w=52.26u l=52.26u
+xccg  x    gnd            cap_cmim     w=36.95u l=36.95u
 
 *==============================================================================
 * Helper
 *==============================================================================
 xqh   hc   x    hx   gnd  npn13G2  Nx=2
 xrph  hx   gnd  gnd       rppd     w=2u    l=16.9u b=0
+
+* Collector-base clamp, emitter on base, holds the helper's reverse Vbe
+* near 0.7 V while a falling vcc drags x below hx
+xqcl  x    hx   hx   gnd  npn13G2  Nx=4
 
 * 16 times the feed, RG and gate-coil path, as the base currents are.
 * Part rsil, so the disable lift grows with temperature.

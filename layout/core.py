@@ -597,7 +597,7 @@ UNIT_WIDTH = 16.0
 UNIT_PITCH = 18.0
 
 # Finger patterns
-MIRROR_DRAINS    = 33
+MIRROR_DRAINS    = 31
 MIRROR_REFERENCE = (4, 12, 20, 28)   # xmp1 drains among them, the rest are xmp2
 LIFT_FINGERS     = 16
 
@@ -765,6 +765,20 @@ def draw_bias(sizes, npn):
     rect(cell, "metal1", follower[0] - 1.0, ROW2 + 4.2, follower[-1] + 1.0, ROW2 + 5.2)
     channel.pin("vcc", follower[-1] + 0.4, ROW2 + 4.7)
 
+    # Clamp xqcl, collectors on x, bases and emitters on hx
+    clamp = [130.0 + i * NPN_PITCH for i in range(4)]
+    for cx in clamp:
+        npn_at(cell, npn, cx, ROW1)
+        collector_riser(cell, cx, ROW1, ROW1 + 3.5)
+    rect(cell, "metal1", clamp[0] - 1.0, ROW1 + 2.5, clamp[-1] + 1.0, ROW1 + 3.5)
+    channel.pin("x", (clamp[1] + clamp[2]) / 2, ROW1 + 3.0)
+    base_bus(clamp, clamp[0] - 3.2, clamp[-1])
+    channel.pin("hx", clamp[0] - 2.8, ROW1 - 4.7)
+    for cx in clamp:
+        emitter_stub(cell, cx, ROW1, ROW1 - 7.0)
+    rect(cell, "metal2", clamp[0], ROW1 - 7.0, clamp[-1] + 1.5, ROW1 - 6.2)
+    channel.pin("hx", clamp[-1] - 1.6, ROW1 - 6.6, "metal2")
+
     # Short resistors, bottom heads on the ground rail where they are gnd
     x = 178.0
     for _, width, length, bottom_net, top_net in SHORT:
@@ -931,7 +945,7 @@ def plate_pad(cell, top, x, y):
 def draw_capacitors(cell, channel, sizes, y):
     """Two rows of MIMs over the devices, plates of one net on one Metal5."""
     # Row over the devices: xcc and xchb on a vcc plate, xctp on vcas
-    cc_top, cc_plate = mim(cell, 33.0, y, 64.0)
+    cc_top, cc_plate = mim(cell, 33.0, y, 52.26)
     hb_top, hb_plate = mim(cell, 99.0, y, 36.0)
     rect(cell, "metal5", cc_plate[2] - 1.0, y, hb_plate[0] + 1.0, y + 36.0)
     ctp, ctp_plate = mim_grid(cell, 141.0, y, 58.0, 2, 1)
@@ -942,15 +956,19 @@ def draw_capacitors(cell, channel, sizes, y):
     channel.pin("vcc", 80.0, 0, "metal5", pad=(79.75, cc_plate[1], 80.25, cc_plate[1] + 0.5))
     channel.pin("vcas", 190.0, 0, "metal5", pad=(189.75, ctp_plate[1], 190.25, ctp_plate[1] + 0.5))
 
-    # Upper row: xcen and CG on a gnd plate
+    # Upper row: xcen, CG and xccg on a gnd plate
     upper = y + 64.0 + 2 * MIM_M5 + 5.0
     en_top, en_plate = mim(cell, 33.0, upper, 20.0)
     side = sizes["cg_side"]
     cg, cg_plate = mim_grid(cell, 56.0, upper, side, sizes["cg_units"], 1)
     rect(cell, "metal5", en_plate[2] - 1.0, upper, cg_plate[0] + 1.0, upper + 20.0)
+    ccg_top, ccg_plate = mim(cell, cg_plate[2] + 3.0, upper, 36.95)
+    rect(cell, "metal5", cg_plate[2] - 1.0, upper, ccg_plate[0] + 1.0, upper + 36.95)
     pads = upper - MIM_M5 - 1.5
     channel.pin("enhi", 27.5, 0, "topmetal1", pad=plate_pad(cell, en_top, 27.5, pads))
     channel.pin("vgb", 105.0, 0, "topmetal1", pad=plate_pad(cell, cg[0, 0][0], 105.0, pads))
+    ccg_x = snap((ccg_top[0] + ccg_top[2]) / 2)
+    channel.pin("x", ccg_x, 0, "topmetal1", pad=plate_pad(cell, ccg_top, ccg_x, pads))
     channel.pin("gnd", 172.0, 0, "metal5", pad=(171.75, cg_plate[1], 172.25, cg_plate[1] + 0.5))
 
 

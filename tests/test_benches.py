@@ -23,6 +23,10 @@ INPUT_VCE   = [0.82, 0.84, 0.86, 0.88]
 BIAS_VCE    = [0.62, 0.71, 0.50, 1.10, 0.83, 0.79, 0.77, 0.81, 0.80, 1.38]
 BUMP        = 1.0
 
+# Fixed Vbe of the cell stand-ins in the benches' order, and the dip on one
+CELL_VBE    = [0.80, 0.81, 0.82, 0.83, 0.84, 0.85, 0.86, 0.87]
+DIP         = 1.5
+
 
 #==============================================================================
 # Deck assembly and figures
@@ -119,7 +123,8 @@ def test_every_bench_prints_figures():
     assert {"settle_ns", "supply_mw", "kick_overshoot_pct", "vce_max_v",
             "vce_min_on_v", "bias_vce_max_v",
             "iref_step_pct"} <= set(figure_names("enable"))
-    assert figure_names("powerup") == ["powerup_vce_max_v", "powerup_settle_ns"]
+    assert figure_names("powerup") == ["powerup_vce_max_v", "powerup_settle_ns",
+                                       "powerup_vbe_reverse_v"]
     assert {"supply_mw", "vce_max_v", "vce_min_v", "vce_min_cascode_v",
             "vce_min_input_v"} <= set(figure_names("eye"))
 
@@ -486,6 +491,51 @@ def test_missing_bias_node_fails(node, tmp_path):
         simulate("enable", stand_in, tmp_path / "run")
 
 
+def enable_vbe():
+    """x - hx is 1.36 V less hx, which sits at 0.6 V from 1.7 us."""
+    return CELL_VBE + [0.85, 0.86, 1.36 - 0.60, 0.99, 0.83, 0.79, 0.77, 0.81, 0.80, 0.88]
+
+
+def test_enable_vbe_without_dip(tmp_path):
+    result = simulate("enable", "bench_enable", tmp_path)
+    assert result["vbe_reverse_v"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("device", range(18))
+def test_enable_vbe(device, tmp_path):
+    # Even devices dip while the bias turns off, odd ones at the end of the run
+    at = "1.8u" if device % 2 == 0 else "2.675u"
+    result = simulate("enable", "bench_enable", tmp_path,
+                      dip_device=device, dip=DIP, dip_at=at)
+    assert result["vbe_reverse_v"] == pytest.approx(DIP - enable_vbe()[device], abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 1.2), (1.2, 1.5)])
+def test_enable_vbe_picks_worst(first, second, tmp_path):
+    # An input device against the replica cascode, in both orders
+    result = simulate("enable", "bench_enable", tmp_path, dip_device=6, dip=first,
+                      dip2_device=8, dip2=second)
+    vbe = enable_vbe()
+    assert result["vbe_reverse_v"] == pytest.approx(max(first - vbe[6], second - vbe[8]),
+                                                    abs=1e-4)
+
+
+@pytest.mark.parametrize("line, node", [("bg2 ", "xdut.g2"), ("brb ", "xbias.rb")])
+def test_missing_base_node_fails(line, node, tmp_path):
+    stand_in = without("bench_enable", line, tmp_path)
+    with pytest.raises(kit.SimulationError, match=re.escape(node)):
+        simulate("enable", stand_in, tmp_path / "run")
+
+
+def test_off_state_supply(tmp_path):
+    # 249.5 ohm and 2 mA behind the bench's 0.5 ohm feed
+    vdd = kit.corners()["tt"]["vdd"]
+    vcc = (vdd - 0.5 * 2e-3) / (1 + 0.5 / 249.5)
+    result = simulate("enable", "bench_enable", tmp_path)
+    assert result["supply_off_ua"] == pytest.approx((vcc / 249.5 + 2e-3) * 1e6, abs=0.1)
+    assert result["supply_mw"] == pytest.approx(25.0, abs=1e-3)
+
+
 def step_mean(step, tau):
     """Mean over 1.41 to 1.445 us of a rise by step from 1.3 us."""
     return step * (1 - tau / 35e-9 * (math.exp(-110e-9 / tau) - math.exp(-145e-9 / tau)))
@@ -510,6 +560,7 @@ def test_iref_step(ref_step, last_step, tau, tmp_path):
 #==============================================================================
 
 COPIES   = ["fh", "fr", "sh", "sr", "fl"]
+FALLING  = ["fd", "sd"]
 RAMP_END = {"fh": 20e-9, "fr": 20e-9, "sh": 1.01e-6, "sr": 1.01e-6, "fl": 520e-9}
 
 
@@ -599,7 +650,45 @@ def test_powerup_vce_of_late_copy(device, at, tmp_path):
     assert result["powerup_vce_max_v"] == pytest.approx(POWERUP_VCE[device] + BUMP, abs=1e-4)
 
 
-@pytest.mark.parametrize("line, node", [("bd4 ", "xamp.d4"), ("bhb ", "xbias.hb")])
+def powerup_vbe(vcc):
+    """x - hx and hb - hc follow vcc in the power-up stand-in."""
+    bias = [0.85, 0.86, 1.36 - (vcc - 1.60), 3.49 - vcc, 0.83, 0.79, 0.77, 0.81, 0.80, 0.88]
+    return CELL_VBE + bias
+
+
+def test_powerup_vbe_without_dip(tmp_path):
+    result = simulate("powerup", "bench_powerup", tmp_path)
+    assert result["powerup_vbe_reverse_v"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("device", range(18))
+def test_powerup_vbe(device, tmp_path):
+    # Device k dips on copy k mod 7, at 300 ns or, on the falling copies
+    # once they are told apart, at 1.2 us. x - hx and hb - hc dip on xfh at
+    # full supply.
+    copy = 0 if device in (10, 11) else device % 7
+    at = "1.2u" if copy >= 5 else "300n"
+    result = simulate("powerup", "bench_powerup", tmp_path, dip_copy=copy,
+                      dip_device=device, dip=DIP, dip_at=at)
+    expected = DIP - powerup_vbe(kit.corners()["tt"]["vdd"])[device]
+    assert result["powerup_vbe_reverse_v"] == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 1.2), (1.2, 1.5)])
+def test_powerup_vbe_picks_worst(first, second, tmp_path):
+    # Cell 2's cascode on the slow fall against the helper supply's diode on
+    # the ramped copy, in both orders
+    result = simulate("powerup", "bench_powerup", tmp_path,
+                      dip_copy=(COPIES + FALLING).index("sd"), dip_device=1, dip=first, dip_at="1.2u",
+                      dip2_copy=COPIES.index("fr"), dip2_device=13, dip2=second,
+                      dip2_at="300n")
+    vbe = powerup_vbe(kit.corners()["tt"]["vdd"])
+    expected = max(first - vbe[1], second - vbe[13])
+    assert result["powerup_vbe_reverse_v"] == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("line, node", [("bd4 ", "xamp.d4"), ("bhb ", "xbias.hb"),
+                                        ("bg3 ", "xamp.g3"), ("bqxb ", "xbias.qxb")])
 def test_missing_powerup_node_fails(line, node, tmp_path):
     stand_in = without("bench_powerup", line, tmp_path)
     with pytest.raises(kit.SimulationError, match=re.escape(node)):
