@@ -40,8 +40,9 @@ VARIABLES = [
     # RD sets the drop of the choke and its rppd, so it stays near the 0.58 V
     # of the bias budget
     Variable("rd", 45.0, 55.0, log=False),
-    # vgb stiff from 30 MHz (design review, finding 5)
-    Variable("cg", 15e-12, 25e-12),
+    # MIM part of CG. With the HV nmos rows of rl_bias (about 18 pF) vgb is
+    # stiff from 30 MHz (design review, finding 5).
+    Variable("cg", 1.5e-12, 8e-12),
 ]
 
 # Constant-k first cut (m = 0.6) from which every run starts
@@ -51,7 +52,7 @@ START = {
     "ctg": 85e-15, "ctd": 110e-15,
     "m_input": 0.6, "m_gate_end": 0.6, "m_drain_back": 0.6, "m_output": 0.6,
     "ca_port_level": 0.5, "ca_gate_level": 0.5, "ca_back_level": 0.5,
-    "rg": 50.0, "rd": 50.0, "cg": 20e-12,
+    "rg": 50.0, "rd": 50.0, "cg": 4e-12,
 }
 START_VARIANT = "nx4_re16p0"
 

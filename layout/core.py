@@ -73,6 +73,7 @@ DECAP_DAMPED = 5
 DECAP_DIRECT = 2
 DECAP_PITCH = 25.0
 DECAP_RAIL = 3.0     # rail beyond the last strip, onto the gnd bar
+BYPASS_ROWS = 2      # HV nmos rows of CG in rl_bias
 
 # Choke-branch rppd units of rl_dterm, stacked head to head
 CHOKE_UNIT_PITCH = 3.0
@@ -854,7 +855,8 @@ def draw_bias(sizes, npn):
     draw_nmos(cell, channel, top_row)
     draw_pmos(cell, channel, top_row)
     draw_bank(cell, channel)
-    draw_capacitors(cell, channel, sizes, top_row + 18.2)
+    capacitors_top = draw_capacitors(cell, channel, sizes, top_row + 18.2)
+    draw_gate_bypass(cell, channel, capacitors_top + 4.0)
     channel.finish()
 
     for net in ("vgb", "vcas"):
@@ -1027,7 +1029,35 @@ def draw_capacitors(cell, channel, sizes, y):
     channel.pin("vgb", 105.0, 0, "topmetal1", pad=plate_pad(cell, cg[0, 0][0], 105.0, pads))
     ccg_x = snap((ccg_top[0] + ccg_top[2]) / 2)
     channel.pin("x", ccg_x, 0, "topmetal1", pad=plate_pad(cell, ccg_top, ccg_x, pads))
-    channel.pin("gnd", 172.0, 0, "metal5", pad=(171.75, cg_plate[1], 172.25, cg_plate[1] + 0.5))
+    ground_x = snap(ccg_plate[2] - 4.0)
+    channel.pin("gnd", ground_x, 0, "metal5",
+                pad=(ground_x - 0.25, ccg_plate[1], ground_x + 0.25, ccg_plate[1] + 0.5))
+    return max(cg_plate[3], ccg_plate[3], en_plate[3])
+
+
+# Left end of the CG rows, so their vgb pad sits on the CG pin's column
+BYPASS_X = 109.0
+BYPASS_PAD = 105.0
+
+
+def draw_gate_bypass(cell, channel, y):
+    """HV nmos rows of CG above the capacitors, gates on vgb, rails on gnd."""
+    gate_to = BYPASS_PAD + PAD / 2
+    buses, rails = [], []
+    for row in range(BYPASS_ROWS):
+        bus, rail = decoupling_row(cell, BYPASS_X, y + row * DECAP_PITCH, gate_to)
+        buses.append(bus)
+        rails.append(rail)
+    right = rails[0][2]
+    rect(cell, "thickox", BYPASS_X - 0.7, y - 1.6, right - DECAP_RAIL + 0.7, rails[-1][3] + 0.4)
+
+    # Gate buses joined at the left, rails at the right, one pin each
+    vgb = rect(cell, "metal1", gate_to - PAD, y - PAD, gate_to, buses[-1][3])
+    rect(cell, "metal1", right - 2.6, rails[0][1], right, rails[-1][3])
+    channel.pin("vgb", BYPASS_PAD, 0, "metal1", pad=(vgb[0], vgb[1], vgb[2], vgb[1] + PAD))
+    ground = (right - PAD, rails[0][1] - 1.2, right, rails[0][1] - 1.2 + PAD)
+    rect(cell, "metal1", *ground)
+    channel.pin("gnd", right - PAD / 2, 0, "metal1", pad=ground)
 
 
 #==============================================================================
