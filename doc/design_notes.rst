@@ -1219,3 +1219,141 @@ then no longer held at AC ground and the amplifier goes unstable: mu fell to
 -0.65 at tt in ngspice (row mu_min), and the model, built from the faulted
 cell's extraction, read -0.649 against its 1.015 without the fault (design of
 section 1.18, ``python3 -m ladder model --corner tt`` on a patched copy).
+
+7. Drain back end and vcc decoupling
+====================================
+
+The choke no longer carries the whole of RD. Two rppd units inside rl_dterm
+(xrch1, xrch2, from the line to the port ch) carry 45% of RD, and the choke
+from ch to vcc carries the other 55% in its own series resistance. CD stays
+Lch / RD^2, so the back end is still constant resistance. The values below
+were set from the rd of runs/anneal/winner_tt.toml with the package's own
+drawn-size functions, not by a new anneal, so the record's cost and figure
+tables are those of the earlier design.
+
+======================================  ==========  ==========
+Value                                   Before      Now
+======================================  ==========  ==========
+Lch                                     9.542 nH    5.251 nH
+CD side                                 52.53 um    38.94 um
+Choke-branch rppd, two units            none        18.52 um wide, 10.79 ohm each
+MIM of rl_dterm                         49,425 um2  1,520 um2
+MIM of rl_amp, layout script            148,073 um2 100,168 um2
+======================================  ==========  ==========
+
+7.1 Choke share of RD
+---------------------
+
+A smaller share makes the drain DC less sensitive to the coil's real DC
+resistance, which is below its 8 GHz value. It also moves the back end's
+crossover (RD / 2 pi Lch) up the band. The cascade of the corner-aware
+flow, at the five scoring places, gave the largest group-delay variation
+at slow_cold as 25.59 ps at a share of 0.25, 24.74 ps at 0.5, 24.26 ps at
+0.55 and 23.59 ps at 0.6, and the largest S22 at fast_hot as -10.35,
+-9.64, -9.52 and -9.38 dB. ngspice on the extracted core at a share of
+0.25 read 25.06 to 25.12 ps at slow_cold, past the 25 ps limit. The share
+is 0.55, which keeps the delay inside the limit and S22 near its earlier
+figure.
+
+7.2 rppd current rating
+-----------------------
+
+rppd is rated for 1.2 mA per um of width for 11 years at 105 C (process
+specification, section 2.8). The enable bench gave at most 3.06 mA a cell,
+12.3 mA in all, at slow_cold, 105 C, 2.375 V. Each choke-branch unit is
+therefore kept at 12 um or wider, which drawn.drawn() refuses to go under,
+and the present units are 18.52 um (22 mA). The units sit in series
+because the cascade models rppd only at 0.5 um length.
+
+7.3 Extraction renames the inner nets of the choke branch
+---------------------------------------------------------
+
+Magic named the nets between the rppd units net_..., so the cascade found
+no rppd between line and rc1. The units are now found by following the
+chain of rppd from line to ch, whatever its inner nets are called.
+
+7.4 vcc decoupling on HV nmos
+-----------------------------
+
+The 8 damped and 4 direct MIM squares are now seven rows of 28 sg13_hv_nmos
+fingers (20 um by 4 um), gate on vdmp or vcc and drain, source and bulk on
+gnd, in strong inversion at every corner. One finger is 0.348, 0.360 and
+0.372 pF at slow_cold, tt and fast_hot (ngspice at the corner's supply and
+1 GHz), so five rows give 50 pF behind the 4.4 ohm damping rppd and two
+give 20 pF direct.
+
+The kit models each instance's gate with a fixed resistance (rgo, 35 ohm,
+near 44 ohm in all at 20 by 4 um) whatever its width or finger count.
+Extraction gives one device a finger, so a row entered as one instance
+with ng = 28 would simulate 28 times stiffer as drawn than as schematic.
+Each row is entered as one finger with m = 28, which ngspice and the
+extraction then read alike (0.87 ohm for 50 fingers). The damped bank
+adds about 0.3 ohm to the damping and the direct bank about 0.8 ohm. The
+kit's model is quasi-static and leaves out the channel resistance; at
+4 um length it is of the order of 0.1 ohm a row.
+
+The cascade and the model take each MOS capacitor from ngspice at its
+corner's supply and temperature (characterise.mos_capacitor), as series
+resistance and capacitance on a log grid, and the cascade still matched
+ngspice to within 5e-5 in S (tests/test_cascade.py).
+
+7.5 Coil model parameters
+-------------------------
+
+top/rl_coil.spice holds coil_lscale, coil_q and choke_rscale, whose
+defaults give the earlier model. Sign-off writes a corner's params in the
+header and again after the bench, so a corner's value overrides the
+default; a probe corner with coil_q = 8 moved mu at slow_cold, 105 C,
+2.375 V from 1.0138 to 1.0173. A plain deck with the .param before the
+include keeps the default, because ngspice keeps the last definition.
+runs/coil/coil.toml holds the tolerance corners.
+
+7.6 Figures of the amplifier
+----------------------------
+
+The figures come from ``signoff sim signoff/resonant_ladder.toml BENCH
+--corner NAME --at vdd=V --at temp=T``, one place a run, on the extracted
+layout of all five blocks with rl_dterm as drawn here (2026-12-23, about
+10:35 to 11:55). The worst of the four supply and temperature extremes of
+each corner is given.
+
+==========================  ==========  ==========  ==========  ===========
+Figure                      tt          slow_cold   fast_hot    Limit
+==========================  ==========  ==========  ==========  ===========
+Mean S21                    9.118 dB    8.299 dB    9.885 dB    7 dB min
+Ripple                      1.150 dB    1.803 dB    0.976 dB    3 dB max
+S11                         -10.58 dB   -10.84 dB   -9.42 dB    -8 dB max
+S22                         -11.80 dB   -12.44 dB   -9.79 dB    -8 dB max
+Group-delay variation       21.01 ps    23.24 ps    20.97 ps    25 ps max
+mu                          1.0143      1.0138      1.0144      1 min
+Mean S21, 8 samples         8.583 dB    7.779 dB    9.347 dB    7 dB min
+Ripple, 8 samples           1.204 dB    1.995 dB    1.020 dB    3 dB max
+==========================  ==========  ==========  ==========  ===========
+
+7.7 Coil tolerance runs
+-----------------------
+
+``signoff sim runs/coil/coil.toml sparam --corner NAME``, one place a run,
+on the same layout. Each line is the worst over the four supply and
+temperature extremes.
+
+=========================  ========  ========  =========  =========  ========  ======
+Corner                     S21 dB    Ripple    S11 dB     S22 dB     GD ps     mu
+=========================  ========  ========  =========  =========  ========  ======
+choke_half_slow_cold       8.373     1.849     -10.83     -12.38     21.93     1.014
+choke_half_fast_hot        9.961     1.087     -9.40      -9.79      23.41     1.014
+choke_full_slow_cold       8.299     1.803     -10.84     -12.44     23.24     1.014
+choke_full_fast_hot        9.885     0.976     -9.42      -9.79      20.97     1.014
+coil_l105_q8_slow_cold     8.206     2.121     -11.29     -12.98     28.23     1.016
+coil_l105_q8_fast_hot      9.851     1.067     -9.59      -10.03     25.32     1.018
+coil_l105_q12_slow_cold    8.612     1.484     -11.27     -13.06     25.06     1.011
+coil_l105_q12_fast_hot     10.210    1.003     -9.45      -9.76      25.37     1.012
+coil_l095_q8_slow_cold     7.921     2.260     -10.40     -11.83     22.69     1.018
+coil_l095_q8_fast_hot      9.507     1.342     -9.38      -9.83      17.23     1.018
+coil_l095_q12_slow_cold    8.291     1.675     -10.35     -11.82     19.73     1.012
+coil_l095_q12_fast_hot     9.837     0.995     -9.29      -9.62      17.13     1.012
+=========================  ========  ========  =========  =========  ========  ======
+
+Every coil 5% above its value puts the group-delay variation past 25 ps
+at both kit corners, at Q 8 and at Q 12. The other rows hold in every
+tolerance corner.

@@ -405,3 +405,42 @@ def test_cascade_follows_the_drain_path_of_the_bias(bias_path_runs):
     moved = np.moveaxis(spice["drawn"].s - spice["cut"].s, 0, -1)
     assert np.max(np.abs(moved[1, 1])) > 5e-3
     assert np.max(np.abs((with_path - without) - moved)) < 0.1 * np.max(np.abs(moved))
+
+
+#==============================================================================
+# HV MOS capacitors of rl_dterm
+#==============================================================================
+
+def test_mos_capacitor_follows_its_size():
+    omega = 2 * np.pi * np.array([1e9, 16e9])
+    params = {"w": 20e-6, "l": 4e-6}
+    single = netlist.Device("xm", ["gnd", "vcc", "gnd", "gnd"], "sg13_hv_nmos", params)
+    double = netlist.Device("xm", ["gnd", "vcc", "gnd", "gnd"], "sg13_hv_nmos",
+                            dict(params, m=2))
+    one = characterise.mos_admittance(single, omega, "tt")
+    two = characterise.mos_admittance(double, omega, "tt")
+    # Thick oxide near 4.5 fF/um2 over 80 um2 of gate
+    capacitance = (1 / (1 / one).imag / -omega)
+    assert np.all((capacitance > 0.3e-12) & (capacitance < 0.42e-12))
+    assert np.allclose((1 / two).imag, 0.5 * (1 / one).imag, rtol=1e-3)
+    assert np.allclose((1 / two).real, 0.5 * (1 / one).real, rtol=1e-3)
+    assert np.all((1 / one).real > 0)
+
+
+def test_mos_capacitor_refuses_other_wiring_and_frequencies():
+    params = {"w": 20e-6, "l": 4e-6}
+    wired = netlist.Device("xm", ["vcc", "vcc", "gnd", "gnd"], "sg13_hv_nmos", params)
+    with pytest.raises(characterise.CellError, match="not a MOS capacitor"):
+        characterise.mos_admittance(wired, np.array([2 * np.pi * 1e9]), "tt")
+    grounded = netlist.Device("xm", ["gnd", "gnd", "gnd", "gnd"], "sg13_hv_nmos", params)
+    with pytest.raises(characterise.CellError, match="not a MOS capacitor"):
+        characterise.mos_key(grounded)
+    good = netlist.Device("xm", ["gnd", "vcc", "gnd", "gnd"], "sg13_hv_nmos", params)
+    with pytest.raises(characterise.CellError, match="beyond the MOS grid"):
+        characterise.mos_admittance(good, np.array([2 * np.pi * 2e11]), "tt")
+
+
+def test_garbled_mos_run_fails(tmp_path):
+    (tmp_path / "mos_capacitor.txt").write_text("1e7 nan\n")
+    with pytest.raises(characterise.CellError):
+        characterise.read_columns(tmp_path / "mos_capacitor.txt", 3, 401)
