@@ -1231,15 +1231,16 @@ were set from the rd of runs/anneal/winner_tt.toml with the package's own
 drawn-size functions, not by a new anneal, so the record's cost and figure
 tables are those of the earlier design.
 
-======================================  ==========  ==========
-Value                                   Before      Now
-======================================  ==========  ==========
-Lch                                     9.542 nH    5.251 nH
-CD side                                 52.53 um    38.94 um
-Choke-branch rppd, two units            none        18.52 um wide, 10.79 ohm each
-MIM of rl_dterm                         49,425 um2  1,520 um2
-MIM of rl_amp, layout script            148,073 um2 100,168 um2
-======================================  ==========  ==========
+======================================  ============  ============
+Value                                   Before        Now
+======================================  ============  ============
+Lch                                     9.542 nH      5.251 nH
+CD side                                 52.53 um      38.94 um
+Choke-branch rppd unit width, two       none          18.52 um
+Choke-branch rppd unit resistance       none          10.79 ohm
+MIM of rl_dterm                         49,425 um2    1,520 um2
+MIM of rl_amp, layout script            148,073 um2   100,168 um2
+======================================  ============  ============
 
 7.1 Choke share of RD
 ---------------------
