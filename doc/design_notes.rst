@@ -1358,3 +1358,21 @@ coil_l095_q12_fast_hot     9.837     0.995     -9.29      -9.62      17.13     1
 Every coil 5% above its value puts the group-delay variation past 25 ps
 at both kit corners, at Q 8 and at Q 12. The other rows hold in every
 tolerance corner.
+
+The eye bench gave the following at the places where the tolerances bite,
+``signoff sim runs/coil/coil.toml eye --corner NAME --at vdd=V --at temp=T``
+on the same layout. Supply power is a tt row and is left out.
+
+========================================  ==========  =========  ============  =========
+Corner and place                          Eye height  Width      Largest Vce   Least Vce
+========================================  ==========  =========  ============  =========
+choke_half_slow_cold, 2.625 V, 105 C      439.5 mV    0.898 UI   1.445 V       0.747 V
+choke_half_fast_hot, 2.625 V, -40 C       523.7 mV    0.876 UI   1.423 V       0.528 V
+coil_l105_q8_slow_cold, 2.375 V, 105 C    473.7 mV    0.895 UI   1.277 V       0.397 V
+coil_l095_q8_slow_cold, 2.375 V, 105 C    466.8 mV    0.897 UI   1.287 V       0.416 V
+========================================  ==========  =========  ============  =========
+
+With half the choke's resistance the largest cell Vce stays under 1.5 V,
+against 1.554 V when the choke carried all of RD. At Q 8 with every coil
+5% high, the input device falls to 0.397 V, under the 0.4 V of row
+vce_min_signal (0.383 V before).
