@@ -1331,6 +1331,27 @@ Mean S21, 8 samples         8.583 dB    7.779 dB    9.347 dB    7 dB min
 Ripple, 8 samples           1.204 dB    1.995 dB    1.020 dB    3 dB max
 ==========================  ==========  ==========  ==========  ===========
 
+The eye and enable benches were run at tt (2.5 V, 27 C), at slow_cold
+(2.375 V, 105 C, and for the eye also 2.625 V, 105 C) and at fast_hot
+(2.625 V, -40 C), one place each, in the same way. The slow_cold column
+gives the worse of its two eye places.
+
+==============================  ==========  ==========  ==========  ==============
+Figure                          tt          slow_cold   fast_hot    Limit
+==============================  ==========  ==========  ==========  ==============
+Eye height                      526.0 mV    472.4 mV    589.3 mV    250 mV min
+Eye width                       0.889 UI    0.902 UI    0.894 UI    0.7 UI min
+Largest cell Vce, PRBS7         1.289 V     1.339 V     1.282 V     1.5 V max
+Least cell Vce, PRBS7           0.603 V     0.444 V     0.461 V     0.4 V min
+Supply power, PRBS7             39.65 mW                            40 mW max, tt
+Supply power, quiescent         33.51 mW                            40 mW max, tt
+Settling after enable           28.2 ns     32.8 ns     24.6 ns     50 ns max
+Largest cell Vce, enable run    1.396 V     1.377 V     1.375 V     1.5 V max
+Largest bias Vce                1.215 V     1.192 V     1.324 V     1.5 V max
+Bias-loop kick                  14.8%       12.5%       16.7%       20% max
+Cell current for 10% iref       9.54%       9.68%       9.38%       8 to 12%
+==============================  ==========  ==========  ==========  ==============
+
 7.7 Coil tolerance runs
 -----------------------
 
