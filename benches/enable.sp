@@ -30,19 +30,11 @@ rl_amp enable testbench
 *==============================================================================
 * Supply feed, reference and enable
 *==============================================================================
-* Package and rail: 1 nH and 0.5 ohm
 vsup  sup   0     {vdd}
-rfeed sup   vf    0.5
-lfeed vf    vcc   1n
-
-* Reference current into the iref pin
-.param reference = 100u
-iref  0     iref  {reference}
-rref  iref  0     1meg
+.include benches/feed.spice
 
 ven   enx   0     pwl(0 0 {t_on} 0 {t_on+edge} {ven} {t_high} {ven}
 +                     {t_high+edge} {vdd} {t_off} {vdd} {t_off+edge} 0)
-ren   enx   en    1k
 
 * Kicks: 100 uA into vgb, a tenth of the reference into iref. rl_amp has
 * no vgb port, so the vgb kick reaches the net by its hierarchical name.

@@ -15,18 +15,10 @@ rl_amp eye testbench
 *==============================================================================
 * Supply feed, reference and enable
 *==============================================================================
-* Package and rail: 1 nH and 0.5 ohm
 vsup  sup   0     {vdd}
-rfeed sup   vf    0.5
-lfeed vf    vcc   1n
-
-* Reference current into the iref pin
-.param reference = 100u
-iref  0     iref  {reference}
-rref  iref  0     1meg
+.include benches/feed.spice
 
 ven   enx   0     {ven}
-ren   enx   en    1k
 
 *==============================================================================
 * Ports and device
@@ -44,9 +36,7 @@ xdut  in out vcc 0 iref en rl_amp
 *==============================================================================
 * Analysis
 *==============================================================================
-* Start the operating point near the enabled bias, which the bias loop and
-* the HBT self-heating otherwise make hard to find when cold
-.nodeset v(xdut.xbias.x)=1.75 v(xdut.xbias.hx)=0.9 v(xdut.vcas)=1.65
+.include benches/nodeset.spice
 
 * Three pattern periods of 12.7 ns. The first covers the settling of the
 * bias and the port blocks (5 ns each) and is left out of every figure

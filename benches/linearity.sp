@@ -12,16 +12,10 @@ rl_amp linearity testbench
 *==============================================================================
 * Supply feed, reference and enable
 *==============================================================================
-* Package and rail: 1 nH and 0.5 ohm
 vsup  sup   0     {vdd}
-rfeed sup   vf    0.5
-lfeed vf    vcc   1n
-
-iref  0     iref  100u
-rref  iref  0     1meg
+.include benches/feed.spice
 
 ven   enx   0     {ven}
-ren   enx   en    1k
 
 *==============================================================================
 * Ports and device
@@ -38,7 +32,7 @@ xdut  in out vcc 0 iref en rl_amp
 *==============================================================================
 * Analysis
 *==============================================================================
-.nodeset v(xdut.xbias.x)=1.75 v(xdut.xbias.hx)=0.9 v(xdut.vcas)=1.65
+.include benches/nodeset.spice
 .options method=gear
 .control
 save v(out)

@@ -13,12 +13,8 @@ rl_amp noise testbench
 * Supply feed and bias
 *==============================================================================
 vsup  sup   0     {vdd}
-rfeed sup   vf    0.5
-lfeed vf    vcc   1n
-iref  0     iref  100u
-rref  iref  0     1meg
+.include benches/feed.spice
 ven   enx   0     {ven}
-ren   enx   en    1k
 
 *==============================================================================
 * Source and load
@@ -34,9 +30,7 @@ xdut  in out vcc 0 iref en rl_amp
 *==============================================================================
 * Analysis
 *==============================================================================
-* Start the operating point near the enabled bias, which the bias loop and
-* the HBT self-heating otherwise make hard to find when cold
-.nodeset v(xdut.xbias.x)=1.75 v(xdut.xbias.hx)=0.9 v(xdut.vcas)=1.65
+.include benches/nodeset.spice
 
 .noise v(out) vsrc lin 1 8e9 8e9
 

@@ -12,14 +12,9 @@ rl_amp sparam testbench
 *==============================================================================
 * Supply feed and bias
 *==============================================================================
-* Package and rail: 1 nH and 0.5 ohm
 vsup  sup   0     {vdd}
-rfeed sup   vf    0.5
-lfeed vf    vcc   1n
-iref  0     iref  100u
-rref  iref  0     1meg
+.include benches/feed.spice
 ven   enx   0     {ven}
-ren   enx   en    1k
 
 *==============================================================================
 * Ports
@@ -32,9 +27,7 @@ xdut  in out vcc 0 iref en rl_amp
 *==============================================================================
 * Analysis
 *==============================================================================
-* Start the operating point near the enabled bias, which the bias loop and
-* the HBT self-heating otherwise make hard to find when cold
-.nodeset v(xdut.xbias.x)=1.75 v(xdut.xbias.hx)=0.9 v(xdut.vcas)=1.65
+.include benches/nodeset.spice
 
 * 50 MHz steps land on 1, 16 and 20 GHz, so each window holds its edges
 .control

@@ -16,14 +16,9 @@ rl_amp supply rejection testbench
 * 1 ns at 20 ns for the step response. Package and rail: 1 nH and 0.5 ohm.
 .param t_step = 20n
 vsup  sup   0     dc {vdd} ac 1 pwl(0 {vdd} {t_step} {vdd} {t_step+1n} {vdd+0.25})
-rfeed sup   vf    0.5
-lfeed vf    vcc   1n
-
-iref  0     iref  100u
-rref  iref  0     1meg
+.include benches/feed.spice
 
 ven   enx   0     {ven}
-ren   enx   en    1k
 
 *==============================================================================
 * Ports and device
@@ -36,7 +31,7 @@ xdut  in out vcc 0 iref en rl_amp
 *==============================================================================
 * Analysis
 *==============================================================================
-.nodeset v(xdut.xbias.x)=1.75 v(xdut.xbias.hx)=0.9 v(xdut.vcas)=1.65
+.include benches/nodeset.spice
 .options method=gear
 .control
 save v(out) v(sup) v(xdut.xc1.e) v(xdut.xc2.e) v(xdut.xc3.e) v(xdut.xc4.e)

@@ -315,18 +315,15 @@ def characterise_path(bias_path, corner_name, workdir, header=None):
 # Amplifier at its bias
 #==============================================================================
 
-# The benches' supply feed, reference and enable, around rl_amp
-BENCH_SUPPLY = """\
-vsup  sup   0     {vdd}
-rfeed sup   vf    0.5
-lfeed vf    vcc   1n
-iref  0     iref  100u
-rref  iref  0     1meg
-ven   enx   0     {ven}
-ren   enx   en    1k
+# The benches' supply feed, reference and enable, around rl_amp, and the
+# starting point of the enabled bias
+FEED = kit.ROOT / "benches" / "feed.spice"
+BENCH_SUPPLY = f"""\
+vsup  sup   0     {{vdd}}
+ven   enx   0     {{ven}}
+.include {FEED}
 """
-
-NODESET = ".nodeset v(xdut.xbias.x)=1.75 v(xdut.xbias.hx)=0.9 v(xdut.vcas)=1.65"
+NODESET = f".include {kit.ROOT / 'benches' / 'nodeset.spice'}"
 
 AMP_DECK = """\
 * rl_amp operating point and S-parameters

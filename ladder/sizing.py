@@ -124,7 +124,7 @@ class Prepared:
 
 def feed_resistance():
     """Series resistance of the bench supply feed around the amplifier run."""
-    for line in characterise.BENCH_SUPPLY.splitlines():
+    for line in characterise.FEED.read_text().splitlines():
         words = line.split()
         if len(words) == 4 and words[0] == "rfeed":
             return float(words[3])
