@@ -8,7 +8,8 @@ rl_bias cell headroom testbench
 * Supply, reference and enable
 *==============================================================================
 vsup  vcc   0     {vdd}
-iref  0     iref  100u
+.param reference = 100u
+iref  0     iref  {reference}
 rref  iref  0     1meg
 ven   enx   0     {ven}
 ren   enx   en    1k

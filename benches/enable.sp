@@ -35,21 +35,23 @@ vsup  sup   0     {vdd}
 rfeed sup   vf    0.5
 lfeed vf    vcc   1n
 
-iref  0     iref  100u
+* Reference current into the iref pin
+.param reference = 100u
+iref  0     iref  {reference}
 rref  iref  0     1meg
 
 ven   enx   0     pwl(0 0 {t_on} 0 {t_on+edge} {ven} {t_high} {ven}
 +                     {t_high+edge} {vdd} {t_off} {vdd} {t_off+edge} 0)
 ren   enx   en    1k
 
-* Kicks: 100 uA into vgb, 10 uA (10%) into iref. rl_amp has no vgb port,
-* so the vgb kick reaches the net by its hierarchical name.
+* Kicks: 100 uA into vgb, a tenth of the reference into iref. rl_amp has
+* no vgb port, so the vgb kick reaches the net by its hierarchical name.
 ikg   0     kg    pwl(0 0 {t_kickg} 0 {t_kickg+edge} 100u {t_kickg+150n} 100u
 +                     {t_kickg+150n+edge} 0 {t_kicko} 0 {t_kicko+edge} 100u
 +                     {t_kicko+150n} 100u {t_kicko+150n+edge} 0)
 vkg   kg    xdut.vgb 0
-ikr   0     iref  pwl(0 0 {t_kickr} 0 {t_kickr+edge} 10u {t_kickr+150n} 10u
-+                     {t_kickr+150n+edge} 0)
+ikr   0     iref  pwl(0 0 {t_kickr} 0 {t_kickr+edge} {reference/10}
++                     {t_kickr+150n} {reference/10} {t_kickr+150n+edge} 0)
 
 * Levels for the control section
 vlvdd lvdd  0     {vdd}
@@ -163,6 +165,7 @@ foreach kick vgb ref off
   foreach node vgb hx
     let side = side + 1
     let wave = v(xdut.vgb) * (side eq 1) + v(xdut.xbias.hx) * (side eq 2)
+    * A failed meas keeps its old value, so the last kick's levels go first
     unlet level_before level_after
     meas tran level_before avg wave from=$&before to=$&start
     meas tran level_after avg wave from=$&later to=$&stop

@@ -20,7 +20,9 @@ vsup  sup   0     {vdd}
 rfeed sup   vf    0.5
 lfeed vf    vcc   1n
 
-iref  0     iref  100u
+* Reference current into the iref pin
+.param reference = 100u
+iref  0     iref  {reference}
 rref  iref  0     1meg
 
 ven   enx   0     {ven}

@@ -46,13 +46,15 @@ rout  out   gnd   50
 xamp  in out vcc gnd iref en rl_amp
 .ends ramped_amp
 
-ifh   0     ifh   100u
-ifr   0     ifr   pwl(0 0 {t0} 0 {t0+fast} 100u)
-ish   0     ish   100u
-isr   0     isr   pwl(0 0 {t0} 0 {t0+slow} 100u)
-ifl   0     ifl   pwl(0 0 {t0+late} 0 {t0+late+fast} 100u)
-ifd   0     ifd   100u
-isd   0     isd   100u
+* Reference current into each iref pin
+.param reference = 100u
+ifh   0     ifh   {reference}
+ifr   0     ifr   pwl(0 0 {t0} 0 {t0+fast} {reference})
+ish   0     ish   {reference}
+isr   0     isr   pwl(0 0 {t0} 0 {t0+slow} {reference})
+ifl   0     ifl   pwl(0 0 {t0+late} 0 {t0+late+fast} {reference})
+ifd   0     ifd   {reference}
+isd   0     isd   {reference}
 
 xfh   sf    ifh   lven  0  ramped_amp
 xfr   sf    ifr   lven  0  ramped_amp

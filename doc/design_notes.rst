@@ -1219,3 +1219,88 @@ then no longer held at AC ground and the amplifier goes unstable: mu fell to
 -0.65 at tt in ngspice (row mu_min), and the model, built from the faulted
 cell's extraction, read -0.649 against its 1.015 without the fault (design of
 section 1.18, ``python3 -m ladder model --corner tt`` on a patched copy).
+
+7. Bias robustness
+==================
+
+The figures below come from the extracted blocks unless a note says
+otherwise, each from ``signoff sim signoff/resonant_ladder.toml BENCH
+--corner CORNER --at vdd=V --at temp=T`` of 2026-12-23.
+
+7.1 Helper reversed at power-down
+---------------------------------
+
+With vcc falling from 2.625 V to 0 in 10 ns, en and iref held, the helper
+xqh reached a base-emitter voltage of -1.35 V (tt, -40 C, extracted) and
+-1.45 V (slow_cold, -40 C, schematic), beyond the 1.0 V least BVEBO of
+npn13G2. The 6 pF pole capacitor from x to vcc dragged the helper base down
+while CG held its emitter near 0.9 V. A collector-base clamp (xqcl, Nx 4,
+emitter tied to base) now joins hx to x, and a third of the pole capacitance
+(xccg) was moved from vcc to gnd, so a fast fall drags x by two thirds of
+vcc and the clamp carries a third less current. The largest reverse Vbe of
+any HBT is now 0.725 V (slow_cold, 105 C, 2.625 V), and x stays at or above
+0 V in every ramp (row powerup_vbe_reverse).
+
+7.2 Pole re-referenced in full or in half
+-----------------------------------------
+
+The pole capacitor was first tried on gnd alone. x then lagged a fast
+supply ramp and a cell cascode reached 1.92 V (slow_cold, -40 C, 2.625 V,
+schematic). With half of it on gnd, the reverse Vbe fell to 0.60 V but the
+late-iref ramp raised the cell Vce to 1.47 V. The clamp alone gave 0.96 V
+(Nx 2) and 0.89 V (Nx 6), too close to the rating when cold. Two thirds on
+vcc with the Nx 4 clamp gave 0.71 V and 1.42 V (schematic), and 0.69 V and
+1.41 V extracted.
+
+7.3 PRBS7 supply power against its limit
+----------------------------------------
+
+The PRBS7 supply power at tt was 39.66 mW against the 40 mW row
+power_signal_typ, 6 mW above the quiescent power, because the cells
+rectify the signal. A 10% higher iref would have exceeded the row. The
+reference mirror now gives 6.75 iref to the replica (54 to 8 fingers), so
+the cells carry 27 iref. The PRBS7 power is 37.97 mW and the quiescent power
+31.43 mW at tt, and row power_signal_margin holds it at 39 mW or less. The
+worst mean S21 fell from 8.20 to 8.00 dB (slow_cold, 105 C, 2.375 V), and mu
+stayed at 1.0138.
+
+7.4 Schematic eye misread the cell Vce
+--------------------------------------
+
+On the schematic the least cascode Vce under the PRBS7 read 0.314 V at
+fast_hot, -40 C and 2.625 V, against 0.454 V on the extracted blocks of the
+same design, and the largest 1.369 against 1.270 V. The eye rows are
+therefore judged on the extracted blocks alone.
+
+7.5 Overdrive and the vcas balance
+----------------------------------
+
+At twice the bench swing (400 mVpp into the matched input) an HBT reached
+1.649 V (fast_hot, -40 C, 2.375 V). vcas was not moved, because the least
+cell Vce at the bench swing is already balanced between the cascode device
+(0.474 V, fast_hot, -40 C, 2.625 V) and the input device (0.481 V,
+slow_cold, 105 C, 2.375 V), and any shift of vcas costs row vce_min_signal
+volt for volt. At 1.5 times the swing every HBT stays at or below 1.383 V.
+The overdrive run and the largest swing are recorded in the overdrive
+results of the runs folder.
+
+7.6 Decoupling on HV MOS
+------------------------
+
+An HV NMOS gives 4.1 to 4.2 fF/um2 of gate capacitance from 1.2 V of gate
+voltage, but 3.7 fF/um2 at 0.8 V and 1.8 fF/um2 at 0.6 V (ss, -40 C, ac
+sweep of a 10 by 10 um device with source, drain and bulk on gnd). Only xccg
+sits on a node that holds more than 1.5 V in every settled state. CG sees
+0.55 to 0.95 V on vgb, and a PMOS in its place would need its other plate on
+vcc, which has no on-chip decoupling. xcc, xctp and xchb have their other
+plate on vcc with less than 0.8 V across them, and xcen sits at 0 V with en
+low. The MIM of rl_bias stays at 29,162 um2. An HV NMOS of about 480 um2 in
+place of xccg would free 1,365 um2 and is left for a later redraw.
+
+7.7 Power-up stand-in read a slow ramp as a slow fall
+-----------------------------------------------------
+
+With the two falling copies added, the power-up stand-in took a slow ramp,
+still below 95% of vdd at 700 ns, for the slow fall, and the settling test of
+xsh read 44.9 ns against 46.7 ns. The slow fall is now told apart only on a
+copy that was not a slow ramp.
