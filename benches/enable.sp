@@ -157,6 +157,7 @@ foreach kick vgb ref off
   foreach node vgb hx
     let side = side + 1
     let wave = v(xdut.vgb) * (side eq 1) + v(xdut.xbias.hx) * (side eq 2)
+    * A failed meas keeps its old value, so the last kick's levels go first
     unlet level_before level_after
     meas tran level_before avg wave from=$&before to=$&start
     meas tran level_after avg wave from=$&later to=$&stop
