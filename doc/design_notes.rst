@@ -1219,3 +1219,97 @@ then no longer held at AC ground and the amplifier goes unstable: mu fell to
 -0.65 at tt in ngspice (row mu_min), and the model, built from the faulted
 cell's extraction, read -0.649 against its 1.015 without the fault (design of
 section 1.18, ``python3 -m ladder model --corner tt`` on a patched copy).
+
+
+7. Sizing search
+================
+
+7.1 The annealer spent most of its budget settling
+--------------------------------------------------
+
+The geometric-schedule annealer moved one to three variables a step with one
+step length for all, shrunk on a fixed schedule. On the five-place cost it
+needed about 76,000 evaluations to come within 1% of its best, and on a
+20,000 schedule it never did. The cost also has two basins about 8 apart
+(near 18.5 and 26.6). The second holds ldi and ctd at their lower bounds and
+the drain back end at m = 0.48, and misses S11 by 1 dB, and an annealing run
+chooses its basin within its first 5,000 evaluations.
+
+The search (``annealer.search``) now anneals from the constant-k start four
+times, each on its own stream of the seed and with 70% of the budget shared
+between them, and polishes the best by CMA-ES with the rest. Each annealing
+run moves one variable at a time and widens or narrows each variable's step
+every 10 sweeps to hold its acceptance between 40 and 60%, after Corana,
+Marchesi, Martini and Ridella, "Minimizing multimodal functions of
+continuous variables with the simulated annealing algorithm" (ACM
+Transactions on Mathematical Software, 1987). The temperature falls
+geometrically once a cycle to 1e-4 of its start. The polish is a
+(mu/mu_w, lambda) CMA-ES after Hansen, "The CMA Evolution Strategy: A
+Tutorial", in the unit space of the continuous variables from a step of
+0.05, the cell variant held where the annealing left it. A sample outside
+the unit box is scored at its nearest point inside plus 100 times its
+squared distance, so the polish can rest on a bound (cg does). Every limit
+is a count of evaluations, and a seed gives the same result alone or beside
+others.
+
+7.2 Effort of the two searches
+------------------------------
+
+``make effort`` (record runs/effort/effort.toml, 3 processes) characterised
+the five places once on the extracted blocks of the time, froze the present
+cost (without the guards of sections 7.3 and 7.4), and ran both searches on
+it. The best known cost, 18.469, came from the longer reference run, so
+within 1% means 18.654 or lower. The table gives the figures of each method
+over five seeds.
+
+==============================  ====================  ====================  =================
+Figure                          Geometric, 20,000     Search, 20,000        Search, 100,000
+==============================  ====================  ====================  =================
+Seeds                           1 to 5                1 to 5                1
+Final cost                      18.78 to 27.19        18.53 to 18.61        18.469
+Seeds within 1% of 18.469       0                     5                     1
+Evaluations to within 1%        not reached           6,877 to 15,812       14,879
+Median evaluations to within 1% not reached           13,962                14,879
+Wall time a seed                244 to 260 s          239 to 252 s          1,246 s
+==============================  ====================  ====================  =================
+
+Three of the five geometric runs ended in the second basin. Every search seed
+came within 1% of the best known cost inside 20,000 evaluations, so ``make
+anneal`` now gives each seed 20,000 evaluations, annealing and polish
+together, and its record states each seed's evaluations and wall time.
+
+7.3 Coil tolerance was not scored
+---------------------------------
+
+At slow_cold, 105 C and 2.375 V, every coil at 1.05 L and Q 8 gave 26.9 ps
+of group-delay variation against the 25 ps limit, and every coil at 0.95 L
+and Q 8 gave 2.22 dB of ripple. The coil model of the cascade now takes an
+inductance scale and a Q (defaults 1 and 10, the model of rl_coil), and the
+cost scores the place whose own cost is the largest again with every coil,
+choke and arm coils included, at 0.95 and 1.05 L, each at Q 8 and Q 12. The
+worst of the four cases feeds three guards, nearer the limits than the
+nominal ones because the tolerance is an extra margin. The cascade at
+1.05 L and Q 8 matches ngspice with rl_coil scaled the same way to within
+5e-5 of S (tests/test_guards.py). The table lists the new guards, power
+included.
+
+==========================  ==================================================  ==========
+Guard                       Counts                                              Weight
+==========================  ==================================================  ==========
+tolerance_gain_guard        Least mean S21 of the coil cases below 7.2 dB       10 per dB
+tolerance_ripple_guard      Largest ripple of the coil cases above 2.7 dB       10 per dB
+tolerance_delay_guard       Largest group-delay variation above 24 ps           3 per ps
+power_guard                 Quiescent supply power at tt above 37.5 mW          20 per mW
+==========================  ==================================================  ==========
+
+7.4 Supply power was not scored
+-------------------------------
+
+The PRBS7 supply power at tt was 39.66 mW against 40 mW, and the cost did
+not see it. The sizing now takes the quiescent supply current from the
+operating point of the amplifier run at tt, as the drop across the 0.5 ohm
+bench feed, corrects it by four times each variant's own cell current, and
+holds the power to the guard above. The PRBS7 adds about 6 mW, so the guard
+starts at 37.5 mW. The bias, not the line values, sets the current, so the
+guard bears on the cell variant and stays at zero for the present design,
+whose quiescent power the record states.
