@@ -41,8 +41,9 @@ VARIABLES = [
     # of the bias budget
     Variable("rd", 45.0, 55.0, log=False),
     # MIM part of CG. With the HV nmos rows of rl_bias (about 18 pF) vgb is
-    # stiff from 30 MHz (design review, finding 5).
-    Variable("cg", 1.5e-12, 8e-12),
+    # stiff from 30 MHz (design review, finding 5). 4 pF at most keeps the
+    # block's MIM under half of the chip's recommended total.
+    Variable("cg", 1.5e-12, 4e-12),
 ]
 
 # Constant-k first cut (m = 0.6) from which every run starts
@@ -52,7 +53,7 @@ START = {
     "ctg": 85e-15, "ctd": 110e-15,
     "m_input": 0.6, "m_gate_end": 0.6, "m_drain_back": 0.6, "m_output": 0.6,
     "ca_port_level": 0.5, "ca_gate_level": 0.5, "ca_back_level": 0.5,
-    "rg": 50.0, "rd": 50.0, "cg": 4e-12,
+    "rg": 50.0, "rd": 50.0, "cg": 3e-12,
 }
 START_VARIANT = "nx4_re16p0"
 

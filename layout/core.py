@@ -55,6 +55,7 @@ GRID = 0.005
 PAD = 2.6            # via stack pad, holds 2 x 2 TopVia1
 TM1_WIDTH = 1.64
 MIM_M5 = 0.6         # Metal5 enclosure of MIM
+TM1_SPACE = 1.7      # TopMetal1 space, 1.64 um and a margin
 RPPD_LENGTH = 0.5
 
 # Fixed sizes of the end blocks, um. Decoupling and DC block units stay
@@ -207,6 +208,14 @@ def rppd(cell, x, y, width, length=RPPD_LENGTH):
     return bottom, top
 
 
+def top_plate_half(side):
+    """Half the side of the TopMetal1 top plate that mim() draws."""
+    size, space, margin = CUT["vmim"]
+    count = int((side - 2 * margin + space) // (size + space) + 1e-9)
+    span = count * (size + space) - space
+    return max(span / 2 + 0.42, TM1_WIDTH / 2)
+
+
 def mim(cell, x, y, side):
     """cap_cmim of side um at (x, y), vias and plates as the kit's cmim.
 
@@ -217,10 +226,7 @@ def mim(cell, x, y, side):
     rect(cell, "mim", x, y, x + side, y + side)
     bottom = rect(cell, "metal5", x - MIM_M5, y - MIM_M5, x + side + MIM_M5, y + side + MIM_M5)
     cuts(cell, "vmim", (x, y, x + side, y + side))
-    size, space, margin = CUT["vmim"]
-    count = int((side - 2 * margin + space) // (size + space) + 1e-9)
-    span = count * (size + space) - space
-    half = max(span / 2 + 0.42, TM1_WIDTH / 2)
+    half = top_plate_half(side)
     middle = (x + side / 2, y + side / 2)
     top = rect(cell, "topmetal1", middle[0] - half, middle[1] - half,
                middle[0] + half, middle[1] + half)
@@ -371,13 +377,18 @@ def draw_cell(sizes, npn):
     c_pad = stack(cell, (-3.4, q2 + 3.4, -0.8, q2 + 6.0))
     cb_pad = stack(cell, (width + 0.4, 4.8, width + 3.0, 7.4))
 
+    # A trim's top plate keeps the TopMetal1 space from its pad, so the strap
+    # between them leaves no notch
+    def trim_x(side, pad):
+        return min(-4.4 - MIM_M5 - side, pad[0] - TM1_SPACE - side / 2 - top_plate_half(side))
+
     side = sizes["ctg_side"]
-    top, plate_g = mim(cell, -4.4 - MIM_M5 - side, -4.6 - side / 2, side)
+    top, plate_g = mim(cell, trim_x(side, b_pad), -4.6 - side / 2, side)
     rect(cell, "topmetal1", top[0], -4.6 - stub, b_pad[2], -4.6 + stub)
 
     side = sizes["ctd_side"]
     middle_c = (c_pad[1] + c_pad[3]) / 2
-    top, plate_d = mim(cell, -4.4 - MIM_M5 - side, middle_c - side / 2, side)
+    top, plate_d = mim(cell, trim_x(side, c_pad), middle_c - side / 2, side)
     rect(cell, "topmetal1", top[0], middle_c - stub, c_pad[2], middle_c + stub)
 
     side = 25.0
@@ -1027,12 +1038,27 @@ def draw_capacitors(cell, channel, sizes, y):
     pads = upper - MIM_M5 - 1.5
     channel.pin("enhi", 27.5, 0, "topmetal1", pad=plate_pad(cell, en_top, 27.5, pads))
     channel.pin("vgb", 105.0, 0, "topmetal1", pad=plate_pad(cell, cg[0, 0][0], 105.0, pads))
-    ccg_x = snap((ccg_top[0] + ccg_top[2]) / 2)
+    ccg_x = free_column(channel, (ccg_top[0] + ccg_top[2]) / 2, ccg_top[0] + 1.0, "x")
     channel.pin("x", ccg_x, 0, "topmetal1", pad=plate_pad(cell, ccg_top, ccg_x, pads))
-    ground_x = snap(ccg_plate[2] - 4.0)
+    ground_x = free_column(channel, ccg_plate[2] - 4.0, ccg_plate[0] + 4.0, "gnd")
     channel.pin("gnd", ground_x, 0, "metal5",
                 pad=(ground_x - 0.25, ccg_plate[1], ground_x + 0.25, ccg_plate[1] + 0.5))
     return max(cg_plate[3], ccg_plate[3], en_plate[3])
+
+
+def free_column(channel, start, stop, net):
+    """First x from start towards stop whose Metal4 pin keeps its spacing
+    from every pin of another net already placed."""
+    step = -0.5 if stop < start else 0.5
+    x = start
+    while (x - stop) * step <= 0:
+        x = snap(x)
+        if all(net == other or x + PIN / 2 + M4_SPACE <= box[0] or box[2] + M4_SPACE <= x - PIN / 2
+               for other, box in channel.metal4):
+            return x
+        x += step
+    raise LayoutError(f"{channel.cell.name}: no free Metal4 column for {net} "
+                      f"between {start:g} and {stop:g}")
 
 
 # Left end of the CG rows, so their vgb pad sits on the CG pin's column
