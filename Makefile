@@ -17,7 +17,7 @@ DRAWN    := rl_cell rl_gterm rl_dterm rl_dcblock rl_bias
 CORNERS  := tt slow_cold fast_hot
 
 .PHONY: all typical stimuli tables anneal effort layout layout-png test signoff datasheet \
-        touchstone linearity offstate supply pending clean \
+        touchstone linearity offstate supply coil overdrive iref pending clean \
         $(addprefix sim-,$(BENCHES))
 
 all: stimuli
@@ -93,6 +93,34 @@ EXTRA    := runs/characteristics/characteristics.toml
 linearity: stimuli layout
 	./benches/record $(EXTRA) linearity runs/characteristics/linearity.txt \
 	    "tt" "slow_cold --at vdd=2.375 --at temp=105"
+
+# Tolerance runs outside CI: the choke's own resistance and every coil's
+# value and Q, the swing above the bench's, and the reference range
+COIL     := choke_half_slow_cold choke_half_fast_hot choke_full_slow_cold \
+            choke_full_fast_hot coil_l105_q8_slow_cold coil_l105_q8_fast_hot \
+            coil_l105_q12_slow_cold coil_l105_q12_fast_hot coil_l095_q8_slow_cold \
+            coil_l095_q8_fast_hot coil_l095_q12_slow_cold coil_l095_q12_fast_hot
+coil: stimuli layout
+	./benches/record runs/coil/coil.toml sparam runs/coil/sparam.txt $(COIL)
+	./benches/record runs/coil/coil.toml eye runs/coil/eye.txt \
+	    "choke_half_slow_cold --at vdd=2.625 --at temp=105" \
+	    "choke_half_fast_hot --at vdd=2.625 --at temp=-40" \
+	    "coil_l105_q8_slow_cold --at vdd=2.375 --at temp=105" \
+	    "coil_l095_q8_slow_cold --at vdd=2.375 --at temp=105"
+
+overdrive: stimuli layout
+	./benches/record runs/overdrive/overdrive.toml eye runs/overdrive/eye.txt \
+	    tt_swing_300 slow_cold_swing_300 fast_hot_swing_300 \
+	    tt_swing_350 slow_cold_swing_350 fast_hot_swing_350
+
+iref: stimuli layout
+	./benches/record runs/iref/iref.toml enable runs/iref/enable.txt \
+	    tt_iref_low slow_cold_iref_low fast_hot_iref_low \
+	    tt_iref_high slow_cold_iref_high fast_hot_iref_high
+	./benches/record runs/iref/iref.toml eye runs/iref/eye.txt \
+	    "tt_iref_low --at vdd=2.5 --at temp=27" "tt_iref_high --at vdd=2.5 --at temp=27" \
+	    "fast_hot_iref_high --at vdd=2.625 --at temp=-40" \
+	    "slow_cold_iref_high --at vdd=2.375 --at temp=105"
 
 offstate: stimuli layout
 	./benches/record $(EXTRA) sparam runs/characteristics/offstate_sparam.txt \

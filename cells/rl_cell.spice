@@ -19,6 +19,6 @@ xcb   cb   gnd            cap_cmim w=25u  l=25u
 
 * Line trims, from `make anneal`
 * Tap capacitance less cell, coil halves and wiring
-xctg  b    gnd            cap_cmim w=4.99u l=4.99u
-xctd  c    gnd            cap_cmim w=6.78u l=6.78u
+xctg  b    gnd            cap_cmim w=4.91u l=4.91u
+xctd  c    gnd            cap_cmim w=6.61u l=6.61u
 .ends rl_cell

@@ -21,5 +21,5 @@ xcb8  b    a         cap_cmim w=64.56u l=64.56u
 
 * Arm MIM of both port ends, from `make anneal`
 * One size serves the gate-line and drain-line port ends. Coil outside the core.
-xca   arm  gnd       cap_cmim w=2.03u l=2.03u
+xca   arm  gnd       cap_cmim w=2.04u l=2.04u
 .ends rl_dcblock

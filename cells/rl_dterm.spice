@@ -7,17 +7,17 @@
 * Constant-resistance back end, from `make anneal`
 * The choke branch (xrch units, then the choke from ch to vcc) sums to RD
 * and CD = Lch / RD^2, so RD carries no DC
-xrd   line rdc  gnd  rppd     w=3.7u   l=0.5u  b=0
-xcd   rdc  vcc       cap_cmim w=36.71u l=36.71u
+xrd   line rdc  gnd  rppd     w=3.63u  l=0.5u  b=0
+xcd   rdc  vcc       cap_cmim w=36.37u l=36.37u
 
 * Choke branch rppd, from `make anneal`
 * Two equal units carry 45% of RD and all the drain DC
-xrch1 line rc1  gnd  rppd     w=16.46u l=0.5u  b=0
-xrch2 rc1  ch   gnd  rppd     w=16.46u l=0.5u  b=0
+xrch1 line rc1  gnd  rppd     w=16.15u l=0.5u  b=0
+xrch2 rc1  ch   gnd  rppd     w=16.15u l=0.5u  b=0
 
 * Back m-derived arm MIM, from `make anneal`
 * Coil outside the core
-xca   arm  gnd       cap_cmim w=2.45u  l=2.45u
+xca   arm  gnd       cap_cmim w=2.03u  l=2.03u
 
 * Damped vcc decoupling
 * 50 pF through 4.4 ohm damps the 1 nH feed; 20 pF holds vcc above 2 GHz.

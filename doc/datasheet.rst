@@ -12,11 +12,12 @@ emitter degeneration tap a 50 ohm gate line and feed a 50 ohm drain line.
 Both lines are lumped coil ladders, and each of the four line ends carries
 an m-derived shunt arm with m between 0.4 and 0.8 against the section it
 ends.
-The drain line takes all its DC through a choke whose series resistance
-equals the termination RD, so RD in series with CD across the choke forms a
-constant-resistance back end. On-chip 50 pF blocks hold both ports at 0 V. A
+The drain line takes all its DC through two drawn rppd units in series with
+a choke, whose resistances sum to the termination RD, so RD in series with
+CD across that branch forms a constant-resistance back end. The choke
+carries 55% of RD. On-chip 50 pF blocks hold both ports at 0 V. A
 beta-helper mirror with an exact-density replica sets every cell current to
-29 times the 100 uA reference, holds the far end of the gate line at vgb and
+27 times the 100 uA reference, holds the far end of the gate line at vgb and
 sets the cascode bias vcas, and an enable pin switches it. The five leaf
 blocks are drawn, while the coils and lines stay lumped outside the drawn
 core. Line values, terminations and trims come from parasitic-aware
@@ -28,9 +29,9 @@ The blocks of the amplifier are listed below.
 Block       Contents
 ==========  ==================================================================
 rl_cell     npn13G2 cascode with rppd emitter degeneration, one a tap (four)
-rl_bias     Beta-helper mirror from iref, enable, vgb with its bypass CG, vcas
+rl_bias     Beta-helper mirror, enable, vgb with CG (HV nmos and MIM), vcas
 rl_gterm    Gate-line termination RG to vgb and the far m-derived arm MIM
-rl_dterm    Back termination RD with CD, back arm MIM, damped vcc decoupling
+rl_dterm    RD with CD, choke-branch rppd, back arm MIM, HV nmos decoupling
 rl_dcblock  50 pF port block with the port arm MIM (one at in, one at out)
 rl_coil     Coil model with Q = 10 at 8 GHz and its shunt capacitance
 ==========  ==================================================================

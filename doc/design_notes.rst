@@ -1584,3 +1584,30 @@ holds the power to the guard above. The PRBS7 adds about 6 mW, so the guard
 starts at 37.5 mW. The bias, not the line values, sets the current, so the
 guard bears on the cell variant and stays at zero for the present design,
 whose quiescent power the record states.
+
+10. Re-anneal on the repaired blocks
+====================================
+
+10.1 Trim top plate against its pad
+-----------------------------------
+
+The re-anneal set the gate trim of rl_cell to 4.99 um, one vmim column more
+than 4.77 um, and its top plate came within 1.58 um of the TopMetal1 pad,
+with the strap between them. KLayout reported two TM1.b notches. A trim is
+now placed so that its top plate keeps 1.7 um from its pad whatever its
+size.
+
+10.2 Metal4 pins of rl_bias met
+-------------------------------
+
+With a larger CG MIM the plates of the upper capacitor row moved right, and
+the gnd pin and the pin of xccg landed on Metal4 columns of other nets. The
+layout script stopped with its own spacing check. Both pins now take the
+first free column on their plate.
+
+10.3 MIM over half of MIM.gR after the first re-anneal
+------------------------------------------------------
+
+The first re-anneal chose 5.3 pF of MIM for CG beside the HV nmos rows, and
+the block came to 88,706 um2 of MIM against 87,400 um2. The MIM part of CG
+is now bounded to 1.5 to 4 pF, and the blocks were annealed again.

@@ -355,3 +355,116 @@ and each is covered as given in the table.
        a fitted slope and a 1 to 2 GHz delay window (design notes,
        section 1.21).
      - tests/test_anneal.py
+
+5. Review of the robustness of the landed design
+================================================
+
+The landed design was tried by simulation, on the extracted blocks at the
+corners' extremes, in states that its benches left out. The twelve findings
+below were reported with their measured cases, and each is covered as given
+in the table. Figures of the present design are in the README and the
+datasheet, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - vcc falling from 2.625 V to 0 in 10 ns reversed the helper's
+       base-emitter junction to -1.44 V (slow_cold, -40 C), beyond the
+       least BVEBO of 1.0 V, for up to 128 ns, and pulled the replica node x
+       to -0.52 V.
+     - high
+     - A collector-base clamp across the helper's base and emitter, and the
+       pole capacitor split two thirds to vcc and one third to gnd (design
+       notes, sections 8.1 and 8.2).
+     - Rows powerup_vbe_reverse (rising and falling vcc, 10 ns and 1 us) and
+       vbe_reverse_enable at every corner and extreme
+   * - 34
+     - The drain DC drop rested on the coil model's DC resistance. With the
+       choke's resistance halved a cascode reached 1.554 V under the PRBS7.
+     - high
+     - Two drawn rppd units in rl_dterm carry 45% of RD in series with a
+       smaller choke, the two summing to RD (design notes, section 7.1).
+     - The recorded coil run runs/coil/, choke at half and all of its
+       resistance
+   * - 35
+     - Every coil 5% long with Q 8 gave 26.9 ps of group-delay variation, and
+       5% short gave 6.85 dB at 16 GHz.
+     - medium
+     - The sizing cost scores the worst place again with every coil at
+       0.95 and 1.05 L, each at Q 8 and 12 (design notes, section 9.3).
+     - The record runs/anneal/winner_tt.toml, table coil_tolerance; the
+       recorded coil run runs/coil/
+   * - 36
+     - A PRBS7 of 400 mVpp drove a cascode to 1.538 V at fast_hot, -40 C.
+     - medium
+     - The cells run at 27 iref, and vcas is kept where the least Vce of
+       the two devices is balanced at the bench swing (design notes,
+       section 8.5). The absolute maximum input swing is stated.
+     - The recorded overdrive run runs/overdrive/
+   * - 37
+     - The PRBS7 supply power at tt was 39.66 mW against 40 mW, and 110 uA of
+       iref gave 42.1 mW.
+     - medium
+     - The cells run at 27 iref, and the sizing cost guards the quiescent
+       power (design notes, sections 8.3 and 9.4).
+     - Row power_signal_margin (39 mW at tt); the recorded iref run
+       runs/iref/
+   * - 38
+     - The block's MIMs took 148,073 um2, 85% of the kit's recommended
+       total for a whole chip (rule MIM.gR).
+     - medium
+     - vcc decoupling in rl_dterm and most of CG in rl_bias on HV nmos rows,
+       the CG MIM bounded to 4 pF (design notes, sections 7.4, 8.6 and 10.3)
+     - The MIM table printed by ``make layout``
+   * - 39
+     - A 250 mV step of vcc moved the cell current by +54% and put 116 mVpp
+       on the output, and no figure covered it.
+     - low
+     - The datasheet gives the supply rejection and the step response.
+     - ``make supply``, runs/characteristics/supply.txt
+   * - 40
+     - The Touchstone files named no place and were not at the worst one.
+     - low
+     - One file at tt and at every supply and temperature extreme of each
+       corner, named and commented with its place.
+     - ``make touchstone``
+   * - 41
+     - The off state, compression, OIP3 and the stability margin were
+       missing from the datasheet.
+     - low
+     - The enable bench prints the off-state supply current, and the
+       datasheet quotes off-state match and isolation, compression and
+       OIP3.
+     - ``make offstate`` and ``make linearity``, runs/characteristics/;
+       tests/test_linearity.py
+   * - 42
+     - ``make sim-model`` did not exist, ``make typical`` was described
+       wrongly, and the eye and power-up benches ran silently.
+     - low
+     - The targets and the README were corrected, and each bench says how
+       long it runs.
+     - ``make -n typical``
+   * - 43
+     - The drawn-size functions sat in the record writer, the bench feed was
+       repeated in six benches, and the overshoot block of the enable bench
+       was repeated four times.
+     - low
+     - ladder/drawn.py, benches/feed.spice and benches/nodeset.spice, one
+       overshoot loop in the enable bench, and datasheet values rounded by
+       unit. The layout script is not yet split by block.
+     - tests/test_layout.py, tests/test_benches.py, tests/test_datasheet.py;
+       the split is on signoff/pending
+   * - 44
+     - The annealer needed a median of 76,039 evaluations to come within 1%
+       of its cost, and never did on 20,000.
+     - medium
+     - Adaptive steps for each variable from four starts, then a CMA-ES
+       polish (design notes, sections 9.1 and 9.2).
+     - The recorded effort run runs/effort/effort.toml; tests/test_anneal.py

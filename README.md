@@ -1,8 +1,8 @@
 # resonant-ladder
 
-resonant-ladder is a single-ended distributed amplifier hard block in IHP SG13G2 for the receive path of an optical-link chip, placed behind the transimpedance stage. Four npn13G2 cascode cells tap a gate line and feed a drain line, both lumped 50 ohm coil ladders, and give at least 7 dB of flat gain from 1 to 16 GHz between 50 ohm ports over 2.375 to 2.625 V and -40 to 105 C. A beta-helper mirror with an exact-density replica sets the cell currents from a 100 uA reference, and an enable pin switches the bias. Every npn13G2 of the block, bias included, stays under 1.5 V of Vce in every state, edge and supply ramp.
+resonant-ladder is a single-ended distributed amplifier hard block in IHP SG13G2 for the receive path of an optical-link chip, placed behind the transimpedance stage. Four npn13G2 cascode cells tap a gate line and feed a drain line, both lumped 50 ohm coil ladders, and give at least 7 dB of flat gain from 1 to 16 GHz between 50 ohm ports over 2.375 to 2.625 V and -40 to 105 C. A beta-helper mirror with an exact-density replica sets the cell currents from a 100 uA reference, and an enable pin switches the bias. Every npn13G2 of the block, bias included, stays under 1.5 V of Vce and within 1.0 V of reverse Vbe in every state, edge and supply ramp, rising or falling. The block uses under half of the kit's recommended MIM area for a whole chip, because its decoupling is on HV nmos.
 
-The line values, terminations and tap trims come from parasitic-aware simulated annealing (the Python package `ladder`). It scores candidates on a transfer-matrix cascade of cell two-ports taken from ngspice on the extracted rl_cell at its bias in the whole amplifier, lossy coils with their shunt capacitance, the extracted port blocks and terminations, rl_bias as a three-port that joins the two line ends, and the bench supply feed. Each candidate is judged at the worst of tt and the slow and fast corners at their supply and temperature ends, noise figure included, and eight seeds run side by side. The annealer writes every value it chooses into the netlists and its record, and the gdstk layout script draws the five leaf blocks from the same record. The winner is confirmed in ngspice on the extracted core. A model of errors and noise, built from the same cascade with every block simulated at the corner being judged, carries the full-band spectra and noise of the datasheet and is held to the transistors by two rows.
+The line values, terminations and tap trims come from parasitic-aware simulated annealing (the Python package `ladder`). It scores candidates on a transfer-matrix cascade of cell two-ports taken from ngspice on the extracted rl_cell at its bias in the whole amplifier, lossy coils with their shunt capacitance, the extracted port blocks and terminations, rl_bias as a three-port that joins the two line ends, and the bench supply feed. Each candidate is judged at the worst of tt and the slow and fast corners at their supply and temperature ends, noise figure included. The worst place is scored again with every coil 5% long and short at Q 8 and 12, and the quiescent supply power is guarded. Each seed anneals from four starts with a step for each variable that adapts to its acceptance (Corana and others, 1987), and CMA-ES polishes the best; eight seeds run side by side. The annealer writes every value it chooses into the netlists and its record, and the gdstk layout script draws the five leaf blocks from the same record. The winner is confirmed in ngspice on the extracted core. A model of errors and noise, built from the same cascade with every block simulated at the corner being judged, carries the full-band spectra and noise of the datasheet and is held to the transistors by two rows.
 
 ## 1. Block diagram
 
@@ -12,15 +12,15 @@ The line values, terminations and tap trims come from parasitic-aware simulated 
          |Cblk|     |        |        |        |     |          |
        plate  arm  xc1      xc2      xc3      xc4   arm         CG   rl_bias <- iref, en
                     |        |        |        |                    (vgb, vcas)
- vcc -+- RD - CD -+-ldi-+---ld---+---ld---+---ld---+-ldo-+-||-+-lpo- out
+ vcc -+- CD - RD -+-ldi-+---ld---+---ld---+---ld---+-ldo-+-||-+-lpo- out
       |           |                                      |Cblk|
-      +--- Lch ---+ (constant-resistance back end)      arm  plate
+      +-Lch - Rch-+ (constant-resistance back end)      arm  plate
                   drain line (coils ldi, ld x3, ldo)
 ```
 
-Each end of both lines carries an m-derived shunt arm (coil and MIM) with m between 0.4 and 0.8 against the section it ends. The 50 pF port blocks hold both ports at 0 V. The drain line takes all its DC through the choke Lch, whose series resistance equals RD, so RD with CD = Lch/RD^2 forms a constant-resistance back end.
+Each end of both lines carries an m-derived shunt arm (coil and MIM) with m between 0.4 and 0.8 against the section it ends. The 50 pF port blocks hold both ports at 0 V. The drain line takes all its DC through Rch, two drawn rppd units in rl_dterm, in series with the choke Lch. The two sum to RD, and with CD = Lch/RD^2 they form a constant-resistance back end. The choke carries 55% of RD, so the drain bias rests less on the coil's own DC resistance.
 
-The bias (rl_bias) mirrors iref through HV MOS into a replica that runs at the density of one cell emitter, so the cell current is 29 times iref at every corner. vcas sits at the mean of vcc and the drain-line DC less a drop set by a ratio of Vbe over rppd, so each cascode midpoint follows the choke drop. With en low the replica base is lifted, the cells keep about 1% of their current and vcas steps down, which centres both devices of each cell near 1.3 V. The plan and its derivations are in doc/design_notes.rst, section 2.
+The bias (rl_bias) mirrors iref through HV MOS into a replica that runs at the density of one cell emitter, so the cell current is 27 times iref at every corner. A collector-base clamp holds the helper's reverse Vbe when vcc collapses. vcas sits at the mean of vcc and the drain-line DC less a drop set by a ratio of Vbe over rppd, so each cascode midpoint follows the choke drop. With en low the replica base is lifted, the cells keep about 1% of their current and vcas steps down, which centres both devices of each cell near 1.3 V. The plan and its derivations are in doc/design_notes.rst, section 2.
 
 ## 2. Ports
 
@@ -37,7 +37,7 @@ The top level `rl_amp` (top/rl_amp.spice) has the following ports.
 
 ## 3. Operation
 
-The amplifier is on while en is high, from 1.2 V logic (1.08 to 1.32 V at the corners) or tied to vcc. After en rises, the summed cell current settles within 50 ns (row settle). With en low, a copy of the reference lifts the replica base and the loop lowers vgb by the same step, so the cells keep about 1% of their current and no cascode midpoint floats, and vcas steps down to centre both devices of each cell. The supply may ramp from 0 V in 10 ns or in 1 us, with iref present, ramped with vcc or arriving late. Every HBT stays under 1.5 V of Vce during the ramp and the current settles within 200 ns (rows powerup_vce_max and powerup_settle). iref is 100 uA into the pin, and the cell current follows it, 29 times, so a 10% step of iref moves the cells by 8 to 12% (row iref_step). A missing reference is taken as en low, and a keep-alive current holds the off state until iref arrives. doc/datasheet.rst gives the operation, conditions and characteristics as a datasheet.
+The amplifier is on while en is high, from 1.2 V logic (1.08 to 1.32 V at the corners) or tied to vcc. After en rises, the summed cell current settles within 50 ns (row settle). With en low, a copy of the reference lifts the replica base and the loop lowers vgb by the same step, so the cells keep about 1% of their current and no cascode midpoint floats, and vcas steps down to centre both devices of each cell. The supply may ramp from 0 V in 10 ns or in 1 us, with iref present, ramped with vcc or arriving late. It may also fall to 0 V in 10 ns or in 1 us with en and iref held. Every HBT stays under 1.5 V of Vce and within 1.0 V of reverse Vbe during either ramp, and after a rising ramp the current settles within 200 ns (rows powerup_vce_max, powerup_vbe_reverse and powerup_settle). iref is 100 uA into the pin, and the cell current follows it, 27 times, so a 10% step of iref moves the cells by 8 to 12% (row iref_step). A missing reference is taken as en low, and a keep-alive current holds the off state until iref arrives. doc/datasheet.rst gives the operation, conditions and characteristics as a datasheet.
 
 ## 4. Results
 
@@ -119,25 +119,38 @@ The project needs the following tools on the machine. `.ci/run` installs the res
 | Python 3.11 | The package `ladder` with numpy, scikit-rf, matplotlib and gdstk from PyPI |
 | KLayout, Magic and Netgen | DRC, extraction and LVS inside `signoff` |
 
-Two commands do the whole set-up from a clean clone. Each makes the Python environment in .venv/ first if it is missing.
+Two commands do the whole set-up from a clean clone. Each first makes the Python environment in .venv/ if it is missing, which takes about a minute.
 
 ```
-make typical     # main job: stimuli, then every bench at the typical corner
+make typical     # main job: draw the blocks, then every bench at tt
 make test        # unit tests of the sizing flow, the measurements and the benches
 ```
+
+`make typical` writes the PRBS7 stimulus, draws the five blocks into build/gds/, and runs each bench (sparam, noise, eye, enable, powerup and model) at the typical corner through `signoff sim`, which extracts the drawn blocks. A bench whose rows name supply and temperature ends runs at the four ends of tt as well, and the sparam bench adds its 8 mismatch samples. Each bench first says how long it runs, because ngspice prints nothing meanwhile. The whole target takes about TYPICAL_MIN minutes on 8 cores. `make test` runs TEST_COUNT unit tests in about TEST_MIN minutes.
+
+Each bench leaves its results in build/signoff/resonant_ladder.sim.BENCH/spec/: table.md with one line a row, values.csv with every judged value and its place, and one folder a place holding the deck, the ngspice log and any waveform. The command also prints one line a row, for example
+
+```
+row s21_mean, met: 8.10 dB (at least 7) at slow_cold temp=105 vdd=2.375; 7 values from 8.1 to 9.37
+```
+
+which gives the row, whether it was met, its worst value against its limit, the place of that value, and the spread over the places and samples that ran. `signoff run` judges every row at every corner and writes the same tables under build/signoff/resonant_ladder/.
 
 The other targets are listed below.
 
 | Target | Does |
 |---|---|
-| `make layout` | Draws the five leaf blocks into build/gds/ |
+| `make layout` | Draws the five leaf blocks into build/gds/ and prints each block's MIM area and the amplifier's total |
 | `make layout-png` | Redraws doc/core_layout.png from the GDS |
 | `make tables` | npn13G2 tables into runs/tables/ |
-| `make anneal` | Draws and extracts the blocks, anneals eight seeds side by side on the worst of five corner places, polishes the best, and rewrites top/rl_lines.spice, the sized netlist lines and the record |
+| `make anneal` | Draws and extracts the blocks, runs eight seeds side by side (four adaptive anneals each, then a CMA-ES polish) on the worst of five corner places with coil tolerance and supply power, and rewrites top/rl_lines.spice, the sized netlist lines and the record |
+| `make effort` | The sizing-effort comparison of the earlier annealer and the present search on one frozen cost, into runs/effort/ |
 | `make sim-BENCH CORNER=NAME` | One bench at one corner (sparam, noise, eye, enable, powerup, model) |
 | `make signoff` | The whole sign-off of the amplifier |
 | `make datasheet` | Redraws the datasheet plots in doc/plots/ and its table doc/datasheet_values.rst from the last `make signoff` |
-| `make touchstone` | Writes the model of each corner, with its noise parameters, as build/touchstone/rl_amp_CORNER.s2p |
+| `make touchstone` | Writes the model with its noise parameters at tt and at every supply and temperature end of each corner, as build/touchstone/rl_amp_CORNER_SUPPLY_TEMP.s2p |
+| `make linearity`, `make supply`, `make offstate` | Compression and OIP3, supply rejection and step, and the off state, into runs/characteristics/ |
+| `make coil`, `make overdrive`, `make iref` | The coil tolerance, overdrive and reference-range runs, into runs/coil/, runs/overdrive/ and runs/iref/ |
 | `make pending` | Prints the open items |
 
 The crossings run (passives against transistors) is `signoff sim runs/crossings/crossings.toml BENCH --corner NAME`; its figures, in doc/design_notes.rst, section 4, are for the design of section 1.18 there, and it was not repeated for the present sizing. CI runs `bash .ci/run`, which installs the packages, runs the tests and `signoff run` on each configuration in signoff/, and prints signoff/pending.
@@ -148,15 +161,15 @@ The crossings run (passives against transistors) is `signoff sim runs/crossings/
 |---|---|
 | cells/ | Leaf blocks rl_cell, rl_bias, rl_gterm, rl_dterm, rl_dcblock |
 | top/ | Coil model, top level and the generated line values |
-| benches/ | Testbenches sparam, noise, eye, enable and powerup, and one short bench for each drawn block |
+| benches/ | Testbenches sparam, noise, eye, enable, powerup, linearity and supply, the shared supply feed and starting point, and one short bench for each drawn block |
 | ladder/ | Device tables, cell extraction, cascade, annealer, PRBS7 and eye measurement |
 | layout/ | The gdstk layout script and the PNG generator |
 | signoff/ | Sign-off configurations (the amplifier and one per drawn block), the locked limits and the pending list |
-| runs/ | Device tables, the annealing record and the crossings configuration |
+| runs/ | Device tables, the annealing and effort records, and the configurations and results of the runs outside CI |
 | tests/ | Unit tests, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | Design notes, the design review and a picture of the drawn core |
 
-The package `ladder` is split along the data flow of the sizing run, from the netlists and kit values to the written netlists and record. It has one command line, `python3 -m ladder COMMAND`, whose commands are anneal, cells, tables, prbs, eye-post, model, model-bench and datasheet. Its modules are listed below.
+The package `ladder` is split along the data flow of the sizing run, from the netlists and kit values to the written netlists and record. It has one command line, `python3 -m ladder COMMAND`, whose commands are anneal, effort, cells, tables, prbs, eye-post, linearity-post, model, model-bench and datasheet. Its modules are listed below.
 
 | Module | Holds |
 |---|---|
@@ -168,14 +181,16 @@ The package `ladder` is split along the data flow of the sizing run, from the ne
 | topology | The rl_amp instances that the cascade mirrors, the coil model and the m-derived line ends. |
 | cascade | The two-line transfer with its noise columns and the coupled line ends, and the sized amplifier that the cost scores. |
 | model | The model of errors and noise at one corner, its comparison with the transistors, and its Touchstone and curve files. |
-| annealer | A simulated annealer over named variables, with a geometric schedule and a fixed seed, and a local pattern search. |
-| cost | The annealer variables, the starting design and the weighted cost, worst over several corners. |
-| record | The drawn sizes, the writer and reader of the sized netlist values, and the winner record. |
+| annealer | Simulated annealing over named variables with a step for each variable that adapts to its acceptance, run from several starts, and a CMA-ES polish, each with a fixed seed and a count of evaluations. The earlier geometric annealer stays for the effort comparison. |
+| cost | The annealer variables, the starting design and the weighted cost, worst over several corners, with the coil tolerance and supply power guards. |
+| drawn | The drawn sizes of a design, snapped to the drawing grid, the constant-resistance back end, and the values at a corner. |
+| record | The writer and reader of the sized netlist values, and the winner record. |
 | sizing | The sizing run, from the extracted blocks at five corner places to the written netlists and record, seeds side by side. |
 | datasheet | The datasheet plots and its table of electrical characteristics, from a sign-off run. |
 | cli | The command line, with one command for each tool of the package. |
 | eye | The eye height and width of a PRBS7 waveform, measured against the sent pattern. |
 | eye_post | The eye figures of an eye testbench run, printed for the sign-off post step. |
+| linearity | The compression point and OIP3 of the linearity testbench, from its tone waveforms. |
 | prbs | The PRBS7 pattern and the piecewise-linear source of the eye testbench. |
 | tables | The npn13G2 tables of gm, ft, input capacitance and delay against collector current. |
 
