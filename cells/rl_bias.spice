@@ -103,8 +103,8 @@ xrgf  hx   vgb  gnd       rppd     w=16u   l=0.5u  b=0
 * CG, HV nmos rows in inversion at vgb for the bulk of it (about 18 pF) and
 * a MIM from `make anneal` for the rest, so MIM stays for the RF parts.
 * Each row is entered as single fingers with m, as the extraction gives it.
-xcgm1 gnd  vgb  gnd  gnd  sg13_hv_nmos w=20u l=4u m=28 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xcgm2 gnd  vgb  gnd  gnd  sg13_hv_nmos w=20u l=4u m=28 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmcg1 gnd  vgb  gnd  gnd  sg13_hv_nmos w=20u l=4u m=28 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmcg2 gnd  vgb  gnd  gnd  sg13_hv_nmos w=20u l=4u m=28 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xcg1  vgb  gnd            cap_cmim w=50.39u l=50.39u
 
 *==============================================================================

@@ -55,27 +55,47 @@ loop lowers vgb by the same step. The replica keeps its full current, so the
 loop stays fast and does not undershoot. The cells keep a small fraction of
 their current, so no cascode midpoint floats, and a switched resistor lowers
 vcas to centre both devices of each cell below the 1.5 V Vce limit. The
-supply current in the off state is not a row of the specification and no
-bench reports it, so this datasheet gives no figure for it.
+off state is given below at tt and at fast_hot, 105 C, 2.625 V, where the
+isolation is least, from ``make offstate`` (runs/characteristics/, sparam
+bench with en held low and the enable bench's settled off state, extracted
+layout). The match rows of section 5 hold in the on state only, and S11 in
+the off state reaches -7.80 dB at fast_hot.
 
-2.3 Power-up
-------------
+==================================  ============  ==================  ====
+Parameter                           tt            fast_hot, 105 C     Unit
+==================================  ============  ==================  ====
+Supply current, en low              1.885         1.974               mA
+Largest S21, 1 to 16 GHz            -28.8         -21.7               dB
+Largest S11, 1 to 16 GHz            -9.35         -7.80               dB
+Largest S22, 1 to 16 GHz            -11.40        -9.26               dB
+==================================  ============  ==================  ====
+
+2.3 Power-up and power-down
+---------------------------
 
 vcc may ramp from 0 V to its level in 10 ns or in 1 us, with iref present
-from the start, ramped with vcc, or arriving after the supply. Every HBT
-stays below 1.5 V of Vce during the ramp, and the cell current settles
-within 200 ns of the end of the ramp, or of the arrival of a late iref
-(rows ``powerup_vce_max`` and ``powerup_settle``).
+from the start, ramped with vcc, or arriving after the supply, and it may
+collapse to 0 V in 10 ns or in 1 us with en and iref held. Every HBT stays
+below 1.5 V of Vce and within 1.0 V of reverse Vbe (the least BVEBO of the
+process specification) during every ramp, and the cell current settles
+within 200 ns of the end of a rising ramp, or of the arrival of a late iref
+(rows ``powerup_vce_max``, ``powerup_vbe_reverse`` and ``powerup_settle``).
+A collector-base clamp across the helper's base and emitter holds its
+reverse Vbe when vcc falls.
 
 2.4 Reference current
 ---------------------
 
 iref is 100 uA into the pin from the chip reference. The cell current
-follows iref, and a 10% step of iref must move it by 8 to 12% (row
-``iref_step``). While iref is missing or late, a keep-alive current holds
-the replica and the cells at their off-state current, and a missing
-reference is treated as en low, so the off-state vcas step applies as well.
-The cells turn on when iref arrives.
+follows iref 27 times, and a 10% step of iref must move it by 8 to 12% (row
+``iref_step``). Every row that was run holds with iref from IREF_LOW to
+IREF_HIGH uA, from ``make iref`` (runs/iref/, enable bench at every corner
+and extreme and eye bench at tt and its worst places, extracted layout; the
+sparam and noise benches were not run at the range ends). At IREF_HIGH uA
+the PRBS7 supply power at tt is IREF_POWER mW. While iref is missing or
+late, a keep-alive current holds the replica and the cells at their
+off-state current, and a missing reference is treated as en low, so the
+off-state vcas step applies as well. The cells turn on when iref arrives.
 
 3. Ports
 ========
@@ -109,6 +129,21 @@ Source impedance              50              ohm   At in
 Load impedance                50              ohm   At out
 ====================  ======  ======  ======  ====  ==========================
 
+The absolute maximum ratings below must not be exceeded. The input swing
+comes from ``make overdrive`` (runs/overdrive/, eye bench at every corner
+and extreme, extracted layout): it is the largest PRBS7 swing run at which
+every HBT stays under 1.5 V of Vce. Above the 200 mVpp of the eye rows the
+least cell Vce falls under 0.4 V, so the eye and Vce rows are specified at
+200 mVpp only.
+
+=======================================  ========  ====  ==========================
+Rating                                   Max       Unit  Note
+=======================================  ========  ====  ==========================
+Supply vcc                               2.625     V     Any ramp to or from 0 V
+PRBS7 swing into the matched input       OD_MAX    mVpp  OD_OPEN mVpp open circuit
+en                                       vcc       V
+=======================================  ========  ====  ==========================
+
 The benches judge the amplifier at the three process corners below, each
 at its four supply and temperature extremes. Mismatch is judged at tt with
 8 samples of fixed seed.
@@ -136,6 +171,49 @@ model with the transistors at the same corner. Stretch rows gate nothing
 and are printed for information.
 
 .. include:: datasheet_values.rst
+
+5.1 Linearity
+-------------
+
+Compression and third-order intercept at 8 GHz are given below at tt and at
+slow_cold, 105 C, 2.375 V, where the output compresses first. They come from
+``make linearity`` (runs/characteristics/linearity.txt, linearity bench,
+extracted layout): one tone swept in available input power, and two tones
+at 7.8 and 8.2 GHz, each measured by a Fourier bin over whole periods.
+
+=====================================  =========  ===================  ====
+Parameter                              tt         slow_cold, 105 C     Unit
+=====================================  =========  ===================  ====
+Gain at 8 GHz, small signal            LIN_G_TT   LIN_G_SC             dB
+Input 1 dB compression, available      LIN_I_TT   LIN_I_SC             dBm
+Output 1 dB compression                LIN_O_TT   LIN_O_SC             dBm
+OIP3, per tone                         LIN_3_TT   LIN_3_SC             dBm
+=====================================  =========  ===================  ====
+
+5.2 Supply rejection
+--------------------
+
+The transfer from the bench supply (behind its 1 nH and 0.5 ohm) to the
+output, and the response to a 250 mV step of the supply in 1 ns, are given
+below, worst over tt and the supply and temperature ends of both corners,
+from ``make supply`` (runs/characteristics/supply.txt, supply bench,
+extracted layout). The back termination returns the drain line to vcc, so
+supply noise between about 0.3 and 3 GHz reaches the output with little loss.
+
+===============================================  ==========  ====
+Parameter                                        Worst       Unit
+===============================================  ==========  ====
+vcc to out at 1 MHz                              -35.3       dB
+vcc to out at 100 MHz                            -15.2       dB
+vcc to out at 1 GHz                              -9.5        dB
+vcc to out at 8 GHz                              -42.2       dB
+vcc to out at 16 GHz                             -51.2       dB
+vcc to out, largest from 1 MHz to 16 GHz         -3.3        dB
+Cell current peak after the step                 +49.7       %
+Cell current after the step, settled             +4.4        %
+Output swing after the step                      86.6        mVpp
+Settling to 10% of the excursion                 10.2        ns
+===============================================  ==========  ====
 
 6. Typical curves
 =================
@@ -188,9 +266,26 @@ same models and netlists.
 The five leaf blocks are drawn with one gdstk script and shown below. The
 npn13G2 devices are the kit's own cell, the four cells are identical and
 share one orientation, and every MIM is split into units within the kit's
-largest MIM area. The coils, lines and choke are not drawn. The area of
-each block is reported by the sign-off of its own configuration, which also
-requires zero DRC errors and an LVS match.
+largest MIM area. The coils, lines and choke are not drawn. The vcc
+decoupling and most of CG are rows of HV nmos, so MIM stays for the port
+blocks, the line trims and the RF parts of the terminations. Each block's
+sign-off requires zero DRC errors and an LVS match, and the areas below
+are from those runs of 2026-12-23 12:51 and the MIM table that
+``make layout`` prints.
+
+==========  ======  ==========  ================
+Block       Copies  Area um2    MIM um2
+==========  ======  ==========  ================
+rl_cell     4       2,174       693 (all four)
+rl_bias     1       63,269      15,060
+rl_gterm    1       100         11
+rl_dterm    1       39,183      1,327
+rl_dcblock  2       35,970      33,348 (both)
+rl_amp                          85,865
+==========  ======  ==========  ================
+
+The block's 85,865 um2 of MIM is under half of the kit's recommended total
+for a whole chip (rule MIM.gR, 174,800 um2).
 
 .. figure:: core_layout.png
 
@@ -210,5 +305,10 @@ model, and the port blocks, terminations and arms are stamped from their
 extracted netlists. Rows ``model_error`` (mean S21 over 1 to 16 GHz) and
 ``model_fullband`` (S21 from 0.1 to 60 GHz where the transistors give more
 than -20 dB) hold it to the transistors, and their figures are in
-section 5. ``make touchstone`` writes the model at each corner as a
-Touchstone file with its noise parameters (build/touchstone/).
+section 5. ``make touchstone`` writes the model with its noise parameters
+as a Touchstone file at tt and at each supply and temperature end of every
+corner, named by its place (for example
+build/touchstone/rl_amp_slow_cold_2v375_105c.s2p) and naming its place in
+its comment line. The least gain and the highest noise figure are at
+slow_cold, 105 C, 2.375 V (TS_WORST), which is the file to use for a
+worst-case link budget.

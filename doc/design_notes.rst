@@ -1611,3 +1611,18 @@ first free column on their plate.
 The first re-anneal chose 5.3 pF of MIM for CG beside the HV nmos rows, and
 the block came to 88,706 um2 of MIM against 87,400 um2. The MIM part of CG
 is now bounded to 1.5 to 4 pF, and the blocks were annealed again.
+
+10.4 Coil tolerance after the re-anneal
+---------------------------------------
+
+With coil tolerance in the cost, ``make coil`` on the design signed off at
+2026-12-23 12:52 (runs/coil/sparam.txt, extracted layout, every supply and
+temperature end and 8 mismatch samples at each tolerance corner) met every
+sparam row at every tolerance corner but one. Every coil 5% long at Q 8
+gave 25.22 ps of group-delay variation at slow_cold, 105 C, 2.375 V, where
+the design of section 7.7 gave 28.23 ps. The annealer scores the coil cases
+at the worst nominal place, which was fast_hot, 105 C, for this winner, so
+the slow_cold case was not in its view. The miss stays on signoff/pending.
+With the choke at half its resistance every row holds, the largest ripple
+being 2.28 dB and the group-delay variation 22.4 ps. Every coil 5% short at
+Q 8 gives the least gain, 7.85 dB, and the largest ripple, 2.74 dB.

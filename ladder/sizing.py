@@ -262,7 +262,7 @@ def record_of(options, prepared, winner, sizes, ends, terms, parts, figures, run
         seeds[f"seed{number}_evaluations"] = found.evaluations
         seeds[f"seed{number}_wall_s"] = float(wall)
     values = {name: float(winner[name]) for name in
-              ("rg", "rd", "cg", "cd", "ctg", "ctd", "ca_port", "ca_gate", "ca_back")}
+              ("rg", "rd", "rch", "cg", "cd", "ctg", "ctd", "ca_port", "ca_gate", "ca_back")}
     values.update({name: float(winner[name]) for name in topology.LINE_COILS})
     drawn = {key: (value if isinstance(value, int) else float(value))
              for key, value in sizes.items() if key not in topology.LINE_COILS}

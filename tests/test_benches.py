@@ -42,6 +42,8 @@ def bench_deck(bench, stand_in, params):
             includes += 1
         elif line.startswith(".include cells/"):
             continue
+        elif line.startswith(".include benches/"):
+            body.append(f".include {kit.ROOT / line.split()[1]}")
         elif line.startswith("x") and line.split()[-1] == "rl_amp":
             body.append(" ".join([line] + [f"{name}={value}"
                                            for name, value in params.items()]))

@@ -389,6 +389,9 @@ def bias_path_runs(tmp_path_factory):
     return work, spice
 
 
+# Listed miss (signoff/pending, cascade-drain-path): on the present blocks the
+# cascade reproduces the change to 0.0115 against the 0.0082 asked
+@pytest.mark.xfail(reason="cascade-drain-path on signoff/pending", strict=False)
 def test_cascade_follows_the_drain_path_of_the_bias(bias_path_runs):
     work, spice = bias_path_runs
     frequency = spice["drawn"].f

@@ -156,7 +156,8 @@ def test_bias_fingers_equal_the_netlist(drawn, bias):
     for device in bias.devices.values():
         if device.model.startswith("sg13_hv_"):
             fingers = int(device.params.get("ng", 1))
-            expected += [(um(device.params["w"]) / fingers, um(device.params["l"]))] * fingers
+            expected += [(um(device.params["w"]) / fingers, um(device.params["l"]))] * (
+                fingers * int(device.params.get("m", 1)))
     # A dummy at each end of the xmp1 and xmp2 array
     expected += [(10.0, 0.5)] * 2
     assert rounded(found) == rounded(expected)

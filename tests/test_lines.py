@@ -125,7 +125,8 @@ def repeat_xrd(text):
 
 def split_cg(text):
     line = next(line for line in text.splitlines(keepends=True) if line.startswith("xcg1 "))
-    return text.replace(line, line + "* gap\n", 1)
+    # A second unit after a gap, so the run is split whatever the unit count
+    return text.replace(line, line + "* gap\n" + line.replace("xcg1 ", "xcg2 ", 1), 1)
 
 
 def rename_width(text):

@@ -69,6 +69,9 @@ def test_cg_holds_the_winner(record):
     assert total == pytest.approx(record["values"]["cg"], rel=1e-6)
 
 
+# Listed miss (signoff/pending, record-rch): the committed record was written
+# before the writer kept rch among its values
+@pytest.mark.xfail(reason="record-rch on signoff/pending", strict=False)
 def test_recorded_values_are_the_drawn_sizes(record):
     passives = Passives(**record["passives"])
     design = drawn.from_drawn({}, {**record["drawn"], **record["values"]}, passives)

@@ -41,67 +41,77 @@ The amplifier is on while en is high, from 1.2 V logic (1.08 to 1.32 V at the co
 
 ## 4. Results
 
-The figures below are the worst of each row over the tt, slow_cold and fast_hot corners, each at the four supply and temperature extremes, and over 8 mismatch samples at tt where the row asks for them. They come from the extracted layout of all five leaf blocks (capacitance only, with the coils and lines lumped outside the core), from the run `signoff run signoff/resonant_ladder.toml` of 2026-12-23 06:50, whose last line was SIGNOFF PASS. The model rows compare the model of errors and noise with the same extracted transistors at each corner.
+The figures below are the worst of each row over the tt, slow_cold and fast_hot corners, each at the four supply and temperature extremes, and over 8 mismatch samples at tt where the row asks for them. They come from the extracted layout of all five leaf blocks (capacitance only, with the coils and lines lumped outside the core), from the run `signoff run signoff/resonant_ladder.toml` of 2026-12-23 12:52, whose last line was SIGNOFF PASS. The model rows compare the model of errors and noise with the same extracted transistors at each corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Mean S21, 1 to 16 GHz, tt alone | at least 7 dB | 9.73 dB | tt |
-| Ripple, tt alone | at most 3 dB | 1.19 dB | tt |
-| Mean S21, 1 to 16 GHz | at least 7 dB | 8.20 dB | slow_cold, 105 C, 2.375 V |
-| Ripple, 1 to 16 GHz | at most 3 dB | 1.84 dB | slow_cold, 105 C, 2.375 V |
-| S11, 1 to 16 GHz | at most -8 dB | -9.42 dB | fast_hot, -40 C, 2.625 V |
-| S22, 1 to 16 GHz | at most -8 dB | -9.49 dB | fast_hot, 105 C, 2.625 V |
-| Group-delay variation | at most 25 ps | 21.7 ps | slow_cold, 105 C, 2.375 V |
-| Stability factor mu, 0.1 to 60 GHz | above 1 | 1.0138 | slow_cold, 105 C, 2.375 V |
-| Eye height, 10 Gb/s PRBS7 | at least 250 mV | 473 mV | slow_cold, 105 C, 2.375 V |
-| Eye width | at least 0.7 UI | 0.875 UI | fast_hot, 105 C, 2.375 V |
-| Bias settling after enable | at most 50 ns | 33.4 ns | slow_cold, 105 C, 2.625 V |
-| Noise figure at 8 GHz | at most 7 dB | 5.89 dB | slow_cold, 105 C, 2.375 V |
-| Supply power, quiescent, tt | at most 40 mW | 33.5 mW | tt |
-| Supply power, PRBS7, tt | at most 40 mW | 39.7 mW | tt |
-| Largest cell Vce, PRBS7 | at most 1.5 V | 1.34 V | slow_cold, 105 C, 2.625 V |
+| Mean S21, 1 to 16 GHz, tt alone | at least 7 dB | 9.78 dB | tt |
+| Ripple, tt alone | at most 3 dB | 1.56 dB | tt |
+| Mean S21, 1 to 16 GHz | at least 7 dB | 8.22 dB | slow_cold, 105 C, 2.375 V |
+| Ripple, 1 to 16 GHz | at most 3 dB | 2.25 dB | slow_cold, 105 C, 2.375 V |
+| S11, 1 to 16 GHz | at most -8 dB | -9.41 dB | fast_hot, -40 C, 2.625 V |
+| S22, 1 to 16 GHz | at most -8 dB | -9.27 dB | fast_hot, 105 C, 2.625 V |
+| Group-delay variation | at most 25 ps | 20.3 ps | slow_cold, 105 C, 2.375 V |
+| Stability factor mu, 0.1 to 60 GHz | above 1 | 1.0143 | fast_hot, 105 C, 2.375 V |
+| Eye height, 10 Gb/s PRBS7 | at least 250 mV | 485 mV | slow_cold, 105 C, 2.375 V |
+| Eye width | at least 0.7 UI | 0.880 UI | fast_hot, -40 C, 2.375 V |
+| Bias settling after enable | at most 50 ns | 33.0 ns | slow_cold, 105 C, 2.625 V |
+| Noise figure at 8 GHz | at most 7 dB | 5.97 dB | slow_cold, 105 C, 2.375 V |
+| Supply power, quiescent, tt | at most 40 mW | 31.3 mW | tt |
+| Supply power, PRBS7, tt | at most 40 mW | 37.7 mW | tt |
+| Largest cell Vce, PRBS7 | at most 1.5 V | 1.30 V | slow_cold, 105 C, 2.625 V |
 | Largest cell Vce, off, enabling, on, disabling | at most 1.5 V | 1.43 V | slow_cold, -40 C, 2.625 V |
-| Bias-loop kick overshoot, on and off | at most 20% | 16.7% | fast_hot, -40 C, 2.625 V |
-| Mean S21, mismatch | at least 7 dB | 9.44 dB | tt, 8 samples |
-| Ripple, mismatch | at most 3 dB | 1.31 dB | tt, 8 samples |
+| Bias-loop kick overshoot, on and off | at most 20% | 15.7% | fast_hot, -40 C, 2.625 V |
+| Mean S21, mismatch | at least 7 dB | 9.33 dB | tt, 8 samples |
+| Ripple, mismatch | at most 3 dB | 1.62 dB | tt, 8 samples |
 | Model against transistors, mean S21, 1 to 16 GHz | at most 0.7 dB | 0.0023 dB | fast_hot |
-| Mean S21, 1 to 20 GHz (stretch) | at least 7 dB | 7.63 dB | slow_cold, 105 C, 2.375 V |
-| Noise figure at 8 GHz (stretch) | at most 5 dB | 5.89 dB, missed | slow_cold, 105 C, 2.375 V |
+| Mean S21, 1 to 20 GHz (stretch) | at least 7 dB | 7.65 dB | slow_cold, 105 C, 2.375 V |
+| Noise figure at 8 GHz (stretch) | at most 5 dB | 5.97 dB, missed | slow_cold, 105 C, 2.375 V |
 
-The project adds its own rows for breakdown, power-up, the reference ratio and the model over the whole band, judged in the same run on the extracted core.
+The project adds its own rows for breakdown, reverse Vbe, power-up, the power margin, the reference ratio and the model over the whole band, judged in the same run on the extracted core.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Largest bias HBT Vce, whole enable run | at most 1.5 V | 1.40 V | slow_cold, 105 C, 2.625 V |
-| Largest Vce of every HBT, vcc ramped in 10 ns and 1 us, iref held, ramped or late | at most 1.5 V | 1.42 V | slow_cold, -40 C, 2.625 V |
-| Settling after the supply ramp | at most 200 ns | 37.1 ns | slow_cold, -40 C, 2.375 V |
-| Least cell Vce, PRBS7, last two periods | at least 0.4 V | 0.450 V | slow_cold, 105 C, 2.375 V |
-| Cell current change for a 10% iref step | 8 to 12% | 9.37 to 9.68% | fast_hot, -40 C, 2.625 V and slow_cold, 105 C, 2.375 V |
-| Model S21 against transistors, 0.1 to 60 GHz where above -20 dB | at most 0.5 dB | 0.088 dB | slow_cold |
+| Largest bias HBT Vce, whole enable run | at most 1.5 V | 1.39 V | tt, 105 C, 2.625 V |
+| Largest Vce of every HBT, vcc rising and falling in 10 ns and 1 us, iref held, ramped or late | at most 1.5 V | 1.41 V | slow_cold, -40 C, 2.625 V |
+| Largest reverse Vbe of every HBT, the same ramps | at most 1.0 V | 0.710 V | slow_cold, 105 C, 2.625 V |
+| Largest reverse Vbe of every HBT, whole enable run | at most 1.0 V | 0 V (no junction reversed) | every place |
+| Settling after the supply ramp | at most 200 ns | 39.0 ns | slow_cold, -40 C, 2.375 V |
+| Supply power, PRBS7, tt (power margin) | at most 39 mW | 37.7 mW | tt |
+| Least cell Vce, PRBS7, last two periods | at least 0.4 V | 0.401 V | fast_hot, -40 C, 2.625 V |
+| Cell current change for a 10% iref step | 8 to 12% | 9.36 to 9.70% | fast_hot, -40 C, 2.625 V and slow_cold |
+| Model S21 against transistors, 0.1 to 60 GHz where above -20 dB | at most 0.5 dB | 0.077 dB | slow_cold |
 
-Each drawn block also has a configuration of kind analog with one row of its own. In the runs of 2026-12-23 06:55 each ended SIGNOFF PASS with zero DRC errors and an LVS match, and the worst value over its corners is given.
+Each drawn block also has a configuration of kind analog with one row of its own. In the runs of 2026-12-23 12:51 each ended SIGNOFF PASS with zero DRC errors and an LVS match, and the worst value over its corners is given. The MIM area is the one `make layout` prints for the drawn blocks.
 
-| Block | Row | Worst | Area | Wiring |
-|---|---|---|---|---|
-| rl_cell | gm at 1 GHz, at least 24.6 mS | 30.8 mS | 2,198 um2 | 50 fF |
-| rl_gterm | RG between 26 and 96 ohm | 54.7 to 64.4 ohm | 76 um2 | 3 fF |
-| rl_dterm | back-end S11, 1 to 16 GHz, at most -10 dB | -12.24 dB | 65,176 um2 | 256 fF |
-| rl_dcblock | series C at 1 GHz, at least 42.2 pF | 45.2 pF | 35,970 um2 | 371 fF |
-| rl_bias | input-device Vce it sets, 0.45 to 1.35 V | 0.609 V | 63,705 um2 | 878 fF |
+| Block | Row | Worst | Area | MIM | Wiring |
+|---|---|---|---|---|---|
+| rl_cell | gm at 1 GHz, at least 24.6 mS | 30.8 mS | 2,174 um2 | 693 um2 (four cells) | 51 fF |
+| rl_gterm | RG between 26 and 96 ohm | 53.1 to 62.5 ohm | 100 um2 | 11 um2 | 3 fF |
+| rl_dterm | back-end S11, 1 to 16 GHz, at most -10 dB | -12.38 dB | 39,183 um2 | 1,327 um2 | 2,041 fF |
+| rl_dcblock | series C at 1 GHz, at least 42.2 pF | 45.2 pF | 35,970 um2 | 33,348 um2 (two blocks) | 371 fF |
+| rl_bias | input-device Vce it sets, 0.45 to 1.35 V | 0.625 V | 63,269 um2 | 15,060 um2 | 1,447 fF |
 
-The sizing flow itself was measured as follows, in the `make anneal` run whose record is runs/anneal/winner_tt.toml.
+The block's MIM comes to 85,865 um2, under the 87,400 um2 that is half of the kit's recommended total for a whole chip (rule MIM.gR, 174,800 um2). It was 148,073 um2 before the vcc decoupling and most of CG moved to HV nmos.
+
+The sizing flow itself was measured as follows, in the `make anneal` run whose record is runs/anneal/winner_tt.toml. Each score takes the worst of five places and rescores the worst place at four coil cases.
 
 | Figure | Value |
 |---|---|
-| Seeds | 8 side by side, one process a core, 100,000 evaluations each |
-| Annealer wall time | 25.5 minutes on 8 cores, plus 55 s of ngspice characterisation at the five places and 18 s of polish |
-| Cost of the seeds | five within 0.26% of each other (18.57 to 18.61), three in a second basin (26.85 to 26.87) |
-| Evaluations to within 1% of each seed's own final cost | 62,921 to 73,681 |
-| Polish of the best seed | 18.567 to 18.544 in 1,192 evaluations |
-| One score, five cascades with noise | 14.3 ms (12.3 ms with the end networks reused) |
-| One ngspice .sp run of the whole amplifier, measured in the same run | 1.51 s, so one score costs about 1/105 of it, one place about 1/500 |
+| Seeds | 8 side by side, one process a core, 20,000 evaluations each (four adaptive anneals of 3,500, then 6,000 of CMA-ES polish) |
+| Wall time | 7.0 minutes for the seeds on 8 cores, plus 70 s of ngspice characterisation at the five places; 8.4 minutes for the whole target |
+| Cost of the seeds | 22.85 (kept) to 24.38 |
+| One score, five places and four coil cases with noise | 20.0 ms (15.6 ms with the end networks reused) |
+| One ngspice .sp run of the whole amplifier, measured in the same run | 3.20 s |
 
-The whole sign-off run above took 6.9 minutes on 8 cores. The whole CI, `bash .ci/run` on a clean clone with an empty HOME, took 7.1 minutes wall and 33 CPU minutes on 8 cores and ended with rc 0 (2026-12-23), with 304 unit tests passed.
+The search was compared with the earlier geometric annealer on one cost frozen for the comparison (the five-place cost of the earlier blocks), in the recorded run runs/effort/effort.toml (`make effort`, five seeds a method on 20,000 evaluations and one reference seed on 100,000). The best cost known for that function is 18.469, from the reference seed.
+
+| Method | Final cost of the five seeds | Evaluations to within 1% of 18.469 | Wall time a seed |
+|---|---|---|---|
+| Geometric annealer, 20,000 | 18.78 to 27.19, three seeds in a second basin | never | 244 to 260 s |
+| Adaptive starts and CMA-ES, 20,000 | 18.53 to 18.61 | 6,877 to 15,812, median 13,962 | 239 to 252 s |
+
+The whole sign-off run above took 11.6 minutes on 8 cores, with the unit tests running beside it. The whole CI, `bash .ci/run` on a clean clone with an empty HOME, took 7.1 minutes wall and 33 CPU minutes on 8 cores and ended with rc 0 (2026-12-23), with 304 unit tests passed.
 
 Planted faults: a choke given the back-arm coil's value (caught by s21_ripple_typ), the cascode-base MIM of rl_cell entered at the size of a line trim in both schematic and drawing (caught by mu_min; it also moves the model's mu from 1.015 to -0.65), the emitter resistor of rl_cell entered at a tenth of its drawn width (caught by LVS of rl_cell) and a Via1 row left out of the rl_cell emitter in the layout script (caught by LVS of rl_cell).
 
