@@ -88,11 +88,14 @@ reverse Vbe when vcc falls.
 
 iref is 100 uA into the pin from the chip reference. The cell current
 follows iref 27 times, and a 10% step of iref must move it by 8 to 12% (row
-``iref_step``). Every row that was run holds with iref from IREF_LOW to
-IREF_HIGH uA, from ``make iref`` (runs/iref/, enable bench at every corner
-and extreme and eye bench at tt and its worst places, extracted layout; the
-sparam and noise benches were not run at the range ends). At IREF_HIGH uA
-the PRBS7 supply power at tt is IREF_POWER mW. While iref is missing or
+``iref_step``). The reference range was run at 95 and 102 uA in ``make
+iref`` (runs/iref/, enable bench at every corner and extreme, eye bench at
+tt and its worst places, extracted layout; the sparam and noise benches
+were not run at the range ends). At 95 uA every row that was run holds,
+with 36.6 mW of PRBS7 supply power at tt. At 102 uA the PRBS7 supply power
+at tt is 38.2 mW, but the least cell Vce under the PRBS7 falls to 0.395 V
+at fast_hot, -40 C, 2.625 V, under the 0.4 V of row ``vce_min_signal``, so
+iref is specified from 95 to 100 uA. While iref is missing or
 late, a keep-alive current holds the replica and the cells at their
 off-state current, and a missing reference is treated as en low, so the
 off-state vcas step applies as well. The cells turn on when iref arrives.
@@ -310,5 +313,6 @@ as a Touchstone file at tt and at each supply and temperature end of every
 corner, named by its place (for example
 build/touchstone/rl_amp_slow_cold_2v375_105c.s2p) and naming its place in
 its comment line. The least gain and the highest noise figure are at
-slow_cold, 105 C, 2.375 V (TS_WORST), which is the file to use for a
-worst-case link budget.
+slow_cold, 105 C, 2.375 V (model mean S21 of 8.22 dB and 5.97 dB of noise
+figure at 8 GHz, from the ``make touchstone`` run of 2026-12-23 13:13 on the
+extracted layout), which is the file to use for a worst-case link budget.

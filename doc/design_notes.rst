@@ -1616,7 +1616,7 @@ is now bounded to 1.5 to 4 pF, and the blocks were annealed again.
 ---------------------------------------
 
 With coil tolerance in the cost, ``make coil`` on the design signed off at
-2026-12-23 12:52 (runs/coil/sparam.txt, extracted layout, every supply and
+2026-12-23 13:03 (runs/coil/sparam.txt, extracted layout, every supply and
 temperature end and 8 mismatch samples at each tolerance corner) met every
 sparam row at every tolerance corner but one. Every coil 5% long at Q 8
 gave 25.22 ps of group-delay variation at slow_cold, 105 C, 2.375 V, where
@@ -1626,3 +1626,10 @@ the slow_cold case was not in its view. The miss stays on signoff/pending.
 With the choke at half its resistance every row holds, the largest ripple
 being 2.28 dB and the group-delay variation 22.4 ps. Every coil 5% short at
 Q 8 gives the least gain, 7.85 dB, and the largest ripple, 2.74 dB.
+
+The eye bench at the same corners (runs/coil/eye.txt) gave a largest cell
+Vce of 1.409 V with the choke at half its resistance (slow_cold, 105 C,
+2.625 V), against 1.554 V before the drain drop moved into rppd. With every
+coil 5% long at Q 8 the input device falls to 0.384 V under the PRBS7 at
+slow_cold, 105 C, 2.375 V, under the 0.4 V of row vce_min_signal, and 5%
+short it holds 0.404 V. Both misses stay on signoff/pending.

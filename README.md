@@ -41,7 +41,7 @@ The amplifier is on while en is high, from 1.2 V logic (1.08 to 1.32 V at the co
 
 ## 4. Results
 
-The figures below are the worst of each row over the tt, slow_cold and fast_hot corners, each at the four supply and temperature extremes, and over 8 mismatch samples at tt where the row asks for them. They come from the extracted layout of all five leaf blocks (capacitance only, with the coils and lines lumped outside the core), from the run `signoff run signoff/resonant_ladder.toml` of 2026-12-23 12:52, whose last line was SIGNOFF PASS. The model rows compare the model of errors and noise with the same extracted transistors at each corner.
+The figures below are the worst of each row over the tt, slow_cold and fast_hot corners, each at the four supply and temperature extremes, and over 8 mismatch samples at tt where the row asks for them. They come from the extracted layout of all five leaf blocks (capacitance only, with the coils and lines lumped outside the core), from the run `signoff run signoff/resonant_ladder.toml` of 2026-12-23 13:03, whose last line was SIGNOFF PASS. The model rows compare the model of errors and noise with the same extracted transistors at each corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -113,7 +113,9 @@ The search was compared with the earlier geometric annealer on one cost frozen f
 
 The whole sign-off run above took 11.6 minutes on 8 cores, with the unit tests running beside it. The whole CI, `bash .ci/run` on a clean clone with an empty HOME, took 7.1 minutes wall and 33 CPU minutes on 8 cores and ended with rc 0 (2026-12-23), with 304 unit tests passed.
 
-Planted faults: a choke given the back-arm coil's value (caught by s21_ripple_typ), the cascode-base MIM of rl_cell entered at the size of a line trim in both schematic and drawing (caught by mu_min; it also moves the model's mu from 1.015 to -0.65), the emitter resistor of rl_cell entered at a tenth of its drawn width (caught by LVS of rl_cell) and a Via1 row left out of the rl_cell emitter in the layout script (caught by LVS of rl_cell).
+Planted faults: a choke given the back-arm coil's value (caught by s21_ripple_typ), the cascode-base MIM of rl_cell entered at the size of a line trim in both schematic and drawing (caught by mu_min; it also moves the model's mu from 1.015 to -0.65 on an earlier sizing), the emitter resistor of rl_cell entered at a tenth of its drawn width (caught by LVS of rl_cell) and a Via1 row left out of the rl_cell emitter in the layout script (caught by LVS of rl_cell).
+
+The runs outside CI are recorded under runs/ with the command that made them, on the same extracted layout. With the choke's own resistance at half and all of its model value every sparam row holds. With every coil 5% long or short at Q 8 and 12 every sparam row holds but one: every coil 5% long at Q 8 gives 25.22 ps of group-delay variation at slow_cold, 105 C, 2.375 V, and there the input device falls to 0.384 V under the PRBS7 against the 0.4 V of row vce_min_signal (runs/coil/). Both stay on signoff/pending. The largest input swing at which every HBT stays under 1.5 V is given in the datasheet from runs/overdrive/, with the reference range from runs/iref/ and the linearity, supply rejection and off state from runs/characteristics/.
 
 Open items stand in signoff/pending, which CI prints. The worst-corner margin of mu (0.014) is below the 0.022 of an earlier schematic design, for the reason in doc/design_notes.rst, section 1.23.
 
