@@ -135,7 +135,8 @@ Load impedance                50              ohm   At out
 The absolute maximum ratings below must not be exceeded. The input swing
 comes from ``make overdrive`` (runs/overdrive/, eye bench at every corner
 and extreme, extracted layout): it is the largest PRBS7 swing run at which
-every HBT stays under 1.5 V of Vce. Above the 200 mVpp of the eye rows the
+every HBT stays under 1.5 V of Vce (1.34 V at 300 mVpp, while 350 mVpp
+gives 1.55 V at fast_hot, -40 C, 2.375 V). Above the 200 mVpp of the eye rows the
 least cell Vce falls under 0.4 V, so the eye and Vce rows are specified at
 200 mVpp only.
 
@@ -143,7 +144,7 @@ least cell Vce falls under 0.4 V, so the eye and Vce rows are specified at
 Rating                                   Max       Unit  Note
 =======================================  ========  ====  ==========================
 Supply vcc                               2.625     V     Any ramp to or from 0 V
-PRBS7 swing into the matched input       OD_MAX    mVpp  OD_OPEN mVpp open circuit
+PRBS7 swing into the matched input       300       mVpp  600 mVpp open circuit
 en                                       vcc       V
 =======================================  ========  ====  ==========================
 
@@ -187,10 +188,10 @@ at 7.8 and 8.2 GHz, each measured by a Fourier bin over whole periods.
 =====================================  =========  ===================  ====
 Parameter                              tt         slow_cold, 105 C     Unit
 =====================================  =========  ===================  ====
-Gain at 8 GHz, small signal            LIN_G_TT   LIN_G_SC             dB
-Input 1 dB compression, available      LIN_I_TT   LIN_I_SC             dBm
-Output 1 dB compression                LIN_O_TT   LIN_O_SC             dBm
-OIP3, per tone                         LIN_3_TT   LIN_3_SC             dBm
+Gain at 8 GHz, small signal            9.54       8.01                 dB
+Input 1 dB compression, available      -6.16      -5.28                dBm
+Output 1 dB compression                +2.37      +1.73                dBm
+OIP3, per tone                         +12.12     +11.71               dBm
 =====================================  =========  ===================  ====
 
 5.2 Supply rejection

@@ -1312,6 +1312,9 @@ runs/coil/coil.toml holds the tolerance corners.
 7.6 Figures of the amplifier
 ----------------------------
 
+These figures are for the hand-set back end before the re-anneal of
+section 10.
+
 The figures come from ``signoff sim signoff/resonant_ladder.toml BENCH
 --corner NAME --at vdd=V --at temp=T``, one place a run, on the extracted
 layout of all five blocks with rl_dterm as drawn here (2026-12-23, about
@@ -1354,6 +1357,9 @@ Cell current for 10% iref       9.54%       9.68%       9.38%       8 to 12%
 
 7.7 Coil tolerance runs
 -----------------------
+
+These figures are for the hand-set back end before the re-anneal of
+section 10.
 
 ``signoff sim runs/coil/coil.toml sparam --corner NAME``, one place a run,
 on the same layout. Each line is the worst over the four supply and
@@ -1459,7 +1465,10 @@ cell Vce at the bench swing is already balanced between the cascode device
 slow_cold, 105 C, 2.375 V), and any shift of vcas costs row vce_min_signal
 volt for volt. At 1.5 times the swing every HBT stays at or below 1.383 V.
 The overdrive run and the largest swing are recorded in the overdrive
-results of the runs folder.
+results of the runs folder. These figures are for the design before the
+re-anneal. On the signed-off design the least cell Vce at the bench swing
+is 0.401 V, every HBT stays at or below 1.340 V at 1.5 times the swing, and
+1.75 times the swing reaches 1.551 V, so the absolute maximum is 300 mVpp.
 
 8.6 Decoupling on HV MOS
 ------------------------

@@ -15,11 +15,18 @@ import sys
 from ladder import eye
 
 
-def post(environ=None):
+def run_folder(environ, name):
+    """The run folder that sign-off gives a post step, or None, said on stderr."""
     environ = os.environ if environ is None else environ
     folder = environ.get("SIGNOFF_DIR")
     if not folder:
-        print("eye_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+    return folder
+
+
+def post(environ=None):
+    folder = run_folder(environ, "eye_post")
+    if not folder:
         return 2
 
     path = pathlib.Path(folder) / eye.WAVEFORM

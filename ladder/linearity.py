@@ -14,12 +14,13 @@ Usage: python3 -m ladder linearity-post
 
 import dataclasses
 import math
-import os
 import pathlib
 import re
 import sys
 
 import numpy as np
+
+from ladder import eye_post
 
 LOAD = 50.0
 
@@ -187,10 +188,8 @@ def measure(folder):
 
 
 def post(environ=None):
-    environ = os.environ if environ is None else environ
-    folder = environ.get("SIGNOFF_DIR")
+    folder = eye_post.run_folder(environ, "linearity_post")
     if not folder:
-        print("linearity_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
         point, third = measure(folder)
