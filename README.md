@@ -111,7 +111,7 @@ The search was compared with the earlier geometric annealer on one cost frozen f
 | Geometric annealer, 20,000 | 18.78 to 27.19, three seeds in a second basin | never | 244 to 260 s |
 | Adaptive starts and CMA-ES, 20,000 | 18.53 to 18.61 | 6,877 to 15,812, median 13,962 | 239 to 252 s |
 
-The whole sign-off run above took 11.6 minutes on 8 cores, with the unit tests running beside it. The whole CI, `bash .ci/run` on a clean clone with an empty HOME, took 16.9 minutes wall and 82 CPU minutes on 8 cores, while the runs outside CI shared the machine, and ended with rc 0 (2026-12-23), with 421 unit tests passed and 2 listed misses (signoff/pending).
+The whole sign-off run above took 11.6 minutes on 8 cores, with the unit tests running beside it. The whole CI, `bash .ci/run` on a clean clone with an empty HOME, took 14.6 minutes wall and 78 CPU minutes on 8 cores with nothing else running, and ended with rc 0 (2026-12-23), with 421 unit tests passed and 2 listed misses (signoff/pending).
 
 Planted faults: a choke given the back-arm coil's value (caught by s21_ripple_typ), the cascode-base MIM of rl_cell entered at the size of a line trim in both schematic and drawing (caught by mu_min; it also moves the model's mu from 1.015 to -0.65 on an earlier sizing), the emitter resistor of rl_cell entered at a tenth of its drawn width (caught by LVS of rl_cell) and a Via1 row left out of the rl_cell emitter in the layout script (caught by LVS of rl_cell).
 
