@@ -58,10 +58,9 @@ MIM_M5 = 0.6         # Metal5 enclosure of MIM
 TM1_SPACE = 1.7      # TopMetal1 space, 1.64 um and a margin
 RPPD_LENGTH = 0.5
 
-# Fixed sizes of the end blocks, um. Decoupling and DC block units stay
+# Fixed sizes of the end blocks, um. DC block units stay
 # under the largest MIM of 5625 um2.
 DECOUPLING_SIDE = 64.56
-DIRECT_SIDE = 57.7
 DAMPING_WIDTH = 45.0
 
 # HV nmos decoupling of rl_dterm, rows of fingers. One finger is 0.36 pF at
