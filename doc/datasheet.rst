@@ -105,16 +105,16 @@ off-state vcas step applies as well. The cells turn on when iref arrives.
 
 The ports of ``rl_amp`` are listed below.
 
-=====  =========  ==========================================================
+=====  =========  ==================================================================
 Port   Direction  Description
-=====  =========  ==========================================================
+=====  =========  ==================================================================
 in     input      RF input, 50 ohm, AC coupled on chip, 0 V DC
 out    output     RF output, 50 ohm, AC coupled on chip, 0 V DC
 vcc    supply     2.5 V supply
-gnd    ground     Substrate and emitter return
+gnd    ground     Substrate and emitter return, joined directly to the ports' ground
 iref   input      Bias reference current into the pin
 en     input      Enable, high at the 1.2 V logic level, tolerates vcc
-=====  =========  ==========================================================
+=====  =========  ==================================================================
 
 4. Operating conditions
 =======================
@@ -131,6 +131,9 @@ en high (ven)         1.08    1.2     1.32    V     Or en tied to vcc
 Source impedance              50              ohm   At in
 Load impedance                50              ohm   At out
 ====================  ======  ======  ======  ====  ==========================
+
+Every row holds with gnd joined directly to the ground of both ports. A
+return inductance that gnd shares with the ports takes mu below 1.
 
 The absolute maximum ratings below must not be exceeded. The input swing
 comes from ``make overdrive`` (runs/overdrive/, eye bench at every corner

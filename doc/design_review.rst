@@ -468,3 +468,9 @@ datasheet, each with its run.
      - Adaptive steps for each variable from four starts, then a CMA-ES
        polish (design notes, sections 9.1 and 9.2).
      - The recorded effort run runs/effort/effort.toml; tests/test_anneal.py
+   * - 45
+     - No document said that the rows rest on gnd joined directly to the
+       ports' ground; a shared return inductance takes mu below 1.
+     - medium
+     - The datasheet and README state it.
+     - Datasheet, sections 3 and 4; README, section 2

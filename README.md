@@ -31,7 +31,7 @@ The top level `rl_amp` (top/rl_amp.spice) has the following ports.
 | in | input | RF input, 50 ohm, AC coupled on chip, 0 V DC |
 | out | output | RF output, 50 ohm, AC coupled on chip, 0 V DC |
 | vcc | supply | 2.5 V, 2.375 to 2.625 V |
-| gnd | ground | Substrate and emitter return |
+| gnd | ground | Substrate and emitter return, joined directly to the ports' ground |
 | iref | input | Bias reference, 100 uA into the pin |
 | en | input | Enable, high at 1.2 V logic (1.08 to 1.32 V), tolerates vcc |
 
