@@ -277,8 +277,8 @@ largest MIM area. The coils, lines and choke are not drawn. The vcc
 decoupling and most of CG are rows of HV nmos, so MIM stays for the port
 blocks, the line trims and the RF parts of the terminations. Each block's
 sign-off requires zero DRC errors and an LVS match, and the areas below
-are from those runs of 2026-12-23 12:51 and the MIM table that
-``make layout`` prints.
+are from those runs of 2026-12-23 12:51 (rl_bias and rl_dterm: 2026-12-24
+15:33) and the MIM table that ``make layout`` prints.
 
 ==========  ======  ==========  ================
 Block       Copies  Area um2    MIM um2

@@ -479,6 +479,15 @@ def decoupling_row(cell, x, y, gate_to):
     return bus, rail
 
 
+def lower_rail(cell, upper, y):
+    """gnd rail and substrate tap below the gate bus of the row at y, as
+    long as the row's rail above; with it the row's lower edge is within
+    20 um of a tie."""
+    rail = rect(cell, "metal1", upper[0], y - 4.0, upper[2], y - 2.6)
+    ptap(cell, upper[0] + 0.5, rail[1] + 0.2, upper[2] - DECAP_RAIL - 0.3, rail[3] - 0.2)
+    return rail
+
+
 def bar_tap(cell, bar, y0, y1):
     """Metal1 to a vertical Metal2 bar through Via1, over the bar's width."""
     box = rect(cell, "metal1", bar[0], y0, bar[-1], y1)
@@ -501,10 +510,11 @@ def draw_dterm(sizes, npn):
         rails.append(rail)
     right = rails[0][2]
     rect(cell, "thickox", -0.7, -1.6, right - DECAP_RAIL + 0.7, rails[-1][3] + 0.4)
+    lowest = lower_rail(cell, rails[0], 0.0)
 
     # Gate buses onto their bars, rails onto the gnd bar
     ground_bar = rect(cell, "metal2", right - 2.0, -12.0, right, rails[-1][3])
-    for rail in rails:
+    for rail in [lowest] + rails:
         cuts(cell, "via1", (ground_bar[0], rail[1], ground_bar[2], rail[3]))
     for row, bus in enumerate(buses):
         bar = vdmp_bar if row < DECAP_DAMPED else vcc_bar
@@ -714,8 +724,8 @@ def collector_riser(cell, cx, cy, top):
 
 
 def diode_link(cell, cx, cy):
-    """Base joined to collector beside the emitter."""
-    rect(cell, "metal1", cx + 0.545, cy + NPN_B[1], cx + 0.925, cy + NPN_C[3])
+    """Base joined to collector beside the emitter, 0.225 um from its Metal1."""
+    rect(cell, "metal1", cx + 0.575, cy + NPN_B[1], cx + 0.925, cy + NPN_C[3])
 
 
 def draw_bias(sizes, npn):
@@ -1075,10 +1085,11 @@ def draw_gate_bypass(cell, channel, y):
         rails.append(rail)
     right = rails[0][2]
     rect(cell, "thickox", BYPASS_X - 0.7, y - 1.6, right - DECAP_RAIL + 0.7, rails[-1][3] + 0.4)
+    lowest = lower_rail(cell, rails[0], y)
 
     # Gate buses joined at the left, rails at the right, one pin each
     vgb = rect(cell, "metal1", gate_to - PAD, y - PAD, gate_to, buses[-1][3])
-    rect(cell, "metal1", right - 2.6, rails[0][1], right, rails[-1][3])
+    rect(cell, "metal1", right - 2.6, lowest[1], right, rails[-1][3])
     channel.pin("vgb", BYPASS_PAD, 0, "metal1", pad=(vgb[0], vgb[1], vgb[2], vgb[1] + PAD))
     ground = (right - PAD, rails[0][1] - 1.2, right, rails[0][1] - 1.2 + PAD)
     rect(cell, "metal1", *ground)

@@ -82,13 +82,13 @@ The project adds its own rows for breakdown, reverse Vbe, power-up, the power ma
 | Cell current change for a 10% iref step | 8 to 12% | 9.36 to 9.70% | fast_hot, -40 C, 2.625 V and slow_cold |
 | Model S21 against transistors, 0.1 to 60 GHz where above -20 dB | at most 0.5 dB | 0.077 dB | slow_cold |
 
-Each drawn block also has a configuration of kind analog with one row of its own. In the runs of 2026-12-23 12:51 each ended SIGNOFF PASS with zero DRC errors and an LVS match, and the worst value over its corners is given. The MIM area is the one `make layout` prints for the drawn blocks.
+Each drawn block also has a configuration of kind analog with one row of its own. In the runs of 2026-12-23 12:51 (rl_cell, rl_gterm and rl_dcblock) and 2026-12-24 15:33 (rl_bias and rl_dterm) each ended SIGNOFF PASS with zero DRC errors and an LVS match, and the worst value over its corners is given. The MIM area is the one `make layout` prints for the drawn blocks.
 
 | Block | Row | Worst | Area | MIM | Wiring |
 |---|---|---|---|---|---|
 | rl_cell | gm at 1 GHz, at least 24.6 mS | 30.8 mS | 2,174 um2 | 693 um2 (four cells) | 51 fF |
 | rl_gterm | RG between 26 and 96 ohm | 53.1 to 62.5 ohm | 100 um2 | 11 um2 | 3 fF |
-| rl_dterm | back-end S11, 1 to 16 GHz, at most -10 dB | -12.38 dB | 39,183 um2 | 1,327 um2 | 2,041 fF |
+| rl_dterm | back-end S11, 1 to 16 GHz, at most -10 dB | -12.38 dB | 39,183 um2 | 1,327 um2 | 2,042 fF |
 | rl_dcblock | series C at 1 GHz, at least 42.2 pF | 45.2 pF | 35,970 um2 | 33,348 um2 (two blocks) | 371 fF |
 | rl_bias | input-device Vce it sets, 0.45 to 1.35 V | 0.625 V | 63,269 um2 | 15,060 um2 | 1,447 fF |
 
