@@ -471,21 +471,25 @@ def decoupling_row(cell, x, y, gate_to):
     strips, gates = hv_mos(cell, x, y, DECAP_WIDTH, DECAP_LENGTH, DECAP_FINGERS)
     pads = [gate_pad(cell, gate) for gate in gates]
     bus = rect(cell, "metal1", gate_to, pads[0][1], pads[-1][2], pads[0][3])
-    rail = rect(cell, "metal1", x - 0.2, y + DECAP_WIDTH + 1.4, strips[-1][2] + DECAP_RAIL,
-                y + DECAP_WIDTH + 2.8)
-    ptap(cell, x + 0.3, rail[1] + 0.2, strips[-1][2] - 0.3, rail[3] - 0.2)
+    rail = tap_rail(cell, x - 0.2, strips[-1][2] + DECAP_RAIL, y + DECAP_WIDTH + 1.4)
     for strip in strips:
         rect(cell, "metal1", strip[0], strip[3], strip[2], rail[1] + 0.1)
     return bus, rail
+
+
+def tap_rail(cell, x0, x1, y0):
+    """gnd rail 1.4 um high over a substrate tap, the tap short of the
+    rail's last DECAP_RAIL."""
+    rail = rect(cell, "metal1", x0, y0, x1, y0 + 1.4)
+    ptap(cell, rail[0] + 0.5, rail[1] + 0.2, rail[2] - DECAP_RAIL - 0.3, rail[3] - 0.2)
+    return rail
 
 
 def lower_rail(cell, upper, y):
     """gnd rail and substrate tap below the gate bus of the row at y, as
     long as the row's rail above; with it the row's lower edge is within
     20 um of a tie."""
-    rail = rect(cell, "metal1", upper[0], y - 4.0, upper[2], y - 2.6)
-    ptap(cell, upper[0] + 0.5, rail[1] + 0.2, upper[2] - DECAP_RAIL - 0.3, rail[3] - 0.2)
-    return rail
+    return tap_rail(cell, upper[0], upper[2], y - 4.0)
 
 
 def bar_tap(cell, bar, y0, y1):
