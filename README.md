@@ -82,7 +82,7 @@ The project adds its own rows for breakdown, reverse Vbe, power-up, the power ma
 | Cell current change for a 10% iref step | 8 to 12% | 9.36 to 9.70% | fast_hot, -40 C, 2.625 V and slow_cold |
 | Model S21 against transistors, 0.1 to 60 GHz where above -20 dB | at most 0.5 dB | 0.077 dB | slow_cold |
 
-Each drawn block also has a configuration of kind analog with one row of its own. In the runs of 2026-12-23 12:51 (rl_cell, rl_gterm and rl_dcblock) and 2026-12-24 15:33 (rl_bias and rl_dterm) each ended SIGNOFF PASS with zero DRC errors and an LVS match, and the worst value over its corners is given. The MIM area is the one `make layout` prints for the drawn blocks.
+Each drawn block also has a configuration of kind analog with one row of its own. In the runs of 2026-12-23 12:51 (rl_cell, rl_gterm and rl_dcblock) and 2026-12-24 15:33 (rl_bias and rl_dterm) each ended SIGNOFF PASS with zero DRC errors and an LVS match, and the worst value over its corners, on the block's extracted layout, is given. The MIM area is the one `make layout` prints for the drawn blocks.
 
 | Block | Row | Worst | Area | MIM | Wiring |
 |---|---|---|---|---|---|
